@@ -1,0 +1,64 @@
+# ==============================================================================
+# Makefile : railclamp netlists, tables, map, tests and sign-off
+# ==============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/railclamp.toml
+TYPICAL := typ_1p20V_27C
+VENV    := build/venv
+
+.PHONY: setup netlists tables map ramp-segments typical test signoff clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+# Python packages go into a virtual environment of the project, so the
+# machine's own Python and HOME are left alone.
+
+setup: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Generated netlists
+# ------------------------------------------------------------------------------
+
+netlists:
+	$(PYTHON) scripts/gen_main_array.py --out cells/main_array.spice
+	$(PYTHON) scripts/gen_clamp_core.py --out cells/clamp_core.spice
+
+# ------------------------------------------------------------------------------
+# Device tables and design map
+# ------------------------------------------------------------------------------
+
+tables:
+	$(PYTHON) scripts/tables_npn.py --out-dir tables
+	$(PYTHON) scripts/tables_res.py --out tables/resistors.csv
+	$(PYTHON) scripts/tables_pmos.py --out tables/pmos_hv.csv
+	$(PYTHON) scripts/tables_diodes.py --out tables/rf_diodes.csv --runs build/tables/rf_diodes
+
+map: setup
+	$(VENV)/bin/python scripts/design_map.py --out map/design_map.csv --plot map/design_map.png --work build/map
+
+ramp-segments:
+	$(PYTHON) scripts/ramp_segments.py --out map/ramp_segments.csv --work build/ramp_segments
+
+# ------------------------------------------------------------------------------
+# Main job and tests
+# ------------------------------------------------------------------------------
+
+typical: setup netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pulse --corner $(TYPICAL)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) leakage --corner $(TYPICAL)
+
+test: setup
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: setup netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+railclamp slow edge: 1 A pulse into the rail with 10 nF of domain decoupling
+* ==============================================================================
+* slowedge.sp : rail voltage when decoupling slows the pulse edge
+* ==============================================================================
+.include ../cells/clamp_core.spice
+.include ../cells/railclamp.spice
+
+* 10 nF on the domain slows the rail to 0.1 V/ns, so the array's Miller
+* current no longer helps and the rail must be caught by the array itself.
+vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
+rline line pin 50
+cdec  pin 0 10n
+
+rrail pin vddm 0.15
+vvdd  vddm vdd 0
+vvss  vss 0 0
+
+rtest  test  0 100k
+rtpad  tpad  0 1g
+rrfpad rfpad 0 50
+
+xdut vdd vss test tpad rfpad railclamp
+
+.options method=gear reltol=1e-3
+.tran 0.1n 200n
+
+.control
+save v(pin) v(xdut.xcore.base)
+run
+meas tran rail_peak_v max v(pin) from=0 to=130n
+meas tran base_peak_v max v(xdut.xcore.base) from=0 to=130n
+.endc
+.end

@@ -1,0 +1,42 @@
+railclamp surge: 1 A pulse on the powered rail, then the clamp must let go
+* ==============================================================================
+* surge.sp : rail current 1 us after a pulse on the powered rail
+* ==============================================================================
+.include ../cells/clamp_core.spice
+.include ../cells/railclamp.spice
+
+* supply behind 10 Ohm and 10 nH, so it takes little of the pulse
+vsup  sup 0 {vdd}
+rsup  sup sup_l 10
+lsup  sup_l pin 10n
+
+* 50 Ohm line charged to 54 V, pulse from 0.5 us. The line rests at the rail
+* voltage, so it draws nothing from the supply before and after the pulse.
+vline line 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 54 0.61u 54 0.62u {vdd})
+rline line pin 50
+
+rrail pin vddm 0.15
+vvdd  vddm vdd 0
+vvss  vss 0 0
+
+* TEST pulled low outside, TPAD unbonded, RFPAD at VSS through 50 Ohm
+rtest  test  0 100k
+rtpad  tpad  0 1g
+rrfpad rfpad 0 50
+
+xdut vdd vss test tpad rfpad railclamp
+
+.options method=gear reltol=1e-4
+.tran 0.1n 1.7u
+
+.control
+save v(pin) i(vvdd)
+run
+meas tran rail_peak_v max v(pin) from=0.5u to=0.63u
+meas tran raw_before find i(vvdd) at=0.45u
+meas tran raw_after find i(vvdd) at=1.62u
+let idd_before_na = abs(raw_before) * 1e9
+let idd_after_na = abs(raw_after) * 1e9
+print idd_before_na idd_after_na
+.endc
+.end

@@ -1,0 +1,9 @@
+* ==============================================================================
+* railclamp.spice : railclamp top level
+* ==============================================================================
+
+.subckt railclamp VDD VSS TEST TPAD RFPAD
+xcore VDD RTOP VSS clamp_core
+xtest VDD VSS TEST TPAD RTOP test_path
+xrf   RFPAD VDD VSS rf_diodes
+.ends railclamp

@@ -1,0 +1,47 @@
+# ==============================================================================
+# ngspice.py : one batch ngspice run in its own folder
+# ==============================================================================
+"""Run a deck in a folder of its own and read the 'name = value' lines back."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+
+VALUE = re.compile(r"^\s*([@A-Za-z_][\w()\[\].#:]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=.*)?\s*$")
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck, folder, timeout=600):
+    """Write deck into folder, run ngspice there and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(kit.spiceinit())
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                          text=True, timeout=timeout)
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        raise SimulationError(f"ngspice failed in {folder}: see run.log")
+    return log
+
+
+def values(log):
+    """{name: float} of every 'name = number' line; a name printed twice keeps its last value."""
+    found = {}
+    for line in log.splitlines():
+        match = VALUE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                continue
+    return found

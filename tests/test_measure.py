@@ -1,0 +1,234 @@
+# ==============================================================================
+# test_measure.py : leakage and tester figures from raw readings
+# ==============================================================================
+
+import locale
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from railclamp import measure  # noqa: E402
+from railclamp.measure import MeasureError  # noqa: E402
+
+
+def near(value, rel=1e-6):
+    """approx without its default absolute floor, which would pass any nanoampere."""
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+# readings of the measure_leakage_rfvdd and measure_tester_complete logs, in A
+LEAKAGE = {
+    "raw_vss_vdd_t1": 174.0e-9, "raw_vss_vdd_t2": 173.0e-9,
+    "raw_vdd_vdd_t1": 150.0e-9, "raw_vdd_vdd_t2": 150.1e-9,
+    "raw_vdd_rf_t1": 40.0e-9, "raw_vdd_rf_t2": 40.0e-9,
+    "raw_path_r": 90.0e-9, "raw_path_anode": 60.0e-9, "raw_path_topsub": 5.0e-9,
+}
+TESTER = {
+    "raw_cold_well_t1": 100.2e-9, "raw_cold_well_t2": 100.0e-9,
+    "raw_cold_total_t1": 180.0e-9, "raw_cold_total_t2": 180.0e-9,
+    "raw_cold_tpad_t1": 94.8e-9, "raw_cold_tpad_t2": 95.0e-9,
+    "raw_hot_well_t1": 140.0e-9, "raw_hot_well_t2": 140.0e-9,
+    "raw_hot_total_t1": 240.1e-9, "raw_hot_total_t2": 240.0e-9,
+    "raw_hot_tpad_t1": 125.0e-9, "raw_hot_tpad_t2": 125.0e-9,
+}
+
+
+def changed(base, **readings):
+    values = dict(base)
+    values.update(readings)
+    return values
+
+
+def pair(name, first, second):
+    return {f"{name}_t1": first, f"{name}_t2": second}
+
+
+# ------------------------------------------------------------------------------
+# Reading the log
+# ------------------------------------------------------------------------------
+def test_raw_values_read_back_from_noisy_logs():
+    assert measure.raw_values((CASES / "measure_leakage_rfvdd.log").read_text()) == LEAKAGE
+    assert measure.raw_values((CASES / "measure_tester_complete.log").read_text()) == TESTER
+
+
+@pytest.mark.parametrize("text", ["1.73e-0x7", "nan", "-nan", "inf", "failed"])
+def test_raw_values_refuse_garbled_number(text):
+    with pytest.raises(MeasureError):
+        measure.raw_values(f"raw_vss_vdd_t1      =  1.740000e-07\nraw_vss_vdd_t2      =  {text}\n")
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("first, second", [(100e-9, 102e-9), (102e-9, 100e-9), (-100e-9, -102e-9)])
+def test_settled_refuses_drift_over_one_percent(first, second):
+    with pytest.raises(MeasureError):
+        measure.settled(first, second)
+
+
+@pytest.mark.parametrize("first, second", [(100e-9, 100.5e-9), (100.5e-9, 100e-9)])
+def test_settled_keeps_later_reading(first, second):
+    assert measure.settled(first, second) == second
+
+
+@pytest.mark.parametrize("readings", [
+    pair("raw_vss_vdd", 170e-9, 173.5e-9), pair("raw_vss_vdd", 177e-9, 173e-9),
+    pair("raw_vdd_vdd", 147e-9, 150.1e-9), pair("raw_vdd_vdd", 153.5e-9, 150.1e-9),
+    pair("raw_vdd_rf", 36e-9, 40e-9), pair("raw_vdd_rf", 44e-9, 40e-9),
+])
+def test_leakage_refuses_unsettled_reading(readings):
+    with pytest.raises(MeasureError):
+        measure.leakage(changed(LEAKAGE, **readings))
+
+
+@pytest.mark.parametrize("readings", [
+    pair("raw_cold_well", 98e-9, 100e-9), pair("raw_hot_total", 250e-9, 240e-9),
+    pair("raw_cold_tpad", 92e-9, 95e-9), pair("raw_hot_tpad", 122e-9, 125e-9),
+])
+def test_tester_refuses_unsettled_reading(readings):
+    with pytest.raises(MeasureError):
+        measure.tester(changed(TESTER, **readings))
+
+
+# ------------------------------------------------------------------------------
+# Leakage
+# ------------------------------------------------------------------------------
+def test_leakage_known_answer():
+    figures = measure.leakage(LEAKAGE)
+    assert figures["idd_rf_vss_na"] == near(173.0)
+    assert figures["idd_rf_vdd_na"] == near(190.1)
+    assert figures["idd_na"] == near(190.1)
+    assert figures["path_r_na"] == near(90.0)
+    assert figures["path_anode_na"] == near(60.0)
+    assert figures["path_topsub_na"] == near(5.0)
+    assert figures["path_other_na"] == near(23.0)
+
+
+@pytest.mark.parametrize("at_vss, at_vdd, at_rf, worst", [
+    (200e-9, 150e-9, 10e-9, 200.0),
+    (170e-9, 150e-9, 40e-9, 190.0),
+    (100e-9, 180e-9, 10e-9, 190.0),
+])
+def test_leakage_picks_worse_rfpad_case(at_vss, at_vdd, at_rf, worst):
+    values = changed(LEAKAGE, **pair("raw_vss_vdd", at_vss, at_vss), **pair("raw_vdd_vdd", at_vdd, at_vdd),
+                     **pair("raw_vdd_rf", at_rf, at_rf))
+    assert measure.leakage(values)["idd_na"] == near(worst)
+
+
+@pytest.mark.parametrize("name", sorted(LEAKAGE))
+def test_leakage_refuses_missing_reading(name):
+    values = dict(LEAKAGE)
+    del values[name]
+    with pytest.raises(MeasureError):
+        measure.leakage(values)
+
+
+# ------------------------------------------------------------------------------
+# Tester
+# ------------------------------------------------------------------------------
+def test_tester_known_answer():
+    figures = measure.tester(TESTER)
+    assert figures["cold_reading_na"] == near(95.0)
+    assert figures["cold_well_na"] == near(100.0)
+    assert figures["hot_total_na"] == near(240.0)
+    assert figures["reading_ratio"] == near(0.95)
+    assert figures["reading_over_total"] == near(95.0 / 180.0)
+    assert figures["tracking"] == near(0.5)
+
+
+@pytest.mark.parametrize("hot_total", [180e-9, 170e-9])
+def test_tester_refuses_total_that_did_not_rise(hot_total):
+    with pytest.raises(MeasureError):
+        measure.tester(changed(TESTER, **pair("raw_hot_total", hot_total, hot_total)))
+
+
+@pytest.mark.parametrize("readings", [
+    pair("raw_cold_well", 0.0, 0.0), pair("raw_cold_well", -100e-9, -100e-9),
+    pair("raw_hot_well", -140e-9, -140e-9), pair("raw_cold_total", -180e-9, -180e-9),
+])
+def test_tester_refuses_current_out_of_macro(readings):
+    with pytest.raises(MeasureError):
+        measure.tester(changed(TESTER, **readings))
+
+
+@pytest.mark.parametrize("name", sorted(TESTER))
+def test_tester_refuses_missing_reading(name):
+    values = dict(TESTER)
+    del values[name]
+    with pytest.raises(MeasureError):
+        measure.tester(values)
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_main_prints_leakage_figures(capsys):
+    assert measure.main(["leakage", str(CASES / "measure_leakage_rfvdd.log")]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["idd_na"] == near(190.1)
+    assert figures["path_other_na"] == near(23.0)
+
+
+def test_main_prints_tester_figures(capsys):
+    assert measure.main(["tester", str(CASES / "measure_tester_complete.log")]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["reading_ratio"] == near(0.95)
+    assert figures["reading_over_total"] == near(0.527778)
+    assert figures["tracking"] == near(0.5)
+
+
+@pytest.mark.parametrize("bench, name", [
+    ("leakage", "measure_leakage_missing.log"), ("leakage", "measure_leakage_garbled.log"),
+    ("leakage", "measure_leakage_nan.log"), ("leakage", "measure_leakage_failed.log"),
+    ("leakage", "measure_leakage_empty.log"), ("leakage", "measure_no_such_file.log"),
+    ("tester", "measure_tester_missing.log"), ("tester", "measure_tester_nan.log"),
+    ("tester", "measure_leakage_rfvdd.log"),
+])
+def test_main_fails_quietly_on_bad_log(capsys, bench, name):
+    assert measure.main([bench, str(CASES / name)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith(f"measure {bench}: ")
+
+
+@pytest.mark.parametrize("argv", [[], ["leakage"], ["pulse", "run.log"], ["leakage", "run.log", "extra"]])
+def test_main_usage_errors(capsys, argv):
+    assert measure.main(argv) == 2
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("bench, name, code", [
+    ("tester", "measure_tester_complete.log", 0),
+    ("leakage", "measure_leakage_missing.log", 1),
+    ("leakage", "measure_leakage_binary.log", 1),
+])
+def test_module_exit_status(bench, name, code):
+    done = subprocess.run([sys.executable, "-m", "railclamp.measure", bench, str(CASES / name)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == code
+    assert ("reading_ratio = 0.95\n" in done.stdout) if code == 0 else (done.stdout == "")
+
+
+# A byte that is not UTF-8 escapes read_text() as UnicodeDecodeError, which main()
+# does not catch. The command line still exits 1 with a traceback (see above).
+@pytest.mark.skipif(locale.getpreferredencoding(False).lower().replace("-", "") != "utf8",
+                    reason="the stray byte decodes under a non-UTF-8 locale")
+@pytest.mark.xfail(strict=True, reason="main() raises UnicodeDecodeError on a log that is not UTF-8 "
+                                       "instead of returning 1")
+def test_main_returns_one_on_undecodable_log(capsys):
+    assert measure.main(["leakage", str(CASES / "measure_leakage_binary.log")]) == 1
+    assert capsys.readouterr().out == ""
