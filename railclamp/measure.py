@@ -103,7 +103,7 @@ def main(argv=None):
     path = Path(argv[1])
     try:
         figures = BENCHES[argv[0]](raw_values(path.read_text()))
-    except (OSError, MeasureError) as error:
+    except (OSError, UnicodeDecodeError, MeasureError) as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import kit
 
-VALUE = re.compile(r"^\s*([@A-Za-z_][\w()\[\].#:]*)\s*=\s*(\S+)(?:\s+(?:at|from|to)=.*)?\s*$")
+VALUE = re.compile(r"^\s*([@A-Za-z_][\w()\[\].#:]*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)=.*)?\s*$")
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
 
 

@@ -223,12 +223,9 @@ def test_module_exit_status(bench, name, code):
     assert ("reading_ratio = 0.95\n" in done.stdout) if code == 0 else (done.stdout == "")
 
 
-# A byte that is not UTF-8 escapes read_text() as UnicodeDecodeError, which main()
-# does not catch. The command line still exits 1 with a traceback (see above).
+# A byte that is not UTF-8 must end as a refused input, not a traceback.
 @pytest.mark.skipif(locale.getpreferredencoding(False).lower().replace("-", "") != "utf8",
                     reason="the stray byte decodes under a non-UTF-8 locale")
-@pytest.mark.xfail(strict=True, reason="main() raises UnicodeDecodeError on a log that is not UTF-8 "
-                                       "instead of returning 1")
 def test_main_returns_one_on_undecodable_log(capsys):
     assert measure.main(["leakage", str(CASES / "measure_leakage_binary.log")]) == 1
     assert capsys.readouterr().out == ""

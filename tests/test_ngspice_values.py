@@ -66,8 +66,6 @@ def test_values_ignore_lines_without_number(text):
     assert ngspice.values(text) == {}
 
 
-@pytest.mark.xfail(strict=True, reason="a trig/targ meas line ends in 'targ= ... trig= ...', which values() "
-                                       "does not accept, so the figure is dropped silently")
 def test_values_read_trig_targ_measure():
     log = "tdelay              =  7.500000e-08 targ=  2.008333e-05 trig=  2.000833e-05\n"
     assert ngspice.values(log) == {"tdelay": 7.5e-08}

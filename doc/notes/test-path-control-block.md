@@ -19,10 +19,7 @@ The causes are listed below.
 
 Numbers that come from the corner are written into the deck as literals by the script
 that builds it, or the measurement is placed outside `.control`. A difference of node
-voltages is first made a vector with `let` and then measured. Note that `meas ... max`
-prints its value followed by `at=`, which the `name = value` reader of the project's
-ngspice module does not pick up, so such figures are read from the log by other means
-or reprinted with `print`.
+voltages is first made a vector with `let` and then measured.
 
 The passgate testbench avoids all three. It measures branch currents at fixed times
 only, and prints its figure with `print`.
