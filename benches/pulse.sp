@@ -9,9 +9,7 @@ railclamp pulse: 1 A, 100 ns, 10 ns edges from a 50 Ohm line into the unpowered 
 vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
 rline line pin 50
 
-* rail resistance, 0.15 Ohm in all, an estimate until the rails are drawn
-rrail pin vddm 0.15
-vvdd  vddm vdd 0
+vvdd  pin vdd 0
 vvss  vss 0 0
 
 * unpowered chip: TEST pulled low outside, TPAD unbonded, RFPAD on a 50 Ohm load

@@ -11,8 +11,7 @@ vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
 rline line pin 50
 cdec  pin 0 10n
 
-rrail pin vddm 0.15
-vvdd  vddm vdd 0
+vvdd  pin vdd 0
 vvss  vss 0 0
 
 rtest  test  0 100k

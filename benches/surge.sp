@@ -15,8 +15,7 @@ lsup  sup_l pin 10n
 vline line 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 54 0.61u 54 0.62u {vdd})
 rline line pin 50
 
-rrail pin vddm 0.15
-vvdd  vddm vdd 0
+vvdd  pin vdd 0
 vvss  vss 0 0
 
 * TEST pulled low outside, TPAD unbonded, RFPAD at VSS through 50 Ohm

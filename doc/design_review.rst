@@ -94,7 +94,7 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
    * - B4
      - Via cuts set the rail resistance.
      - minor
-     - 0.15 Ohm of rail resistance is in series in the pulse benches until the rails are drawn.
+     - The core schematic carries 0.075 Ohm of estimated rail resistance in each of VDD and VSS until the rails are drawn.
      - The drawn rails are for the layout (pending ``rail_resistance``).
    * - B5
      - Arithmetic of the plan.

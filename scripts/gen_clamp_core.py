@@ -54,7 +54,7 @@ def netlist(r_ohm, ra_ohm, ro_ohm, segments):
         "",
         "* trigger string and main array",
         "xstring ANODE BASE WELL VSS diode_string",
-        "xarray  VDD BASE VSS main_array",
+        "xarray  VDD_ARRAY BASE VSS_ARRAY main_array",
         "",
     ]
     lines += chain("R", "RTOP", "WELL", r_ohm, segments, "VSS", "well bias, value from the design map")
@@ -70,6 +70,8 @@ def netlist(r_ohm, ra_ohm, ro_ohm, segments):
         f"xro2 BASE VSS VSS rppd w=0.5u l={leg:.2f}u",
         "",
         "* estimated wire loads until the core is drawn",
+        "xrw_vdd  VDD VDD_ARRAY Rparasitic R=0.075 $ VDD rail to the array, half of the 0.15 Ohm budget",
+        "xrw_vss  VSS_ARRAY VSS Rparasitic R=0.075 $ VSS rail from the array, the other half",
         "xcw_vdd  VDD   VSS cparasitic c=300f $ rails and straps over the array",
         "xcw_well WELL  VSS cparasitic c=20f  $ WELL strap along the string",
         "xcw_base BASE  VSS cparasitic c=50f  $ BASE strap over the array",
