@@ -40,7 +40,48 @@ The pins are listed below.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic, with estimated wire loads, in one run of `.ci/run` on
+a clean clone (`signoff run signoff/railclamp.toml`, verdict SIGNOFF OPEN, 72 s on 8 cores),
+called run A here. No figure is from an extracted layout yet, and none is from the model.
+Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast (fast_1p32V_125C).
+
+| row                    | limit              | typical   | slow      | fast      | source    | run | status  |
+|------------------------|--------------------|-----------|-----------|-----------|-----------|-----|---------|
+| leak_hot               | at most 200 nA     |           |           | 173.9 nA  | schematic | A   | met on the schematic; extracted pending |
+| leak_typ               | at most 2 nA       | 1.422 nA  |           |           | schematic | A   | met     |
+| leak_typ_mismatch      | at most 2 nA       | 1.340 to 1.599 nA, 16 samples | | | schematic | A | met |
+| pulse_rail             | at most 4.0 V      | 2.369 V   | 2.461 V   | 2.234 V   | schematic | A   | met on the schematic; extracted pending |
+| function_typical       | at most 4.0 V      | 2.369 V   |           |           | schematic | A   | met     |
+| function_release       | at most 200 nA     | 5.94 nA   | 7.42 nA   | 170.9 nA  | schematic | A   | met     |
+| ramp_peak              | at most 50 uA      |           |           | 18.78 uA  | schematic | A   | met     |
+| ramp_settled           | at most 200 nA     |           |           | 154.8 nA  | schematic | A   | met     |
+| tester_reading, 125 C  | 0.8 to 1.2         | 1.0002    | 1.0003    | 1.0003    | schematic | A   | met     |
+| passgate_leak, 125 C   | at most 1 nA       | 0.026 nA  | 0.014 nA  | 0.051 nA  | schematic | A   | met     |
+| model_agreement        | 0.667 to 1.5       |           |           |           | model     |     | pending, no model yet |
+| r_at_model_minimum     | 0.8 to 1.2, stretch |          |           |           | model     |     | not measured, no model yet |
+
+The project adds rows of its own for cases found in the review of the plan
+(`doc/design_review.rst`). They are listed below.
+
+| row                    | limit              | typical   | slow      | fast      | source    | run | status |
+|------------------------|--------------------|-----------|-----------|-----------|-----------|-----|--------|
+| pulse_slow_edge        | at most 4.0 V      | 2.477 V   | 2.837 V   | 2.228 V   | schematic | A   | met    |
+| release_stiff_supply   | at most 200 nA     | 6.48 nA   | 8.60 nA   | 170.7 nA  | schematic | A   | met    |
+| rfpad_capacitance      | at most 100 fF     | 66.85 fF  | 66.62 fF  | 66.72 fF  | schematic | A   | met    |
+| rfpad_pulse_over       | at most 10 V       | 8.98 V    | 8.99 V    | 9.11 V    | schematic | A   | met    |
+| rfpad_pulse_under      | at most 7.5 V      | 6.84 V    | 6.86 V    | 6.80 V    | schematic | A   | met    |
+| rfpad_return_vdd       | at least 0.9       | 0.965     | 0.963     | 0.985     | schematic | A   | met    |
+| rfpad_return_vss       | at least 0.99      | 1.000     | 1.000     | 1.000     | schematic | A   | met    |
+
+The benches also print figures that no row judges. The tester reads 0.64, 0.56 and 0.62 of the
+total leakage at 125 C (typical, slow and fast), above the aim of 0.5. When the string runs
+10 K hotter the reading moves 0.36, 0.72 and 0.26 times as much as the total, so the aim of 0.5
+is missed at the typical and fast corners (pending as `tester_tracking`). In the pulse a unit's
+junction peaks at 104 C, 42 C and 196 C, so the fast-corner pulse figure lies beyond the
+card's 125 C range and is an extrapolation. The string's current is under 0.2% of what Ro
+carries at the array's turn-on, so the array is turned on by Miller current on the edge and held by its own
+avalanche. With 10 nF of decoupling the array still turns on by avalanche, at 2.84 V at the slow
+corner. Everything that is not met or not built yet stands in `signoff/pending`.
 
 ## 3. Choice of n, R and RA
 
