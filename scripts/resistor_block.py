@@ -1,0 +1,71 @@
+# ==============================================================================
+# resistor_block.py : leg count and well size of the R and RA block
+# ==============================================================================
+"""R and RA are drawn as straight rhigh legs, interleaved in one block, each leg
+one netlist segment. The leg count is chosen so that the block is near square,
+because the perimeter of the n-well under it adds to the supply-ramp current.
+The netlist, the design map and the layout script all take their legs and the
+well's area and perimeter from here."""
+
+import math
+from dataclasses import dataclass
+
+# rhigh at w = 0.5 um, typical corner and 27 C (tables/resistors.csv)
+RHIGH_OHM_PER_UM = 3238.1
+RHIGH_HEADS_OHM = 320.0
+
+# drawn geometry
+LEG_WIDTH_UM = 0.5
+LEG_PITCH_UM = 1.0
+HEAD_UM = 0.7
+WELL_ENCLOSURE_UM = 1.0
+TAP_ROW_UM = 2.0
+MIN_SEGMENTS = 16
+
+
+@dataclass(frozen=True)
+class Block:
+    r_segments: int
+    ra_segments: int
+    r_leg_um: float
+    ra_leg_um: float
+    width_um: float
+    height_um: float
+
+    @property
+    def well_area_um2(self):
+        return self.width_um * self.height_um
+
+    @property
+    def well_perimeter_um(self):
+        return 2 * (self.width_um + self.height_um)
+
+
+def rhigh_length_um(ohms):
+    return (ohms - RHIGH_HEADS_OHM) / RHIGH_OHM_PER_UM
+
+
+def outline(r_segments, ra_segments, r_leg_um, ra_leg_um):
+    legs = r_segments + ra_segments
+    width = legs * LEG_PITCH_UM + 2 * WELL_ENCLOSURE_UM
+    height = max(r_leg_um, ra_leg_um) + 2 * HEAD_UM + 2 * WELL_ENCLOSURE_UM + TAP_ROW_UM
+    return width, height
+
+
+def block(r_ohm, ra_ohm):
+    """The near-square block for R and RA, with equal segment counts when RA = R.
+
+    RA gets as many legs as keeps its legs no longer than R's, so both share
+    one leg length where RA divides R evenly."""
+    best = None
+    for r_segments in range(MIN_SEGMENTS, 1025, 2):
+        ra_segments = max(MIN_SEGMENTS, math.ceil(r_segments * ra_ohm / r_ohm)) if ra_ohm > 0 else 0
+        r_leg = rhigh_length_um(r_ohm / r_segments)
+        ra_leg = rhigh_length_um(ra_ohm / ra_segments) if ra_segments else 0.0
+        if r_leg < 2 * LEG_WIDTH_UM:
+            break
+        width, height = outline(r_segments, ra_segments, r_leg, ra_leg)
+        aspect = max(width, height) / min(width, height)
+        if best is None or aspect < best[0]:
+            best = (aspect, Block(r_segments, ra_segments, r_leg, ra_leg, width, height))
+    return best[1]
