@@ -3,6 +3,7 @@ railclamp leakage: total rail leakage with TEST low, RFPAD at VSS then at VDD
 * leakage.sp : rail leakage split by path, settled from the operating point
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 * supply through 1 kOhm, currents read in the macro's pins

@@ -3,6 +3,7 @@ railclamp pulse: 1 A, 100 ns, 10 ns edges from a 50 Ohm line into the unpowered 
 * pulse.sp : rail voltage and trigger shares during the 1 A pulse
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 * 50 Ohm line charged to 54 V

@@ -3,6 +3,7 @@ railclamp ramp: supply ramp from 0 to vdd in 100 ns through 10 Ohm
 * ramp.sp : peak rail current and the tail 1 us after the ramp
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 vsup  sup 0 pwl(0 0 100n {vdd})

@@ -3,6 +3,7 @@ railclamp slow edge: 1 A pulse into the rail with 10 nF of domain decoupling
 * slowedge.sp : rail voltage when decoupling slows the pulse edge
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 * 10 nF on the domain slows the rail to 0.1 V/ns, so the array's Miller

@@ -3,6 +3,7 @@ railclamp surge: 1 A pulse on the powered rail, then the clamp must let go
 * surge.sp : rail current 1 us after a pulse on the powered rail
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 * supply behind 10 Ohm and 10 nH, so it takes little of the pulse

@@ -3,6 +3,7 @@ railclamp stiff surge: 1 A pulse, then a supply that sources 0.5 A through 0.1 O
 * surge_stiff.sp : release after a pulse on a stiff regulator
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 * A regulator that sinks none of the pulse but holds the rail through 0.1 Ohm

@@ -3,6 +3,7 @@ railclamp tester: TPAD reading in TEST mode against the well-bias current
 * tester.sp : tester reading, its share of the total and its tracking
 * ==============================================================================
 .include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
 
 vsup  sup 0 {vdd}

@@ -41,10 +41,14 @@ def _finite(*arrays):
 
 
 def gain(collector, base):
-    """Ic/Ib point by point; NaN where the base current is exactly zero."""
+    """Ic/Ib of the terminal currents, point by point.
+
+    Where the base current is zero or flows out of the base (collector-base
+    leakage at 125 C outgrows the injected base current) the ratio is no gain,
+    so those points are NaN and the tables leave them empty."""
     collector, base = _finite(collector, base)
     result = np.full(collector.shape, np.nan)
-    np.divide(collector, base, out=result, where=base != 0)
+    np.divide(collector, base, out=result, where=base > 0)
     return result
 
 

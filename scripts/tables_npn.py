@@ -41,6 +41,9 @@ TARGETS = np.array([scale * 10.0 ** exponent for exponent in range(-9, -2) for s
 # at 1.2 V, some 500 times the card's own collector leakage at 27 C, so it is lowered.
 GMIN = 1e-18
 
+NO_GAIN = "gain is Ic/Ib of the terminal currents, empty where Ib is zero or flows out of the base"
+REVERSED_COLLECTOR = "negative where Ic flows out of the collector (Vbc forward)"
+
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -128,8 +131,9 @@ def forward_rows(folders, library, temp):
         reach[nx, selft] = collector[-1]
         at_vbe = tables.interpolate(collector, vbe[start:stop], inside, log_x=True)
         at_base = tables.interpolate(collector, base, inside, log_x=True)
-        for target, volts, current in zip(inside, at_vbe, at_base):
-            rows.append((library, temp, nx, selft, target, volts, current, target / current))
+        ratio = tables.gain(inside, at_base)
+        for target, volts, current, value in zip(inside, at_vbe, at_base, ratio):
+            rows.append((library, temp, nx, selft, target, volts, current, value))
     return rows, reach
 
 
@@ -189,11 +193,11 @@ def main():
         ", ".join(dict.fromkeys(libraries)))
     for nx in EMITTERS:
         write_csv(options.out_dir / f"npn13g2_gummel_nx{nx}.csv",
-                  f"{source}; selft=0, gmin={GMIN:g}; currents into c and b, out of bn",
+                  f"{source}; selft=0, gmin={GMIN:g}; currents into c and b, out of bn; {NO_GAIN}, {REVERSED_COLLECTOR}",
                   ("library", "temp_c", "nx", "vbc_v", "vbe_v", "ic_a", "ib_a", "isub_a", "gain"),
                   ("%s", "%g", "%d", "%g", "%.3f", "%.4g", "%.4g", "%.4g", "%.4g"), gummel[nx])
     write_csv(options.out_dir / "npn13g2_forward.csv",
-              f"{source}; Vce={FORWARD_VCE:g} V, gmin={GMIN:g}; Vbe and Ib interpolated at each Ic",
+              f"{source}; Vce={FORWARD_VCE:g} V, gmin={GMIN:g}; Vbe and Ib interpolated at each Ic; {NO_GAIN}",
               ("library", "temp_c", "nx", "selft", "ic_a", "vbe_v", "ib_a", "gain"),
               ("%s", "%g", "%d", "%d", "%.3g", "%.4f", "%.4g", "%.4g"), forward)
     write_csv(options.out_dir / "npn13g2_leakage.csv",
@@ -221,8 +225,9 @@ def summary(gummel, forward, leakage, reach):
         for nx in EMITTERS:
             picked = {row[4]: row[7] for row in forward
                       if row[0] == library and row[1] == temp and row[2] == nx and row[3] == 0}
-            print(f"  {library:8s} {temp:4d} C  Nx = {nx}   1 nA: {picked.get(1e-9, float('nan')):6.1f}"
-                  f"   10 uA: {picked.get(1e-5, float('nan')):6.1f}   1 mA: {picked.get(1e-3, float('nan')):6.1f}")
+            cells = [f"{picked[current]:6.1f}" if current in picked and np.isfinite(picked[current]) else "  none"
+                     for current in (1e-9, 1e-5, 1e-3)]
+            print(f"  {library:8s} {temp:4d} C  Nx = {nx}   1 nA: {cells[0]}   10 uA: {cells[1]}   1 mA: {cells[2]}")
 
     print("Vbe at 10 mA, Vce = 1 V (selft = 0 / 1)")
     for library, temp in (("hbt_wcs", -40), ("hbt_typ", 27), ("hbt_bcs", 125)):

@@ -58,10 +58,11 @@ def test_gain_is_collector_over_base():
     assert tables.gain([1e-6, 2e-6], [1e-8, 4e-8]) == near([100, 50])
 
 
-def test_gain_keeps_sign_and_marks_zero_base():
-    result = tables.gain([1e-9, 1e-9], [-1e-11, 0.0])
-    assert result[0] == near(-100)
+def test_gain_empty_where_base_current_reverses_or_is_zero():
+    result = tables.gain([1e-9, 1e-9, 1e-9], [-1e-11, 0.0, 1e-11])
+    assert np.isnan(result[0])
     assert np.isnan(result[1])
+    assert result[2] == near(100)
 
 
 @pytest.mark.parametrize("collector, base", [([1e-6, 2e-6], [1e-8]), ([1e-6, np.nan], [1e-8, 1e-8]), ([], [])])
@@ -140,6 +141,31 @@ def test_forward_rows_from_case():
     assert first[5] == pytest.approx(0.025 * math.log(1e-9 / 1e-16), abs=1e-6)
     assert first[6] == near(1e-11, rel=0.03)
     assert all(row[7] == near(100, rel=0.03) for row in rows)
+
+
+def test_forward_rows_leave_no_gain_where_base_current_reverses():
+    npn = script("tables_npn")
+    rows, _ = npn.forward_rows({(4, 0): CASES / "tables_forward_reversed"}, "hbt_bcs", 125)
+    by_current = {row[4]: row for row in rows}
+
+    # The case's base current is (Ic - 0.5 nA) / 100 - 10 pA, so it flows out of the base below 1.5 nA.
+    assert by_current[1e-9][6] == near(-5e-12, rel=0.01)
+    assert np.isnan(by_current[1e-9][7])
+    assert by_current[2e-9][7] == near(400, rel=0.01)
+    assert by_current[1e-6][7] == near(1e-6 / (9.995e-9 - 1e-11), rel=0.01)
+
+
+def test_forward_table_writes_no_gain_as_empty_cell(tmp_path):
+    npn = script("tables_npn")
+    path = tmp_path / "forward.csv"
+    rows = [("hbt_bcs", 125, 4, 0, 1e-9, 0.2083, -4.866e-12, float("nan")),
+            ("hbt_bcs", 125, 4, 0, 1e-8, 0.3001, 5e-11, 200.0)]
+    npn.write_csv(path, npn.NO_GAIN, ("library", "temp_c", "nx", "selft", "ic_a", "vbe_v", "ib_a", "gain"),
+                  ("%s", "%g", "%d", "%d", "%.3g", "%.4f", "%.4g", "%.4g"), rows)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# ") and "empty where Ib is zero or flows out of the base" in lines[0]
+    assert lines[2] == "hbt_bcs,125,4,0,1e-09,0.2083,-4.866e-12,"
+    assert lines[3] == "hbt_bcs,125,4,0,1e-08,0.3001,5e-11,200"
 
 
 def test_leakage_rows_from_case():
