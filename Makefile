@@ -6,6 +6,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/railclamp.toml
 TYPICAL := typ_1p20V_27C
 VENV    := build/venv
+OUT     ?= .
 
 .PHONY: setup netlists tables map ramp-segments typical test signoff clean
 
@@ -26,19 +27,24 @@ $(VENV)/done: requirements.txt
 # Generated netlists
 # ------------------------------------------------------------------------------
 
+# OUT=build/rebuilt writes them beside the committed ones, for the sign-off's
+# comparison of committed and rebuilt views.
+
 netlists:
-	$(PYTHON) scripts/gen_main_array.py --out cells/main_array.spice
-	$(PYTHON) scripts/gen_clamp_core.py --out cells/clamp_core.spice
+	mkdir -p $(OUT)/cells
+	$(PYTHON) scripts/gen_main_array.py --out $(OUT)/cells/main_array.spice
+	$(PYTHON) scripts/gen_clamp_core.py --out $(OUT)/cells/clamp_core.spice
 
 # ------------------------------------------------------------------------------
 # Device tables and design map
 # ------------------------------------------------------------------------------
 
 tables:
-	$(PYTHON) scripts/tables_npn.py --out-dir tables
-	$(PYTHON) scripts/tables_res.py --out tables/resistors.csv
-	$(PYTHON) scripts/tables_pmos.py --out tables/pmos_hv.csv
-	$(PYTHON) scripts/tables_diodes.py --out tables/rf_diodes.csv --runs build/tables/rf_diodes
+	mkdir -p $(OUT)/tables
+	$(PYTHON) scripts/tables_npn.py --out-dir $(OUT)/tables
+	$(PYTHON) scripts/tables_res.py --out $(OUT)/tables/resistors.csv
+	$(PYTHON) scripts/tables_pmos.py --out $(OUT)/tables/pmos_hv.csv
+	$(PYTHON) scripts/tables_diodes.py --out $(OUT)/tables/rf_diodes.csv --runs build/tables/rf_diodes
 
 map: setup
 	$(VENV)/bin/python scripts/design_map.py --out map/design_map.csv --plot map/design_map.png --work build/map
