@@ -8,7 +8,7 @@ TYPICAL := typ_1p20V_27C
 VENV    := build/venv
 OUT     ?= .
 
-.PHONY: setup netlists tables map ramp-segments typical test signoff clean
+.PHONY: setup netlists tables map ramp-segments layout layout-plot typical test signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -53,6 +53,19 @@ ramp-segments:
 	$(PYTHON) scripts/ramp_segments.py --out map/ramp_segments.csv --work build/ramp_segments
 
 # ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The Nx = 4 unit comes from the kit's PCell through $PYTHON_EXE. The rail and
+# well includes go to $(OUT)/cells, the GDS always to build/layout.
+
+layout: setup
+	mkdir -p $(OUT)/cells
+	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells $(OUT)/cells
+
+layout-plot: setup
+	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells cells --plot doc/layout.png
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
@@ -65,6 +78,11 @@ test: setup
 
 signoff: setup netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# Run once before the corners are closed, not in CI.
+.PHONY: crossings
+crossings: setup netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/crossings.py --out crossings/crossings.csv --work build/crossings
 
 clean:
 	rm -rf build

@@ -30,9 +30,21 @@ xdut vdd vss test tpad rfpad railclamp
 .tran 100n 50u
 
 .control
-save i(vvdd) i(vrfp) i(vtpad) v(xdut.xcore.base) v(xdut.xcore.well)
-+ @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] @q.xdut.xcore.xstring.xq1.qnpn13g2[ib] @q.xdut.xcore.xstring.xq1.qnpn13g2[is]
+* The extraction names the top string device xstring_xq1, the schematic
+* xstring.xq1. Both are saved, and only the one that exists has data.
+save i(vvdd) i(vrfp) i(vtpad) v(xdut.xcore.base) v(xdut.xcore.well) @n.xdut.xtest.xp1.nsg13_hv_pmos[ids]
++ @q.xdut.xcore.xstring.xq1.qnpn13g2[ib] @q.xdut.xcore.xstring.xq1.qnpn13g2[is]
++ @q.xdut.xcore.xstring_xq1.qnpn13g2[ib] @q.xdut.xcore.xstring_xq1.qnpn13g2[is]
 run
+
+* top string device
+if length(@q.xdut.xcore.xstring_xq1.qnpn13g2[ib]) > 0
+  let top_ib = @q.xdut.xcore.xstring_xq1.qnpn13g2[ib]
+  let top_is = @q.xdut.xcore.xstring_xq1.qnpn13g2[is]
+else
+  let top_ib = @q.xdut.xcore.xstring.xq1.qnpn13g2[ib]
+  let top_is = @q.xdut.xcore.xstring.xq1.qnpn13g2[is]
+end
 
 * pin currents into the macro, two readings 10 us apart
 let idd = i(vvdd)
@@ -47,8 +59,8 @@ meas tran raw_vdd_rf_t2  find irf at=50u
 * paths with RFPAD at VSS: R is fed through P1 alone, less what P2 leaks to TPAD
 let i_r = @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] - i(vtpad)
 meas tran raw_path_r      find i_r at=15u
-meas tran raw_path_anode  find @q.xdut.xcore.xstring.xq1.qnpn13g2[ib] at=15u
-meas tran raw_path_topsub find @q.xdut.xcore.xstring.xq1.qnpn13g2[is] at=15u
+meas tran raw_path_anode  find top_ib at=15u
+meas tran raw_path_topsub find top_is at=15u
 meas tran base_v find v(xdut.xcore.base) at=15u
 meas tran well_v find v(xdut.xcore.well) at=15u
 .endc

@@ -5,6 +5,7 @@ railclamp slow edge: 1 A pulse into the rail with 10 nF of domain decoupling
 .include ../cells/clamp_core.spice
 .include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
+.include ../cells/clamp_rails.spice
 
 * 10 nF on the domain slows the rail to 0.1 V/ns, so the array's Miller
 * current no longer helps and the rail must be caught by the array itself.
@@ -12,8 +13,10 @@ vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
 rline line pin 50
 cdec  pin 0 10n
 
-vvdd  pin vdd 0
-vvss  vss 0 0
+* drawn rail resistance between the pins and the macro
+vvdd   pin    vddpin 0
+vvss   vsspin 0      0
+xrails vddpin vdd vsspin vss clamp_rails
 
 rtest  test  0 100k
 rtpad  tpad  0 1g

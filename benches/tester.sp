@@ -26,6 +26,7 @@ xdut vdd vss test tpad rfpad railclamp
 
 .control
 save i(vvdd) i(vtpad) @n.xdut.xtest.xp1.nsg13_hv_pmos[ids]
++ @q.xdut.xcore.xstring.xq1.qnpn13g2[ib] @q.xdut.xcore.xstring_xq1.qnpn13g2[ib]
 
 * string as drawn; P2 leaks out of TPAD while TEST is low, so it is added back
 run
@@ -37,13 +38,16 @@ meas tran raw_cold_total_t2 find i(vvdd) at=15u
 meas tran raw_cold_tpad_t1  find i(vtpad) at=40u
 meas tran raw_cold_tpad_t2  find i(vtpad) at=50u
 
-* string devices 10 K hotter
-alter @q.xdut.xcore.xstring.xq1.qnpn13g2[dtemp] = 10
-alter @q.xdut.xcore.xstring.xq2.qnpn13g2[dtemp] = 10
-alter @q.xdut.xcore.xstring.xq3.qnpn13g2[dtemp] = 10
-alter @q.xdut.xcore.xstring.xq4.qnpn13g2[dtemp] = 10
-alter @q.xdut.xcore.xstring.xq5.qnpn13g2[dtemp] = 10
-alter @q.xdut.xcore.xstring.xq6.qnpn13g2[dtemp] = 10
+* string devices 10 K hotter, named xstring_xqN in the extraction and
+* xstring.xqN in the schematic
+if length(@q.xdut.xcore.xstring_xq1.qnpn13g2[ib]) > 0
+  set string = xstring_xq
+else
+  set string = xstring.xq
+end
+foreach device 1 2 3 4 5 6
+  alter @q.xdut.xcore.{$string}{$device}.qnpn13g2[dtemp] = 10
+end
 run
 let well = @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] + i(vtpad)
 meas tran raw_hot_well_t1  find well at=5u

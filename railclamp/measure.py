@@ -3,9 +3,10 @@
 # ==============================================================================
 """Figures that need more than one ngspice measure.
 
-A bench deck prints its raw readings as 'raw_NAME = value'. The functions here
-read them back from the run log, refuse anything missing, garbled or unsettled,
-and print the figures that signoff judges as 'name = value'."""
+A bench deck prints its raw readings as 'raw_NAME = value', or writes a table
+with wrdata. The functions here read them back from the run folder, refuse
+anything missing, garbled or unsettled, and print the figures that signoff
+judges as 'name = value'."""
 
 import math
 import re
@@ -92,17 +93,131 @@ def tester(values):
     return figures
 
 
-BENCHES = {"leakage": leakage, "tester": tester}
+# ------------------------------------------------------------------------------
+# Array units during the pulse
+# ------------------------------------------------------------------------------
+UNIT_CURRENT = re.compile(r"^@q\.\S*\.xu(\d+)\.qnpn13g2\[ic\]$")
+UNIT_THERMAL = re.compile(r"^(?:v\()?\S*\.xu(\d+)\.t\)?$")
+AMBIENT = ("v(ambient)", "ambient")
+FLAT_FROM = 60e-9
+FLAT_TO = 100e-9
+HOT_AT = 110e-9
+
+
+def wrdata_table(text):
+    """Column names and columns of a wrdata file written with wr_vecnames and
+    wr_singlescale; time is the first column and must not run backwards."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError("the table has fewer than two rows")
+    names = lines[0].split()
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError("the table's header is not time and unique vector names")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"line {number} has {len(fields)} values for {len(names)} names")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"line {number} holds a value that is not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"line {number} holds a value that is not finite")
+        rows.append(row)
+    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    time = columns["time"]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError("time runs backwards")
+    return columns
+
+
+def at_time(time, values, moment):
+    """Linear interpolation of a column at one moment inside the run."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:.3g} s lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            start, end = time[index - 1], time[index]
+            if end == start:
+                return values[index]
+            weight = (moment - start) / (end - start)
+            return values[index - 1] + weight * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window_mean(time, values, start, end):
+    """Time average between two moments by the trapezoid rule."""
+    points = [(start, at_time(time, values, start))]
+    points += [(moment, value) for moment, value in zip(time, values) if start < moment < end]
+    points.append((end, at_time(time, values, end)))
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:]))
+    return area / (end - start)
+
+
+def unit_columns(columns, pattern):
+    found = {}
+    for name in columns:
+        match = pattern.match(name)
+        if match:
+            found[int(match[1])] = columns[name]
+    return found
+
+
+def pulse(columns):
+    """Largest unit current over the mean of all units on the flat top, and the
+    hottest junction at the end of it with its rise over the mean rise. The
+    kit's area mismatch scales a unit's current and its heat path alike, so a
+    unit that only has more area is no hotter; one that hogs is."""
+    currents = unit_columns(columns, UNIT_CURRENT)
+    thermal = unit_columns(columns, UNIT_THERMAL)
+    if len(currents) < 2:
+        raise MeasureError("fewer than two unit collector currents")
+    if set(currents) != set(thermal):
+        raise MeasureError("the units with a collector current and with a thermal node differ")
+    ambient = next((columns[name] for name in AMBIENT if name in columns), None)
+    if ambient is None:
+        raise MeasureError("missing the ambient temperature")
+    time = columns["time"]
+
+    flat = {unit: window_mean(time, column, FLAT_FROM, FLAT_TO) for unit, column in currents.items()}
+    mean = sum(flat.values()) / len(flat)
+    if mean <= 0:
+        raise MeasureError("the units carry no collector current on the flat top")
+    hog = max(flat, key=flat.get)
+    low = min(flat, key=flat.get)
+
+    rise = {unit: at_time(time, column, HOT_AT) for unit, column in thermal.items()}
+    mean_rise = sum(rise.values()) / len(rise)
+    if mean_rise <= 0:
+        raise MeasureError("the units did not heat during the pulse")
+    hot = max(rise, key=rise.get)
+    return {
+        "unit_share": flat[hog] / mean,
+        "unit_share_low": flat[low] / mean,
+        "unit_hog": hog,
+        "unit_mean_ma": mean * 1e3,
+        "unit_tj_hot_c": at_time(time, ambient, HOT_AT) + rise[hot],
+        "unit_rise_share": rise[hot] / mean_rise,
+        "unit_hot": hot,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+BENCHES = {"leakage": leakage, "tester": tester, "pulse": pulse}
+READERS = {"leakage": raw_values, "tester": raw_values, "pulse": wrdata_table}
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 2 or argv[0] not in BENCHES:
-        print("usage: python3 -m railclamp.measure {" + ",".join(BENCHES) + "} RUN_LOG", file=sys.stderr)
+        print("usage: python3 -m railclamp.measure {" + ",".join(BENCHES) + "} FILE", file=sys.stderr)
         return 2
     path = Path(argv[1])
     try:
-        figures = BENCHES[argv[0]](raw_values(path.read_text()))
+        figures = BENCHES[argv[0]](READERS[argv[0]](path.read_text()))
     except (OSError, UnicodeDecodeError, MeasureError) as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1

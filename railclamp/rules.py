@@ -289,17 +289,64 @@ def well_tap_faults(layout, net="VDD"):
 # Command bench
 # ------------------------------------------------------------------------------
 
+# ------------------------------------------------------------------------------
+# Resistor bodies in the extracted netlist
+# ------------------------------------------------------------------------------
+# The drawn tap proves a contact to the well, the extraction proves that it
+# reaches VDD: every rhigh body of the cell must be on VDD.
+
+def body_faults(text, cell, model="rhigh", body="VDD"):
+    inside = False
+    found = 0
+    faults = 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise LayoutError("a .subckt line names no cell")
+            inside = words[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or not keyword.startswith("x"):
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) < 2 or nodes[-1].lower() != model:
+            continue
+        if len(nodes) != 4:
+            raise LayoutError(f"{model} instance {words[0]} has {len(nodes) - 1} nodes, not 3")
+        found += 1
+        if nodes[2] != body:
+            faults += 1
+    if not found:
+        raise LayoutError(f"no {model} instance in cell {cell} of the netlist")
+    return faults
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count LU.b, wide-line spacing and well-tap faults on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist", help="the cell's extracted netlist, whose rhigh bodies must be on VDD")
     arguments = parser.parse_args(argv)
     try:
         layout = read(arguments.gds, arguments.cell)
+        taps = well_tap_faults(layout)
+        if arguments.netlist:
+            path = Path(arguments.netlist)
+            if not arguments.cell:
+                raise LayoutError("a netlist is read only for a named cell")
+            if not path.is_file():
+                raise LayoutError(f"no netlist at {path}")
+            taps += body_faults(path.read_text(errors="replace"), arguments.cell)
         figures = {
             "lu_b_faults": latchup_faults(layout),
             "wide_space_faults": wide_line_faults(layout),
-            "well_tap_faults": well_tap_faults(layout),
+            "well_tap_faults": taps,
         }
     except LayoutError as error:
         print(f"rules: {error}", file=sys.stderr)

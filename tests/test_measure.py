@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_measure.py : leakage and tester figures from raw readings
+# test_measure.py : leakage, tester and pulse figures from bench output
 # ==============================================================================
 
 import locale
@@ -166,6 +166,100 @@ def test_tester_refuses_missing_reading(name):
 
 
 # ------------------------------------------------------------------------------
+# Array units during the pulse
+# ------------------------------------------------------------------------------
+# measure_pulse_complete: unit 2 ramps from 8 to 14 mA over the flat top and
+# averages 10.25 mA; at 110 ns unit 2 is hottest, unit 3 at 100 ns, unit 1 at 120 ns.
+PULSE_MEAN_MA = (10.0 + 10.25 + 16.0) / 3
+
+
+def unit_table(flat, rise=None, ambient=27.0):
+    """wrdata text of units with a steady collector current (A) and thermal rise (K)."""
+    rise = rise or [50.0] * len(flat)
+    names = ["time", "v(ambient)"]
+    for unit in range(1, len(flat) + 1):
+        names += [f"@q.xdut.xcore.xarray.xu{unit:03d}.qnpn13g2[ic]", f"xdut.xcore.xarray.xu{unit:03d}.t"]
+    lines = [" ".join(names)]
+    for moment in (0.0, 40e-9, 80e-9, 120e-9, 200e-9):
+        row = [moment, ambient]
+        for current, heat in zip(flat, rise):
+            row += [current, heat]
+        lines.append(" ".join(f"{value:.9e}" for value in row))
+    return "\n".join(lines) + "\n"
+
+
+def pulse_of(text):
+    return measure.pulse(measure.wrdata_table(text))
+
+
+def test_pulse_known_answer():
+    figures = pulse_of((CASES / "measure_pulse_complete.txt").read_text())
+    assert figures["unit_mean_ma"] == near(PULSE_MEAN_MA)
+    assert figures["unit_share"] == near(16.0 / PULSE_MEAN_MA)
+    assert figures["unit_share_low"] == near(10.0 / PULSE_MEAN_MA)
+    assert figures["unit_hog"] == 3
+    assert figures["unit_tj_hot_c"] == near(197.0)
+    assert figures["unit_rise_share"] == near(72.0 / 71.0)
+    assert figures["unit_hot"] == 2
+
+
+def test_window_mean_and_interpolation():
+    time = [0.0, 60e-9, 70e-9, 100e-9, 120e-9]
+    values = [50.0, 8.0, 8.0, 14.0, 50.0]
+    assert measure.window_mean(time, values, 60e-9, 100e-9) == near(10.25)
+    assert measure.window_mean(time, values, 65e-9, 85e-9) == near(9.125)
+    assert measure.at_time(time, values, 110e-9) == near(32.0)
+    with pytest.raises(MeasureError):
+        measure.at_time(time, values, 130e-9)
+
+
+@pytest.mark.parametrize("hog", [0, 95])
+def test_pulse_finds_hog_at_either_end(hog):
+    flat = [0.010] * 96
+    flat[hog] = 0.013
+    rise = [60.0] * 96
+    rise[95 - hog] = 75.0
+    figures = pulse_of(unit_table(flat, rise, ambient=125.0))
+    mean = (95 * 0.010 + 0.013) / 96
+    assert figures["unit_share"] == near(0.013 / mean)
+    assert figures["unit_share_low"] == near(0.010 / mean)
+    assert figures["unit_hog"] == hog + 1
+    assert figures["unit_tj_hot_c"] == near(200.0)
+    assert figures["unit_rise_share"] == near(75.0 / ((95 * 60.0 + 75.0) / 96))
+    assert figures["unit_hot"] == 96 - hog
+
+
+@pytest.mark.parametrize("flat", [[0.012, 0.008], [0.008, 0.012]])
+def test_pulse_share_in_both_orders(flat):
+    figures = pulse_of(unit_table(flat))
+    assert figures["unit_share"] == near(1.2)
+    assert figures["unit_share_low"] == near(0.8)
+    assert figures["unit_hog"] == flat.index(0.012) + 1
+
+
+def test_pulse_ambient_enters_junction_temperature():
+    figures = pulse_of(unit_table([0.010, 0.010], [40.0, 45.0], ambient=-40.0))
+    assert figures["unit_tj_hot_c"] == near(5.0)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    unit_table([0.010]),
+    unit_table([-0.010, -0.010]),
+    unit_table([0.010, 0.010], [0.0, 0.0]),
+    unit_table([0.010, 0.010]).replace("v(ambient)", "v(other)"),
+    unit_table([0.010, 0.010]).replace("xu002.t", "xu003.t"),
+    unit_table([0.010, 0.010]).replace("time", "v-sweep"),
+    unit_table([0.010, 0.010]).replace("8.000000000e-08", "nan", 1),
+    unit_table([0.010, 0.010]).replace("8.000000000e-08", "3.000000000e-08", 1),
+    "\n".join(unit_table([0.010, 0.010]).splitlines()[:3]) + "\n",
+])
+def test_pulse_refuses_bad_table(text):
+    with pytest.raises(MeasureError):
+        pulse_of(text)
+
+
+# ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 def printed(text):
@@ -205,7 +299,25 @@ def test_main_fails_quietly_on_bad_log(capsys, bench, name):
     assert output.err.startswith(f"measure {bench}: ")
 
 
-@pytest.mark.parametrize("argv", [[], ["leakage"], ["pulse", "run.log"], ["leakage", "run.log", "extra"]])
+def test_main_prints_pulse_figures(capsys):
+    assert measure.main(["pulse", str(CASES / "measure_pulse_complete.txt")]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["unit_share"] == near(16.0 / PULSE_MEAN_MA, rel=1e-5)
+    assert figures["unit_tj_hot_c"] == near(197.0)
+
+
+@pytest.mark.parametrize("name", [
+    "measure_pulse_garbled.txt", "measure_pulse_truncated.txt", "measure_pulse_no_thermal.txt",
+    "measure_pulse_no_such_file.txt", "measure_leakage_rfvdd.log",
+])
+def test_main_fails_quietly_on_bad_pulse_table(capsys, name):
+    assert measure.main(["pulse", str(CASES / name)]) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith("measure pulse: ")
+
+
+@pytest.mark.parametrize("argv", [[], ["leakage"], ["surge", "run.log"], ["leakage", "run.log", "extra"]])
 def test_main_usage_errors(capsys, argv):
     assert measure.main(argv) == 2
     assert capsys.readouterr().out == ""
@@ -215,12 +327,16 @@ def test_main_usage_errors(capsys, argv):
     ("tester", "measure_tester_complete.log", 0),
     ("leakage", "measure_leakage_missing.log", 1),
     ("leakage", "measure_leakage_binary.log", 1),
+    ("pulse", "measure_pulse_complete.txt", 0),
+    ("pulse", "measure_pulse_garbled.txt", 1),
+    ("pulse", "measure_pulse_no_such_file.txt", 1),
 ])
 def test_module_exit_status(bench, name, code):
     done = subprocess.run([sys.executable, "-m", "railclamp.measure", bench, str(CASES / name)], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == code
-    assert ("reading_ratio = 0.95\n" in done.stdout) if code == 0 else (done.stdout == "")
+    expected = {"tester": "reading_ratio = 0.95\n", "pulse": "unit_hog = 3\n"}[bench] if code == 0 else ""
+    assert (expected in done.stdout) if code == 0 else (done.stdout == "")
 
 
 # A byte that is not UTF-8 must end as a refused input, not a traceback.

@@ -242,3 +242,56 @@ def test_command_prints_three_counts(tmp_path, capsys):
     assert "lu_b_faults = 0" in printed
     assert "wide_space_faults = 1" in printed
     assert "well_tap_faults = 0" in printed
+
+
+# ------------------------------------------------------------------------------
+# Resistor bodies in the netlist
+# ------------------------------------------------------------------------------
+
+NETLIST = """* extracted
+.subckt other A B
+X9 A B VSS rhigh l=10u w=0.5u
+.ends other
+.subckt clamp_core VDD RTOP VSS
+X0 RTOP n1 VDD rhigh l=110u w=0.5u
+X1 n1 WELL {body} rhigh l=110u w=0.5u
+X2 BASE VSS VSS rppd l=78.5u w=0.5u
+.ends clamp_core
+"""
+
+
+def test_bodies_on_vdd_pass():
+    assert rules.body_faults(NETLIST.format(body="VDD"), "clamp_core") == 0
+
+
+def test_body_on_vss_counts_once_and_other_cells_are_ignored():
+    assert rules.body_faults(NETLIST.format(body="VSS"), "clamp_core") == 1
+
+
+def test_body_check_in_either_order():
+    swapped = NETLIST.format(body="VDD").replace("X0 RTOP n1 VDD", "X0 RTOP n1 VSS")
+    assert rules.body_faults(swapped, "clamp_core") == 1
+
+
+def test_netlist_without_the_cell_or_its_resistors_fails():
+    with pytest.raises(rules.LayoutError):
+        rules.body_faults(NETLIST.format(body="VDD"), "nocell")
+    with pytest.raises(rules.LayoutError):
+        rules.body_faults(".subckt clamp_core VDD RTOP VSS\nX2 BASE VSS VSS rppd l=1u w=0.5u\n.ends\n", "clamp_core")
+
+
+def test_garbled_resistor_line_fails():
+    with pytest.raises(rules.LayoutError):
+        rules.body_faults(".subckt clamp_core VDD RTOP VSS\nX0 RTOP rhigh l=1u\n.ends\n", "clamp_core")
+
+
+def test_command_adds_body_faults_to_the_tap_count(tmp_path, capsys):
+    library = gdstk.Library()
+    cell = gdstk.Cell("clamp_core")
+    box(cell, "Metal1", 0, 0, 0.5, 2)
+    library.add(cell)
+    library.write_gds(str(tmp_path / "core.gds"))
+    (tmp_path / "core.spice").write_text(NETLIST.format(body="VSS"))
+    assert rules.main([str(tmp_path / "core.gds"), "--cell", "clamp_core", "--netlist", str(tmp_path / "core.spice")]) == 0
+    assert "well_tap_faults = 1" in capsys.readouterr().out.split("\n")
+    assert rules.main([str(tmp_path / "core.gds"), "--cell", "clamp_core", "--netlist", str(tmp_path / "none.spice")]) == 1

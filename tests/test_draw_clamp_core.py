@@ -1,0 +1,193 @@
+# ==============================================================================
+# test_draw_clamp_core.py : rail arithmetic, well include and determinism
+# ==============================================================================
+
+import os
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from scripts import draw_clamp_core as draw  # noqa: E402
+from scripts.resistor_block import block  # noqa: E402
+
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / draw.KIT_CELLS
+HAS_KIT = KIT.is_file() and shutil.which(os.environ.get("PYTHON_EXE", "")) is not None
+
+
+# ------------------------------------------------------------------------------
+# Line drops
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_line_drops_two_taps_in_either_order(order):
+    # 1 Ohm/um, taps of 1 A at 1 and 2 um: 2 A over the first um, 1 A over the second
+    positions, currents = [1.0, 2.0], [1.0, 1.0]
+    drops = draw.line_drops([positions[i] for i in order], [currents[i] for i in order], 1.0)
+    expected = [2.0, 3.0]
+    assert drops == pytest.approx([expected[i] for i in order])
+
+
+def test_line_drops_unequal_currents_and_far_feed():
+    # fed from 10 um: the tap at 8 um carries both, 3 A over 2 um, then 1 A over 4 um
+    drops = draw.line_drops([4.0, 8.0], [1.0, 2.0], 0.5, feed=10.0)
+    assert drops == pytest.approx([0.5 * (3 * 2 + 1 * 4), 0.5 * 3 * 2])
+
+
+def test_line_drops_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        draw.line_drops([1.0, 2.0], [1.0], 1.0)
+    with pytest.raises(ValueError):
+        draw.line_drops([1.0], [-1.0], 1.0)
+    with pytest.raises(ValueError):
+        draw.line_drops([1.0], [1.0], 0.0)
+
+
+def test_parallel_top_metals():
+    # 1 um of TopMetal1 (0.018) beside 1 um of TopMetal2 (0.011)
+    assert draw.parallel_sheet(1.0, draw.TOP_METALS) == pytest.approx(0.018 * 0.011 / 0.029)
+    assert draw.parallel_sheet(2.0, draw.TOP_METALS) == pytest.approx(0.018 * 0.011 / 0.029 / 2)
+
+
+def test_stack_counts_each_cut_level():
+    stack = draw.Stack({"Via1": 9, "TopVia1": 2, "TopVia2": 2})
+    assert stack.ohms() == pytest.approx(9.0 / 9 + 2.2 / 2 + 1.1 / 2)
+
+
+def test_array_rows_keep_the_wider_via_space():
+    # 1.6 um of room: four cuts at 0.22 um, three at the array's 0.29 um
+    assert len(draw.cut_rows(0.0, 1.7, "Via1", 0.05)) == 4
+    assert len(draw.cut_rows(0.0, 1.7, "Via1", 0.05, rows=True)) == 3
+
+
+# ------------------------------------------------------------------------------
+# Rail resistance
+# ------------------------------------------------------------------------------
+
+class SmallPlan:
+    """One active row of two units, one stripe each way, stacks of 1 and 2 Ohm."""
+
+    vdd_stripes = [draw.Stripe(0.0, 1.0, (1,))]
+    vss_stripes = [draw.Stripe(-1.0, 0.0, (1,))]
+    vdd_pin_y = 10.5
+    vss_pin_y = -20.5
+    vdd_bus = (100.0, 115.0)
+    vss_bus = (-15.0, 0.0)
+
+    def active_rows(self):
+        return [1]
+
+    def active_columns(self):
+        middle = (draw.EMITTER_STRAP[0] + draw.EMITTER_STRAP[2]) / 2
+        return [20.0 - middle, 60.0 - middle]
+
+    def vdd_stack(self):
+        return draw.Stack({"Via1": 9})
+
+    def vss_stack(self):
+        return draw.Stack({"Via1": 4.5})
+
+
+def test_rail_resistance_known_answer():
+    rails = draw.rail_resistance(SmallPlan())
+    bus = draw.parallel_sheet(draw.BUS_WIDTH, draw.TOP_METALS)
+    stripe = draw.parallel_sheet(1.0, draw.TOP_METALS)
+
+    # VDD: 1 A down 10 um of bus, then from the right bus at 100 um the unit
+    # at 60 um sees 1 A over 40 um and the one at 20 um another 0.5 A over 40 um
+    vdd = {20: bus * 10 + stripe * (1.0 * 40 + 0.5 * 40) + 0.5 * 1.0,
+           60: bus * 10 + stripe * (1.0 * 40) + 0.5 * 1.0}
+    # VSS: 1 A up 20 um of bus, then from the left bus at 0 um
+    vss = {20: bus * 20 + stripe * (1.0 * 20) + 0.5 * 2.0,
+           60: bus * 20 + stripe * (1.0 * 20 + 0.5 * 40) + 0.5 * 2.0}
+    vdd_units, vss_units = list(vdd.values()), list(vss.values())
+    assert rails.vdd_ohm == pytest.approx(sum(vdd_units) / 2)
+    assert rails.vss_ohm == pytest.approx(sum(vss_units) / 2)
+    totals = [vdd[20] + vss[20], vdd[60] + vss[60]]
+    assert rails.spread_ohm == pytest.approx(max(totals) - min(totals))
+
+
+def test_drawn_rails_meet_the_budget_with_margin():
+    rails = draw.rail_resistance(draw.Plan())
+    assert 0.02 < rails.total_ohm < 0.15
+    assert rails.vdd_ohm > 0 and rails.vss_ohm > 0
+
+
+def test_over_budget_rails_stop_the_script(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw, "BUS_WIDTH", 0.05)
+    assert draw.main(["--includes-only", "--cells", str(tmp_path)]) == 1
+    assert not (tmp_path / "clamp_rails.spice").exists()
+
+
+# ------------------------------------------------------------------------------
+# Includes
+# ------------------------------------------------------------------------------
+
+def junction(text):
+    found = re.search(r"^xw VDD VSS ddnwpsub ab=(\S+) pb=(\S+)$", text, re.M)
+    assert found, "no ddnwpsub line"
+    return float(found.group(1)), float(found.group(2))
+
+
+def test_well_include_has_the_block_outline():
+    outline = block(draw.DESIGN_R_OHM, draw.DESIGN_RA_OHM)
+    area, perimeter = junction(draw.well_netlist(draw.Plan()))
+    assert area == pytest.approx(outline.width_um * outline.height_um * 1e-12, rel=1e-6)
+    assert perimeter == pytest.approx(2 * (outline.width_um + outline.height_um) * 1e-6, rel=1e-6)
+    # 114 by 115.595 um: a swapped unit or a half perimeter would be far off
+    assert area == pytest.approx(1.3178e-8, rel=1e-3)
+    assert perimeter == pytest.approx(4.5919e-4, rel=1e-3)
+
+
+def test_includes_are_deterministic_and_committed(tmp_path):
+    first, second = tmp_path / "first", tmp_path / "second"
+    for folder in (first, second):
+        assert draw.main(["--includes-only", "--cells", str(folder)]) == 0
+    for name in ("clamp_rails.spice", "clamp_well.spice"):
+        built = (first / name).read_text()
+        assert built == (second / name).read_text()
+        assert built == (ROOT / "cells" / name).read_text()
+        assert built.startswith("* Generated by scripts/draw_clamp_core.py")
+
+
+def test_rails_include_holds_both_rails():
+    text = draw.rails_netlist(draw.Plan())
+    values = dict(re.findall(r"^(xrvdd|xrvss) .* R=(\S+)$", text, re.M))
+    rails = draw.rail_resistance(draw.Plan())
+    assert float(values["xrvdd"]) == pytest.approx(rails.vdd_ohm, abs=1e-4)
+    assert float(values["xrvss"]) == pytest.approx(rails.vss_ohm, abs=1e-4)
+    assert ".subckt clamp_rails VDDPIN VDD VSSPIN VSS" in text
+
+
+# ------------------------------------------------------------------------------
+# Drawn layout (kit present)
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(not HAS_KIT, reason="needs the IHP kit and $PYTHON_EXE")
+def test_drawn_well_matches_the_include_and_gds_repeats(tmp_path):
+    gdstk = pytest.importorskip("gdstk")
+    from railclamp import rules
+
+    paths = [tmp_path / "first.gds", tmp_path / "second.gds"]
+    for path in paths:
+        assert draw.main(["--out", str(path), "--cells", str(tmp_path)]) == 0
+    assert paths[0].read_bytes() == paths[1].read_bytes()
+
+    library = gdstk.read_gds(str(paths[0]))
+    top = next(cell for cell in library.top_level() if cell.name == "clamp_core")
+    wells = top.get_polygons(layer=31, datatype=0)
+    assert len(wells) == 1
+    (x0, y0), (x1, y1) = wells[0].bounding_box()
+    area, perimeter = junction((tmp_path / "clamp_well.spice").read_text())
+    assert wells[0].area() * 1e-12 == pytest.approx(area, rel=1e-6)
+    assert 2 * ((x1 - x0) + (y1 - y0)) * 1e-6 == pytest.approx(perimeter, rel=1e-6)
+
+    layout = rules.read(paths[0], "clamp_core")
+    assert rules.latchup_faults(layout) == 0
+    assert rules.wide_line_faults(layout) == 0
+    assert rules.well_tap_faults(layout) == 0

@@ -5,36 +5,65 @@
 The cards of the 2 kV ESD cells carry a series resistance of 289.6 Ohm (pad to VDD)
 and 200 Ohm (VSS to pad) per unit area, which is 8.3 Ohm and 5.7 Ohm for the 35 um2
 cells. At 1 A the DC forward drop is therefore 9.35 V and 6.86 V at 27 C, not the
-1 to 2 V of a junction. On a positive pulse the pad rises about 12 V above VSS,
-which is past the 11.3 V reverse breakdown of the VSS diode. Part of the pulse then
-returns through the VSS pin instead of the VDD pin.
+1 to 2 V of a junction. On a positive pulse the pad rises about 11.5 V above VSS,
+which is at the 11.3 V reverse breakdown of the VSS diode, so part of the pulse can
+return through VSS without crossing the rail clamp.
 
-The share that returns through VDD depends on how far VDD itself rises, since the
-rail clamp is not in the rfpulse testbench. The cases below were simulated at the
-typical corner with the pulse forced through 1.5 kOhm.
-
-| pulse | supply | VDD peak | pad above VDD | share through VDD |
-|---|---|---|---|---|
-| 1.0 A | 2 Ohm, 10 nH | 3.8 V | 8.98 V | 0.965 |
-| 1.33 A (2 kV HBM peak) | 2 Ohm, 10 nH | 4.1 V | 10.0 V | 0.825 |
-| 1.0 A | 10 Ohm, 10 nH | 7.7 V | 6.36 V | 0.663 |
-
-With a 10 Ohm supply the testbench measures its own supply rather than the diodes.
-The negative pulse returns through VSS in full in every case, since the pad then
-sits 6.8 to 8.7 V below VSS and the VDD diode breaks down only at 11.8 V.
+The first rfpulse testbench stood a 2 Ohm, 10 nH supply in for the rail clamp. The
+current forced into RFPAD therefore never met the macro's own clamp, and the pad
+voltage and return shares were those of a supply that the chip does not have. With
+a 10 Ohm supply VDD rose near 8 V and only 0.66 of the pulse crossed the VDD diode.
 
 ## 2. Fix
 
-The testbench forces 1 A for 100 ns with 10 ns edges, which is the event at which
-the specification holds the rail. The supply is 2 Ohm and 10 nH, so VDD peaks at
-3.7 to 4.0 V, within the 4.0 V that the rail may reach at 1 A. The figures are listed below.
+Two testbenches now hold the whole railclamp (core, well junction, test path and RF
+diodes), one copy for each polarity, and each copy sits behind the drawn rail
+resistance of clamp_rails. The pulse is 1 A for 100 ns with 10 ns edges, forced
+from 1.5 kV through 1.5 kOhm. The cases are listed below.
 
-| corner | pad above VDD | pad below VSS | share through VDD | share through VSS |
+| bench | VDD | pulses |
+|---|---|---|
+| rfpulse | no outside connection, held by the macro alone | +1 A and -1 A |
+| rfpulse_powered | {vdd} behind 10 Ohm and 10 nH | +1 A and -1 A |
+
+The shares are charges over the whole 300 ns run, taken from the pad diodes' own
+currents, so displacement currents cancel. On the unpowered chip the VDD pin carries
+nothing, and the share through VDD is the charge that crosses the VDD diode onto the
+rail and down the clamp.
+
+All four cases were first one deck. At fast_1p32V_125C it stopped with a time step
+too small at 10.18 ns in the powered positive case, and the error voided every
+figure of the deck. Each pair alone converges with the same options, so the powered
+chip has its own deck. The unpowered deck takes about 45 s of one core and the
+powered one about 12 s.
+
+## 3. Results
+
+The figures below are from `signoff sim signoff/railclamp.toml rfpulse
+rfpulse_powered --corner NAME --samples 0` on the schematic, with 0.075 Ohm in each
+rail from clamp_rails and no wire loads in the core.
+
+| figure | typ_1p20V_27C | fast_1p32V_125C | slow_1p08V_m40C | limit |
 |---|---|---|---|---|
-| typ_1p20V_27C | 8.98 V | 6.84 V | 0.965 | 1.000 |
-| slow_1p08V_m40C | 8.99 V | 6.86 V | 0.963 | 1.000 |
-| fast_1p32V_125C | 9.11 V | 6.80 V | 0.985 | 1.000 |
+| pad above VDD, unpowered | 9.29 V | 9.24 V | 9.31 V | 10 V |
+| pad below VSS, unpowered | 6.84 V | 6.80 V | 6.86 V | 7.5 V |
+| VDD peak, unpowered | 2.24 V | 2.07 V | 2.36 V | 4.0 V |
+| pad above VSS, unpowered | 11.49 V | 11.25 V | 11.63 V | |
+| share through the VDD diode, unpowered | 1.000 | 1.000 | 0.9997 | 0.9 |
+| share through the VSS diode, unpowered | 1.000 | 1.000 | 1.000 | 0.99 |
+| pad above VDD, powered | 9.29 V | 9.24 V | 9.32 V | 10 V |
+| pad below VSS, powered | 6.84 V | 6.80 V | 6.86 V | 7.5 V |
+| VDD peak, powered | 3.01 V | 2.72 V | 3.18 V | 4.0 V |
+| share through the VDD diode, powered | 1.000 | 1.000 | 0.99995 | 0.9 |
+| share through the VSS diode, powered | 1.000 | 1.000 | 1.000 | 0.99 |
+| share leaving by the VDD pin, powered | 0.104 | 0.074 | 0.128 | |
 
-A receiver on RFPAD sees these voltages in full. The cell choice cannot lower them
+Every row is met at the three project corners. The pad rises 11.2 to 11.6 V above
+VSS on the positive pulse, at the VSS diode's breakdown voltage, and that diode
+takes at most 0.03% of the charge (slow corner). The powered chip's VDD peaks 0.65
+to 0.8 V higher than the unpowered one, still 0.8 V under the rail limit. The cause
+of that difference was not traced in these runs.
+
+A receiver on RFPAD sees the pad voltages in full. The cell choice cannot lower them
 within the capacitance and leakage shares, so any thin-oxide gate on the pad needs
 protection of its own.
