@@ -5,6 +5,7 @@ railclamp surge: 1 A pulse on the powered rail, then the clamp must let go
 .include ../cells/clamp_core.spice
 .include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
+.include ../cells/clamp_rails.spice
 
 * supply behind 10 Ohm and 10 nH, so it takes little of the pulse
 vsup  sup 0 {vdd}
@@ -16,8 +17,10 @@ lsup  sup_l pin 10n
 vline line 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 54 0.61u 54 0.62u {vdd})
 rline line pin 50
 
-vvdd  pin vdd 0
-vvss  vss 0 0
+* drawn rail resistance between the pins and the macro
+vvdd   pin    vddpin 0
+vvss   vsspin 0      0
+xrails vddpin vdd vsspin vss clamp_rails
 
 * TEST pulled low outside, TPAD unbonded, RFPAD at VSS through 50 Ohm
 rtest  test  0 100k
@@ -26,17 +29,25 @@ rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 gmin=1e-15
 .tran 0.1n 1.7u
 
 .control
 save v(pin) i(vvdd)
 run
 meas tran rail_peak_v max v(pin) from=0.5u to=0.63u
+
+* current at the operating point and just before the pulse
+* At the slow corner the operating point is found only by ngspice's transient
+* fallback, so the current before the pulse is held against the one at the
+* start. A start away from the operating point drifts between the two.
+meas tran raw_start find i(vvdd) at=0
 meas tran raw_before find i(vvdd) at=0.45u
 meas tran raw_after find i(vvdd) at=1.62u
+let idd_start_na = raw_start * 1e9
 let idd_before_na = abs(raw_before) * 1e9
+let start_shift_na = abs(raw_before - raw_start) * 1e9
 let idd_after_na = abs(raw_after) * 1e9
-print idd_before_na idd_after_na
+print idd_start_na idd_before_na start_shift_na idd_after_na
 .endc
 .end

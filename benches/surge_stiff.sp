@@ -5,6 +5,7 @@ railclamp stiff surge: 1 A pulse, then a supply that sources 0.5 A through 0.1 O
 .include ../cells/clamp_core.spice
 .include ../cells/clamp_well.spice
 .include ../cells/railclamp.spice
+.include ../cells/clamp_rails.spice
 
 * A regulator that sinks none of the pulse but holds the rail through 0.1 Ohm
 * afterwards, up to 0.5 A. Through the 10 Ohm supply of the surge bench a clamp
@@ -16,8 +17,10 @@ csup pin 0 10p
 vline line 0 pwl(0 {vdd} 0.5u {vdd} 0.51u 54 0.61u 54 0.62u {vdd})
 rline line pin 50
 
-vvdd  pin vdd 0
-vvss  vss 0 0
+* drawn rail resistance between the pins and the macro
+vvdd   pin    vddpin 0
+vvss   vsspin 0      0
+xrails vddpin vdd vsspin vss clamp_rails
 
 rtest  test  0 100k
 rtpad  tpad  0 1g
@@ -25,7 +28,7 @@ rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 gmin=1e-15
 .tran 0.1n 1.7u
 
 .control
@@ -33,8 +36,15 @@ save v(pin) i(vvdd)
 run
 meas tran rail_peak_v max v(pin) from=0.5u to=0.63u
 meas tran rail_after_v find v(pin) at=1.62u
+
+* current at the operating point and just before the pulse, as in the surge bench
+meas tran raw_start find i(vvdd) at=0
+meas tran raw_before find i(vvdd) at=0.45u
 meas tran raw_after find i(vvdd) at=1.62u
+let idd_start_na = raw_start * 1e9
+let idd_before_na = abs(raw_before) * 1e9
+let start_shift_na = abs(raw_before - raw_start) * 1e9
 let idd_after_na = abs(raw_after) * 1e9
-print idd_after_na
+print idd_start_na idd_before_na start_shift_na idd_after_na
 .endc
 .end

@@ -26,8 +26,8 @@ RPPD_HEADS_OHM = 140.0
 
 DESIGN = {
     "n":      6,
-    "r_ohm":  20e6,
-    "ra_ohm": 20e6,
+    "r_ohm":  15e6,
+    "ra_ohm": 15e6,
     "ro_ohm": 20e3,
     "body":   "nwell",
 }

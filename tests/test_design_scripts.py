@@ -2,15 +2,11 @@
 # test_design_scripts.py : netlist generators and the design map's pick
 # ==============================================================================
 import re
+from pathlib import Path
 
 import pytest
 
 from scripts import design_map, gen_clamp_core, gen_main_array
-
-
-def map_row(ra_mohm, hot, typ, settled, status="ok"):
-    return {"n": 4, "r_mohm": 10.0, "ra_mohm": ra_mohm, "hot_total_na": hot, "typ_total_na": typ,
-            "ramp_1us_na": settled, "status": status}
 
 
 # rhigh and rppd lengths
@@ -69,34 +65,219 @@ def test_clamp_core_refuses_unknown_body():
         gen_clamp_core.core(6, 20e6, 20e6, 20e3, "pwell", segments=(16, 16))
 
 
-def test_map_core_chain_has_n_devices():
-    text = design_map.core(5, 10e6, 1e6)
+# ------------------------------------------------------------------------------
+# Design map
+# ------------------------------------------------------------------------------
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+LIMIT = {"leak_hot": 200, "leak_typ": 2, "ramp_peak": 50, "ramp_settled": 200}
+
+
+def map_row(hot, typ, peak, settled, status="ok", reading=0.5):
+    return {"n": 6, "r_mohm": 20.0, "ra_mohm": 20.0, "body": "nwell", "leak_hot_na": hot, "leak_typ_na": typ,
+            "ramp_peak_ua": peak, "ramp_settled_na": settled, "reading_over_total": reading, "status": status}
+
+
+def devices(text):
+    """{instance: (model, parameters)} of the subcircuit calls, nodes left out."""
+    found = {}
+    for line in text.splitlines():
+        line = line.split("$")[0].strip()
+        if not re.match(r"(?i)x\w+\s", line):
+            continue
+        words = line.split()
+        parameters = tuple(word for word in words[1:] if "=" in word)
+        model = [word for word in words[1:] if "=" not in word][-1]
+        found[words[0]] = (model, parameters)
+    return found
+
+
+# netlist of one point
+
+def test_map_design_point_is_the_committed_core_with_wire_loads():
+    design = gen_clamp_core.DESIGN
+    found = devices(design_map.macro(design["n"], design["r_ohm"], design["ra_ohm"], design["body"]))
+    loads = {name: found.pop(name) for name in list(found) if name.startswith(("xrw_", "xcw_"))}
+    well = found.pop("xw")
+    committed = devices((CELLS / "clamp_core.spice").read_text()) | devices((CELLS / "diode_string.spice").read_text())
+    assert found == committed
+    assert loads["xrw_vdd"] == ("Rparasitic", ("R=0.075",)) and loads["xrw_vss"] == ("Rparasitic", ("R=0.075",))
+    drawn = gen_clamp_core.block(design["r_ohm"], design["ra_ohm"])
+    assert well == ("ddnwpsub", (f"w={drawn.width_um:.2f}u", f"l={drawn.height_um:.2f}u"))
+
+
+def test_map_string_has_n_devices():
+    text = design_map.macro(5, 10e6, 10e6 / 3, "substrate")
     assert len(re.findall(r"(?m)^xq\d+ WELL ", text)) == 5
-    assert "xq1 WELL ANODE mid1" in text and "xq5 WELL mid4 BASE" in text
+    assert "xq1 WELL TOP mid1" in text and "xq5 WELL mid4 BOT" in text
 
 
-# the map's best RA, both orders
-
-def test_best_fraction_picks_largest_worst_margin_both_orders():
-    good = map_row(10 / 3, 170, 1.5, 160)
-    poor = map_row(10, 150, 1.5, 254)
-    assert design_map.best_fraction([good, poor]) == pytest.approx(1 / 3)
-    assert design_map.best_fraction([poor, good]) == pytest.approx(1 / 3)
+def test_map_substrate_body_has_no_well_junction():
+    text = design_map.macro(6, 20e6, 20e6, "substrate")
+    assert "ddnwpsub" not in text
+    assert set(re.findall(r"(?m)^xra?\d+ \S+ \S+ (\S+) rhigh", text)) == {"VSS"}
+    assert ".subckt clamp_well VDD VSS" in text
 
 
-def test_best_fraction_weighs_typical_leakage():
-    tight = map_row(1, 120, 1.99, 120)
-    loose = map_row(10 / 3, 150, 1.5, 150)
-    assert design_map.best_fraction([tight, loose]) == pytest.approx(1 / 3)
-    assert design_map.best_fraction([loose, tight]) == pytest.approx(1 / 3)
+def test_map_nwell_body_has_block_sized_junction():
+    drawn = gen_clamp_core.block(30e6, 10e6)
+    text = design_map.macro(6, 30e6, 10e6, "nwell")
+    assert f"ddnwpsub w={drawn.width_um:.2f}u l={drawn.height_um:.2f}u" in text
+    assert drawn.width_um * drawn.height_um == pytest.approx(drawn.well_area_um2)
+    assert set(re.findall(r"(?m)^xra?\d+ \S+ \S+ (\S+) rhigh", text)) == {"BODY"}
 
 
-def test_best_fraction_skips_failed_points():
-    failed = map_row(10, 1, 0.1, 1, status="failed: ngspice")
-    good = map_row(1, 170, 1.5, 160)
-    assert design_map.best_fraction([failed, good]) == pytest.approx(0.1)
+def test_map_warms_every_string_device():
+    deck = design_map.operating_deck("", design_map.kit.Corner("fast", "ff", 1.32, 125), 7)
+    warmed = re.findall(r"xstring\.xq(\d)\.qnpn13g2\[dtemp\] = 10", deck)
+    assert warmed == [str(index) for index in range(1, 8)]
 
 
-def test_best_fraction_with_no_good_point_fails():
+# limits
+
+def test_map_limits_from_the_locked_table():
+    assert design_map.limits() == LIMIT
+
+
+def test_map_limits_missing_row_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "leak_hot"\nmax = 200\n')
+    with pytest.raises(design_map.MapError):
+        design_map.limits(path)
+
+
+def test_map_limits_garbled_file_fails(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]\nname = "leak_hot"\n')
     with pytest.raises(ValueError):
-        design_map.best_fraction([map_row(1, 1, 1, 1, status="failed: ngspice")])
+        design_map.limits(path)
+
+
+# reading the logs
+
+def test_map_operating_figures_known_answer():
+    found = design_map.operating_figures((CASES / "map_operating_complete.log").read_text(), "nwell")
+    assert found["leak_hot_na"] == pytest.approx(104)
+    assert found["hot_rf_vss_na"] == pytest.approx(100)
+    assert found["reading_over_total"] == pytest.approx(0.4)
+    assert found["tracking"] == pytest.approx(0.6)
+    assert found["hot_r_na"] == pytest.approx(50)
+    assert found["hot_body_na"] == pytest.approx(3e-6)
+
+
+def test_map_hot_leakage_takes_the_worse_rf_case_both_orders():
+    text = (CASES / "map_operating_complete.log").read_text()
+    swapped = text.replace("cold_total = 1.0000000000e-07", "cold_total = 1.0800000000e-07")
+    assert design_map.operating_figures(text, "nwell")["leak_hot_na"] == pytest.approx(104)
+    assert design_map.operating_figures(swapped, "nwell")["leak_hot_na"] == pytest.approx(108)
+
+
+def test_map_typical_takes_the_worse_rf_case_both_orders():
+    first = design_map.typical_figures("typ_rf_low = 1.3e-09\ntyp_rf_high = 1.2e-09\n")
+    second = design_map.typical_figures("typ_rf_low = 1.2e-09\ntyp_rf_high = 1.3e-09\n")
+    assert first["leak_typ_na"] == pytest.approx(1.3)
+    assert second["leak_typ_na"] == pytest.approx(1.3)
+
+
+def test_map_ramp_figures_known_answer():
+    found = design_map.ramp_figures((CASES / "map_ramp_complete.log").read_text())
+    assert found == pytest.approx({"ramp_peak_ua": 36.5, "ramp_settled_na": 125.3})
+
+
+@pytest.mark.parametrize("case", ["map_operating_truncated.log", "map_operating_garbled.log",
+                                  "map_operating_cooler.log"])
+def test_map_operating_bad_log_fails(case):
+    with pytest.raises(design_map.MapError):
+        design_map.operating_figures((CASES / case).read_text(), "nwell")
+
+
+def test_map_operating_needs_the_body_probe_over_a_well():
+    text = "\n".join(line for line in (CASES / "map_operating_complete.log").read_text().splitlines()
+                     if "vprobe_body" not in line)
+    assert design_map.operating_figures(text, "substrate")["leak_hot_na"] == pytest.approx(104)
+    with pytest.raises(design_map.MapError):
+        design_map.operating_figures(text, "nwell")
+
+
+def test_map_ramp_nan_fails():
+    with pytest.raises(design_map.MapError):
+        design_map.ramp_figures((CASES / "map_ramp_nan.log").read_text())
+
+
+def test_map_transient_fallback_fails():
+    with pytest.raises(design_map.MapError):
+        design_map.checked((CASES / "map_operating_fallback.log").read_text(), "fast")
+    text = (CASES / "map_operating_complete.log").read_text()
+    assert design_map.checked(text, "fast") == text
+
+
+# margins and the choice
+
+def test_map_margins_known_answer():
+    found = design_map.margins(map_row(100, 1.5, 40, 150), LIMIT)
+    assert found["margin_leak_hot"] == pytest.approx(0.5)
+    assert found["margin_leak_typ"] == pytest.approx(0.25)
+    assert found["margin_ramp_peak"] == pytest.approx(0.2)
+    assert found["margin_ramp_settled"] == pytest.approx(0.25)
+    assert found["worst_margin"] == pytest.approx(0.2)
+
+
+def test_map_margin_over_the_limit_is_negative():
+    assert design_map.margins(map_row(100, 1.5, 40, 300), LIMIT)["worst_margin"] == pytest.approx(-0.5)
+
+
+def test_map_margins_missing_figure_fails():
+    row = map_row(100, 1.5, 40, 150)
+    del row["ramp_settled_na"]
+    with pytest.raises(design_map.MapError):
+        design_map.margins(row, LIMIT)
+    with pytest.raises(design_map.MapError):
+        design_map.margins(map_row(100, float("nan"), 40, 150), LIMIT)
+
+
+def test_map_choice_largest_worst_margin_both_orders():
+    tight_typ = map_row(100, 1.8, 30, 120)
+    balanced = map_row(120, 1.4, 35, 125)
+    assert design_map.choose([tight_typ, balanced], LIMIT) is balanced
+    assert design_map.choose([balanced, tight_typ], LIMIT) is balanced
+    assert design_map.ranked([tight_typ, balanced], LIMIT) == [balanced, tight_typ]
+
+
+def test_map_choice_keeps_ten_percent_on_the_ramp_peak_both_orders():
+    thin_peak = map_row(20, 0.2, 46, 20)
+    typical_bound = map_row(20, 1.9, 20, 20)
+    assert design_map.choose([thin_peak, typical_bound], LIMIT) is typical_bound
+    assert design_map.choose([typical_bound, thin_peak], LIMIT) is typical_bound
+
+
+def test_map_choice_with_reading_aim_both_orders():
+    low_reading = map_row(100, 1.2, 30, 120, reading=0.46)
+    high_reading = map_row(120, 1.4, 35, 125, reading=0.59)
+    assert design_map.choose([low_reading, high_reading], LIMIT) is low_reading
+    assert design_map.ranked([low_reading, high_reading], LIMIT, 0.5) == [high_reading]
+    assert design_map.ranked([high_reading, low_reading], LIMIT, 0.5) == [high_reading]
+
+
+def test_map_choice_skips_failed_points():
+    failed = {"n": 6, "r_mohm": 20.0, "ra_mohm": 20.0, "body": "nwell", "status": "failed: ngspice"}
+    good = map_row(120, 1.4, 35, 125)
+    assert design_map.choose([failed, good], LIMIT) is good
+
+
+def test_map_choice_with_no_good_point_fails():
+    with pytest.raises(design_map.MapError):
+        design_map.choose([map_row(20, 0.2, 46, 20)], LIMIT)
+    with pytest.raises(design_map.MapError):
+        design_map.choose([], LIMIT)
+
+
+def test_map_choice_garbled_row_fails():
+    with pytest.raises(design_map.MapError):
+        design_map.choose([map_row(120, 1.4, None, 125)], LIMIT)
+
+
+def test_map_grid_holds_the_design_and_stays_in_count():
+    design = gen_clamp_core.DESIGN
+    found = design_map.points()
+    assert (design["n"], design["r_ohm"], design["ra_ohm"], design["body"]) in found
+    assert len(found) == len(set(found)) <= design_map.MAX_POINTS
