@@ -69,19 +69,25 @@ layout-plot: setup
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-typical: setup netlists
+typical: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pulse --corner $(TYPICAL)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) leakage --corner $(TYPICAL)
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
+
+# The array units' current share on the schematic core, 16 mismatch samples at
+# the fast corner, outside CI.
+.PHONY: unit-share
+unit-share: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/unit_share.toml pulse_units --schematic --corner fast_1p32V_125C --out build/unit_share
 
 # Run once before the corners are closed, not in CI.
 .PHONY: crossings
-crossings: setup netlists
+crossings: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) scripts/crossings.py --out crossings/crossings.csv --work build/crossings
 
 clean:

@@ -28,8 +28,8 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
        string device saturates, WELL sits near 0.65 V and the current through R is about 0.66 V
        over R, so the tester reads the resistor rather than the leakage.
      - serious
-     - Anode resistor RA, an axis of the design map. The chosen RA is R/3 (3.33 MOhm), which
-       gives a reading of 0.62 of the total against 0.43 with RA at zero.
+     - Anode resistor RA, an axis of the design map. The first cut used RA = R/3. Over the
+       VDD-tied n-well RA = R (15 MOhm) gives a reading of 0.59 of the total (Section 4, N2).
      - Design map (``make map``, columns ``hot_topsub_na`` and ``reading_over_total``); tester
        bench figures ``reading_over_total`` and ``tracking``; leakage bench ``path_topsub_na``.
    * - L1
@@ -43,16 +43,17 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - R's body capacitance closes the window for R: a large R for the typical row adds charge
        that settles long after the ramp.
      - serious
-     - R and RA netlisted as 16 rhigh segments; ``ramp_settled`` in the map. R = 10 MOhm leaves
-       154.8 nA at 1 us against 200 nA, where 20 MOhm and above miss.
+     - R and RA netlisted as rhigh segments, one a drawn leg; ``ramp_settled`` in the map. Over
+       the VDD-tied n-well the tail no longer closes the window (Section 4): 15 MOhm leaves
+       97.5 nA at 1 us on the extracted core.
      - Design map (``ramp_1us_na``); ``ramp_peak`` and ``ramp_settled``.
    * - L3
      - The string cannot carry the trigger current by itself. The rail is held by Miller
        turn-on on the edge and by avalanche of the array.
      - serious
-     - No trigger duty on the string's bottom device; at least 384 emitters; the pulse bench
-       prints the string's and Ro's shares of the base drive at array turn-on and on the flat
-       top.
+     - No trigger duty on the string's bottom device; at least 384 emitters; the pulse_units
+       bench prints the string's and Ro's shares of the base drive at array turn-on and on the
+       flat top (schematic core, ``make unit-share``).
      - ``pulse_rail``, ``function_typical`` and the printed ``on_string_share``,
        ``flat_string_share``.
    * - L4
@@ -83,9 +84,10 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - The thermal pole is 5 ns, so the units reach their steady temperature within the
        pulse, beyond the card's 125 C range at the fast corner.
      - correction
-     - The pulse bench prints a unit's peak junction temperature (``unit_tj_peak_c``).
-     - ``pulse_rail``; flagging the fast-corner figure as extrapolated is for the datasheet
-       (pending).
+     - The pulse_units bench prints the hottest unit's junction temperature at the end of the
+       flat top (``unit_tj_hot_c``).
+     - ``make unit-share``; flagging the fast-corner figure as extrapolated is for the
+       datasheet (pending).
    * - B3
      - Segmented R moves the ramp's risk from the peak to the tail.
      - correction
@@ -94,8 +96,11 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
    * - B4
      - Via cuts set the rail resistance.
      - minor
-     - The core schematic carries 0.075 Ohm of estimated rail resistance in each of VDD and VSS until the rails are drawn.
-     - The drawn rails are for the layout (pending ``rail_resistance``).
+     - The layout script sizes the rails for 1 A, counts the via cuts and writes the rail
+       resistance to ``cells/clamp_rails.spice`` (0.035 Ohm in VDD, 0.048 Ohm in VSS), which
+       the pulse benches put in series, since the extraction holds capacitance only.
+     - ``pulse_rail``, ``pulse_slow_edge``, ``function_release``; the rebuilt comparison of
+       ``clamp_rails.spice`` in the core's configuration.
    * - B5
      - Arithmetic of the plan.
      - minor
@@ -104,9 +109,10 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
    * - C1
      - One rhigh instance charges from both ends at once and hides R's distributed tail.
      - serious
-     - R and RA are 16 equal segments each.
-     - Recorded run ``make ramp-segments`` at fast_1p32V_125C: one instance each gives
-       23.93 uA peak and 141.6 nA at 1 us, 16 segments give 18.78 uA and 154.8 nA.
+     - R and RA are chains of equal segments, one a drawn leg each.
+     - Recorded run ``make ramp-segments`` at fast_1p32V_125C (schematic, 20 MOhm over the
+       n-well): one instance each gives 36.75 uA peak and 109 nA at 1 us, 56 segments give
+       36.49 uA and 125.3 nA.
    * - C2
      - Self-heating read as a 5 us pole.
      - withdrawn
@@ -167,3 +173,106 @@ below gives the outcome.
      - ESD diode cells, and a bench that forces 1 A into and out of RFPAD.
      - ``rfpad_pulse_over``, ``rfpad_pulse_under``, ``rfpad_return_vdd``,
        ``rfpad_return_vss``.
+
+3. Repairs after the first cut
+==============================
+
+A review of the first cut found five cases in its benches and scripts. The table below gives
+each case and what now covers it. Figures marked extracted come from ``signoff sim`` runs with
+the extracted clamp_core and the schematics of test_path and rf_diodes, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - rfpulse stood a 2 Ohm, 10 nH supply in for the rail clamp, so the current forced into
+       RFPAD never met the macro's own clamp.
+     - serious
+     - rfpulse holds the whole railclamp on the unpowered chip, where only the macro holds
+       VDD, and rfpulse_powered on a supply behind 10 Ohm and 10 nH. The limits name the
+       diode drop or breakdown that sets them.
+     - ``rfpad_pulse_over``, ``rfpad_pulse_under``, ``rfpad_return_vdd``,
+       ``rfpad_return_vss``, ``rfpad_pulse_rail`` and their ``_powered`` rows.
+   * - R2
+     - The pulse bench watched one array unit, so a unit that hogs the current under
+       mismatch went unseen.
+     - serious
+     - The pulse_units bench saves every unit's collector current and thermal node, and its
+       post script prints the largest unit current over the mean and the hottest junction. The
+       extraction renumbers the units, so it runs on the schematic core. With 16 samples at
+       fast_1p32V_125C the largest unit carries 1.19 to 1.33 times the mean, over the 1.2 that
+       the rails are drawn for, so the array needs emitter ballast, which is not drawn yet.
+     - ``pulse_rail_mismatch`` (extracted, 2.132 to 2.153 V in 16 samples); ``make
+       unit-share``; pending ``pulse_unit_share``.
+   * - R3
+     - The device table read a gain of -205.5 at 1 nA, 125 C, Nx = 4, from the VBIC outputs
+       rather than terminal currents.
+     - minor
+     - Gain from terminal currents, left empty where the base current reverses, as the
+       table's note says.
+     - ``make tables``, compared with the committed tables by the sign-off; tests of
+       ``railclamp.tables``.
+   * - R4
+     - The design map typed out its own copy of the core and missed the rail resistance.
+     - serious
+     - The map builds every point from the core generator's functions, with the well junction
+       sized from the resistor block. 180 points over n, R, RA and the body.
+     - ``make map`` (``map/design_map.csv``); tests of the map's readings and choice.
+   * - R5
+     - At slow_1p08V_m40C the surge benches reach their operating point only by ngspice's
+       transient fallback.
+     - minor
+     - No start was found that converges for five or more string devices at -40 C. Both
+       benches print the current at the start and before the pulse, and their difference.
+       The two benches stop in different states at that corner (0.08 nA and under 1 pA), which
+       the difference does not catch, so the case stays pending.
+     - ``surge_start_settled``, ``surge_stiff_start_settled``; pending ``surge_start_slow``.
+
+4. Review of R and RA over a VDD-tied n-well
+============================================
+
+R and RA were moved over one n-well tied to VDD, so that their body capacitance charges from
+the supply that the ramp drives. The review of that change found four faults (N1 to N4). The
+table below gives each with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Magic's extraction has no n-well junction device, so a ddnwpsub inside clamp_core
+       fails LVS, and left out it loses about 9 nA at 125 C and 1 pF on the ramp.
+     - serious
+     - The ddnwpsub is in clamp_well, instanced in railclamp outside the drawn core, with the
+       drawn well's area and perimeter (98.0 by 101.8 um) written by the layout script.
+     - ``well_tap`` (a tap in the drawn well, and every rhigh body on VDD in the extraction);
+       the rebuilt comparison of ``clamp_well.spice``; core ``lvs``.
+   * - N2
+     - With RA = R/3 a larger R lowers the tester's share and its tracking.
+     - serious
+     - RA = R returns, and the map gives the reading over total and the tracking beside the
+       margins. The chosen R = RA = 15 MOhm reads 0.59 of the total with tracking 0.47.
+     - Tester bench ``reading_over_total`` and ``tracking``; tracking below the aim of 0.5 is
+       pending (``tester_tracking``).
+   * - N3
+     - Long straight legs make an elongated well whose sidewall adds to the ramp peak.
+     - serious
+     - R and RA fold into one near-square block of 48 plus 48 interleaved legs at 1.0 um
+       pitch, and the map keeps at least 10% margin on ramp_peak.
+     - ``ramp_peak``: 37.34 uA against 50 uA at fast_1p32V_125C, extracted.
+   * - N4
+     - The model has no term that grows with R.
+     - minor
+     - The model adds the well junction; it comes with the model.
+     - Pending ``model``.

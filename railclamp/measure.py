@@ -96,8 +96,9 @@ def tester(values):
 # ------------------------------------------------------------------------------
 # Array units during the pulse
 # ------------------------------------------------------------------------------
-UNIT_CURRENT = re.compile(r"^@q\.\S*\.xu(\d+)\.qnpn13g2\[ic\]$")
-UNIT_THERMAL = re.compile(r"^(?:v\()?\S*\.xu(\d+)\.t\)?$")
+# xarray.xu001 in the schematic, x158 in the extraction
+UNIT_CURRENT = re.compile(r"^@q\.\S*\.xu?(\d+)\.qnpn13g2\[ic\]$")
+UNIT_THERMAL = re.compile(r"^(?:v\()?\S*\.xu?(\d+)\.t\)?$")
 AMBIENT = ("v(ambient)", "ambient")
 FLAT_FROM = 60e-9
 FLAT_TO = 100e-9
@@ -164,7 +165,7 @@ def unit_columns(columns, pattern):
     return found
 
 
-def pulse(columns):
+def pulse(columns, units=None):
     """Largest unit current over the mean of all units on the flat top, and the
     hottest junction at the end of it with its rise over the mean rise. The
     kit's area mismatch scales a unit's current and its heat path alike, so a
@@ -173,6 +174,8 @@ def pulse(columns):
     thermal = unit_columns(columns, UNIT_THERMAL)
     if len(currents) < 2:
         raise MeasureError("fewer than two unit collector currents")
+    if units is not None and len(currents) != units:
+        raise MeasureError(f"{len(currents)} units in the table, not {units}")
     if set(currents) != set(thermal):
         raise MeasureError("the units with a collector current and with a thermal node differ")
     ambient = next((columns[name] for name in AMBIENT if name in columns), None)
@@ -212,12 +215,17 @@ READERS = {"leakage": raw_values, "tester": raw_values, "pulse": wrdata_table}
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    units = None
+    if argv[0:1] == ["pulse"] and len(argv) == 4 and argv[2] == "--units" and argv[3].isdigit():
+        units = int(argv[3])
+        argv = argv[:2]
     if len(argv) != 2 or argv[0] not in BENCHES:
-        print("usage: python3 -m railclamp.measure {" + ",".join(BENCHES) + "} FILE", file=sys.stderr)
+        print("usage: python3 -m railclamp.measure {" + ",".join(BENCHES) + "} FILE [--units N for pulse]", file=sys.stderr)
         return 2
     path = Path(argv[1])
     try:
-        figures = BENCHES[argv[0]](READERS[argv[0]](path.read_text()))
+        table = READERS[argv[0]](path.read_text())
+        figures = pulse(table, units) if argv[0] == "pulse" else BENCHES[argv[0]](table)
     except (OSError, UnicodeDecodeError, MeasureError) as error:
         print(f"measure {argv[0]}: {error}", file=sys.stderr)
         return 1

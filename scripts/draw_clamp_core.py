@@ -220,8 +220,8 @@ class Plan:
         # resistor block right of the VDD bus, its well from resistor_block
         self.well_x = snap(self.vdd_bus[1] + 4.0)
         self.well_y = 0.0
-        self.well_width = self.resistors.width_um
-        self.well_height = self.resistors.height_um
+        self.well_width = snap(self.resistors.width_um)
+        self.well_height = snap(self.resistors.height_um)
 
         # band under the array: string, a tie row, then Ro
         self.string_x = [snap(STRING_TOP_X - index * STRING_PITCH) for index in range(DESIGN["n"])]

@@ -137,11 +137,12 @@ def junction(text):
 def test_well_include_has_the_block_outline():
     outline = block(draw.DESIGN_R_OHM, draw.DESIGN_RA_OHM)
     area, perimeter = junction(draw.well_netlist(draw.Plan()))
-    assert area == pytest.approx(outline.width_um * outline.height_um * 1e-12, rel=1e-6)
-    assert perimeter == pytest.approx(2 * (outline.width_um + outline.height_um) * 1e-6, rel=1e-6)
-    # 114 by 115.595 um: a swapped unit or a half perimeter would be far off
-    assert area == pytest.approx(1.3178e-8, rel=1e-3)
-    assert perimeter == pytest.approx(4.5919e-4, rel=1e-3)
+    # the drawn outline sits on the 5 nm grid
+    assert area == pytest.approx(outline.width_um * outline.height_um * 1e-12, rel=1e-4)
+    assert perimeter == pytest.approx(2 * (outline.width_um + outline.height_um) * 1e-6, rel=1e-4)
+    # 98.0 by 101.81 um at 15 MOhm: a swapped unit or a half perimeter would be far off
+    assert area == pytest.approx(9.9774e-9, rel=1e-3)
+    assert perimeter == pytest.approx(3.9962e-4, rel=1e-3)
 
 
 def test_includes_are_deterministic_and_committed(tmp_path):

@@ -345,3 +345,39 @@ def test_module_exit_status(bench, name, code):
 def test_main_returns_one_on_undecodable_log(capsys):
     assert measure.main(["leakage", str(CASES / "measure_leakage_binary.log")]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ------------------------------------------------------------------------------
+# Extracted unit names and the unit count
+# ------------------------------------------------------------------------------
+
+def extracted(text):
+    """The same table under the extraction's names, x158 for xarray.xu001 and so on."""
+    for unit in range(1, 10):
+        text = text.replace(f"xarray.xu{unit:03d}.", f"x{157 + unit}.")
+    return text
+
+
+def test_pulse_reads_extracted_names_alike():
+    table = unit_table([0.010, 0.016, 0.010])
+    schematic = pulse_of(table)
+    renamed = pulse_of(extracted(table))
+    assert renamed["unit_share"] == near(schematic["unit_share"])
+    assert renamed["unit_share"] == near(0.016 / 0.012)
+    assert renamed["unit_hog"] == 159
+
+
+def test_string_device_is_not_taken_for_a_unit():
+    table = unit_table([0.010, 0.016]).replace("xarray.xu002.qnpn13g2[ic]", "xstring_xq2.qnpn13g2[ic]")
+    with pytest.raises(measure.MeasureError):
+        pulse_of(table)
+
+
+def test_unit_count_must_match(tmp_path, capsys):
+    path = tmp_path / "units.txt"
+    path.write_text(extracted(unit_table([0.010, 0.016, 0.010])))
+    assert measure.main(["pulse", str(path), "--units", "3"]) == 0
+    capsys.readouterr()
+    assert measure.main(["pulse", str(path), "--units", "4"]) == 1
+    assert "3 units in the table, not 4" in capsys.readouterr().err
+    assert measure.main(["pulse", str(path), "--units", "x"]) == 2

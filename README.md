@@ -6,12 +6,14 @@ pulse, leaks at most 200 nA at 125 C and stays off through a 100 ns supply ramp.
 
 A string of six npn13G2 base-emitter junctions drives the base of a main array of 96 npn13G2
 units (Nx = 4, 384 emitters). The collector of every string device is its isolating well, and
-all of them share one node, WELL, biased from VDD through a 10 MOhm rhigh resistor R, so the
+all of them share one node, WELL, biased from VDD through a 15 MOhm rhigh resistor R, so the
 parasitic current of the string flows down the string rather than into the substrate. A
-3.33 MOhm anode resistor RA keeps the top junction out of deep saturation at 125 C, and Ro
-(20 kOhm) holds the array off. A TEST pin steers the supply end of R from VDD to a test pad,
-so a production tester reads the well-bias current at a hot insertion. Dual ESD diodes return
-the current of one RF pad to the rails.
+15 MOhm anode resistor RA keeps the top junction out of deep saturation at 125 C, and Ro
+(20 kOhm) holds the array off. R and RA are interleaved in one near-square block over an
+n-well tied to VDD, so their body capacitance charges from the supply during a ramp. A TEST
+pin steers the supply end of R from VDD to a test pad, so a production tester reads the
+well-bias current at a hot insertion. Dual ESD diodes return the current of one RF pad to the
+rails.
 
 ## 1. Block diagram
 
@@ -25,10 +27,14 @@ the current of one RF pad to the rails.
        │         │ INV: TEST to TEST_B   WELL ── R ── RTOP       │           │
        │         └ Rpd: TEST to VSS          │                   │           │
        │                        top B ── RA ── VDD   bottom E ── BASE ── Ro ── VSS
+       │   clamp_well: n-well under R and RA, on VDD, junction to VSS        │
  VSS ──┴──────────────────────────────────────────────────────────────────────┘
 ```
 
-The pins are listed below.
+clamp_core holds the string, the array, R, RA and Ro, and is drawn by
+`scripts/draw_clamp_core.py`. The n-well junction under R and RA (clamp_well) and the drawn
+rail resistance (clamp_rails, used by the pulse benches) are includes that the same script
+writes, because the core's extraction holds neither. The pins are listed below.
 
 | pin   | function                                                         |
 |-------|------------------------------------------------------------------|
@@ -85,20 +91,33 @@ corner. Everything that is not met or not built yet stands in `signoff/pending`.
 
 ## 3. Choice of n, R and RA
 
-The design map (`make map`, `map/design_map.csv` and `map/design_map.png`, schematic) sweeps R
-from 10 kOhm to 100 MOhm, RA at zero, R/10, R/3 and R, and n from 3 to 6 at the best RA, with R
-and RA as 16 segments each. Three rows pull R apart. At the fast corner and 125 C the leakage
-falls with R and with RA. At the typical corner it falls slowly with R. One microsecond after
-the ramp the current has a sharp minimum near 10 MOhm, because below it the leakage itself is
-large and above it R's body has not charged.
+The design map (`make map`, `map/design_map.csv` and `map/design_map.png`) sweeps n from 4
+to 8, R from 10 to 30 MOhm in steps of 2.5 MOhm, RA at R and at R/3, and the resistor body on
+the substrate or on a VDD-tied n-well, 180 points in all. Every point is built from the core
+generator's own functions, with the rail resistance, the segment chains and the well junction
+sized from the drawn block. Its figures are from the schematic with estimated wire loads, at
+fast_1p32V_125C and, for leak_typ, at typ_1p20V_27C.
 
-Only R = 10 MOhm meets all three with n = 4 or more. There, RA = R/3 gave the best worst-case
-margin of the four RA values (173.5 nA hot, 1.88 nA typical and 158.1 nA after the ramp, with
-n = 4), while RA = R loses the ramp row (254 nA) to RA's own body. Going from four to six
-string devices lowered the typical leakage from 1.88 to 1.42 nA with no cost at 125 C, so
-n = 6. The dominant path at the fast corner is the well-bias current through R (108 nA of
-174 nA), then the anode current (36 nA) and the main array's collector-to-substrate leakage
-(23 nA). Nine failed map points are described in `doc/notes/map-failed-points.md`.
+On the substrate only R = 10 MOhm with RA = R/3 meets the settling row, because R's body
+charges from the substrate side after the ramp. Over the n-well the tail is gone and every R
+from 10 to 30 MOhm meets it. Within each R the string length barely matters from five to eight
+devices (figures within 1%), and four devices cost 40% more leakage at the typical corner.
+The best worst-case margin over leak_hot, leak_typ, ramp_peak and ramp_settled is at R = 20
+MOhm with RA = R/3 (0.374), but there the tester reads only 0.46 of the total and tracks it at
+0.23, which is the fault found in the review of the change (doc/design_review.rst, N2). Among
+the points that read at least half of the total, R = RA = 15 MOhm has the best worst-case
+margin (0.336, set by leak_typ), against 0.270 for R = RA = 20 MOhm, where the ramp peak sets
+it. The extraction adds about 5 uA to the ramp peak, which widens that gap, so R = RA = 15 MOhm
+with n = 6 is the design. The table below gives the two points from the map.
+
+| point (n, R, RA, n-well) | leak_hot | leak_typ | ramp_peak | ramp_settled | reading over total | tracking |
+|---|---|---|---|---|---|---|
+| 6, 15, 15 MOhm (design) | 129.3 nA | 1.327 nA | 32.18 uA | 125.0 nA | 0.59 | 0.47 |
+| 6, 20, 20 MOhm | 112.2 nA | 1.253 nA | 36.49 uA | 125.3 nA | 0.52 | 0.47 |
+| 6, 20, 6.67 MOhm | 124.6 nA | 1.252 nA | 30.84 uA | 124.1 nA | 0.46 | 0.23 |
+
+No point of the map reaches a tracking of 0.5 (the best is 0.487). One point of the 180
+failed to start and is described in `doc/notes/map-singular-start.md`.
 
 Note that the leakage at the typical corner depends on ngspice's gmin, which shunts the upper
 string devices. Every run of the project sets gmin to 1e-15 (see
@@ -115,14 +134,17 @@ On a fresh machine two commands do all the set-up and the work:
 
 | command        | what it does                                                                 |
 |----------------|------------------------------------------------------------------------------|
-| `make typical` | Python set-up, netlists, then the pulse and leakage benches at the typical corner |
+| `make typical` | Python set-up, netlists and the drawn core, then the pulse and leakage benches at the typical corner |
 | `make test`    | Python set-up, then the project's own tests (pytest)                          |
 
-Other targets are `make signoff` (the whole sign-off), `make tables` (device tables),
-`make map` (design map, outside CI) and `make ramp-segments` (the ramp with R lumped and
-segmented). CI runs `.ci/run`, which installs what it uses, rebuilds the netlists and tables
-and compares them with the committed ones, runs `make test`, runs `signoff run` on every
-configuration in `signoff/` and prints `signoff/pending`.
+Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
+(generated netlists and device tables), `make layout` (the core's GDS in `build/layout` and
+its two includes), `make layout-plot` (`doc/layout.png`), and, outside CI, `make map`,
+`make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
+shortest bench of each block at the crossings of the ranges). CI runs `.ci/run`, which
+installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`,
+runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
+rebuilt files with the committed ones) and prints `signoff/pending`.
 
 ## 5. Files
 
@@ -131,9 +153,10 @@ configuration in `signoff/` and prints `signoff/pending`.
 | `cells/`    | one subcircuit a block; `main_array` and `clamp_core` are typed out by scripts |
 | `benches/`  | plain ngspice decks, one a bench                                             |
 | `railclamp/`| kit corners, the ngspice runner and the measurements derived from bench logs |
-| `scripts/`  | netlist generators, table generators and the design map                      |
+| `scripts/`  | netlist and table generators, the layout script, the design map and crossings |
 | `tables/`   | device tables made by `make tables`                                          |
 | `map/`      | design map and the lumped-against-segmented ramp run                         |
+| `crossings/`| results of `make crossings`                                                   |
 | `signoff/`  | configuration, the locked limits and the pending list                        |
-| `doc/`      | design review table and design notes                                         |
+| `doc/`      | design review table, design notes and the layout plot                         |
 | `tests/`    | tests, their inputs in `tests/cases/` and planted faults in `tests/faults/`  |

@@ -40,28 +40,30 @@ powered one about 12 s.
 ## 3. Results
 
 The figures below are from `signoff sim signoff/railclamp.toml rfpulse
-rfpulse_powered --corner NAME --samples 0` on the schematic, with 0.075 Ohm in each
-rail from clamp_rails and no wire loads in the core.
+rfpulse_powered --corner NAME --samples 0` at commit 06e9124, on the extracted
+clamp_core with the drawn rails of clamp_rails and the schematics of test_path and
+rf_diodes.
 
 | figure | typ_1p20V_27C | fast_1p32V_125C | slow_1p08V_m40C | limit |
 |---|---|---|---|---|
 | pad above VDD, unpowered | 9.29 V | 9.24 V | 9.31 V | 10 V |
 | pad below VSS, unpowered | 6.84 V | 6.80 V | 6.86 V | 7.5 V |
-| VDD peak, unpowered | 2.24 V | 2.07 V | 2.36 V | 4.0 V |
+| VDD peak, unpowered | 2.24 V | 2.07 V | 2.37 V | 4.0 V |
 | pad above VSS, unpowered | 11.49 V | 11.25 V | 11.63 V | |
 | share through the VDD diode, unpowered | 1.000 | 1.000 | 0.9997 | 0.9 |
 | share through the VSS diode, unpowered | 1.000 | 1.000 | 1.000 | 0.99 |
 | pad above VDD, powered | 9.29 V | 9.24 V | 9.32 V | 10 V |
 | pad below VSS, powered | 6.84 V | 6.80 V | 6.86 V | 7.5 V |
-| VDD peak, powered | 3.01 V | 2.72 V | 3.18 V | 4.0 V |
+| VDD peak, powered | 3.15 V | 2.87 V | 3.37 V | 4.0 V |
 | share through the VDD diode, powered | 1.000 | 1.000 | 0.99995 | 0.9 |
 | share through the VSS diode, powered | 1.000 | 1.000 | 1.000 | 0.99 |
 | share leaving by the VDD pin, powered | 0.104 | 0.074 | 0.128 | |
 
 Every row is met at the three project corners. The pad rises 11.2 to 11.6 V above
 VSS on the positive pulse, at the VSS diode's breakdown voltage, and that diode
-takes at most 0.03% of the charge (slow corner). The powered chip's VDD peaks 0.65
-to 0.8 V higher than the unpowered one, still 0.8 V under the rail limit. The cause
+takes at most 0.04% of the charge (slow corner). The powered chip's VDD peaks 0.8
+to 1.0 V higher than the unpowered one, 0.63 V under the rail limit at the slow
+corner. The cause
 of that difference was not traced in these runs.
 
 A receiver on RFPAD sees the pad voltages in full. The cell choice cannot lower them
