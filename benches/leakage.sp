@@ -30,21 +30,13 @@ xdut vdd vss test tpad rfpad railclamp
 .tran 100n 50u
 
 .control
-* The extraction names the top string device xstring_xq1, the schematic
-* xstring.xq1. Both are saved, and only the one that exists has data.
+* The probes name the extracted core's devices (xstring_xq1 for the schematic's
+* xstring.xq1), so this bench needs the drawn core.
 save i(vvdd) i(vrfp) i(vtpad) v(xdut.xcore.base) v(xdut.xcore.well) @n.xdut.xtest.xp1.nsg13_hv_pmos[ids]
-+ @q.xdut.xcore.xstring.xq1.qnpn13g2[ib] @q.xdut.xcore.xstring.xq1.qnpn13g2[is]
 + @q.xdut.xcore.xstring_xq1.qnpn13g2[ib] @q.xdut.xcore.xstring_xq1.qnpn13g2[is]
 run
-
-* top string device
-if length(@q.xdut.xcore.xstring_xq1.qnpn13g2[ib]) > 0
-  let top_ib = @q.xdut.xcore.xstring_xq1.qnpn13g2[ib]
-  let top_is = @q.xdut.xcore.xstring_xq1.qnpn13g2[is]
-else
-  let top_ib = @q.xdut.xcore.xstring.xq1.qnpn13g2[ib]
-  let top_is = @q.xdut.xcore.xstring.xq1.qnpn13g2[is]
-end
+let top_ib = @q.xdut.xcore.xstring_xq1.qnpn13g2[ib]
+let top_is = @q.xdut.xcore.xstring_xq1.qnpn13g2[is]
 
 * pin currents into the macro, two readings 10 us apart
 let idd = i(vvdd)

@@ -26,7 +26,6 @@ xdut vdd vss test tpad rfpad railclamp
 
 .control
 save i(vvdd) i(vtpad) @n.xdut.xtest.xp1.nsg13_hv_pmos[ids]
-+ @q.xdut.xcore.xstring.xq1.qnpn13g2[ib] @q.xdut.xcore.xstring_xq1.qnpn13g2[ib]
 
 * string as drawn; P2 leaks out of TPAD while TEST is low, so it is added back
 run
@@ -38,15 +37,10 @@ meas tran raw_cold_total_t2 find i(vvdd) at=15u
 meas tran raw_cold_tpad_t1  find i(vtpad) at=40u
 meas tran raw_cold_tpad_t2  find i(vtpad) at=50u
 
-* string devices 10 K hotter, named xstring_xqN in the extraction and
-* xstring.xqN in the schematic
-if length(@q.xdut.xcore.xstring_xq1.qnpn13g2[ib]) > 0
-  set string = xstring_xq
-else
-  set string = xstring.xq
-end
+* string devices 10 K hotter, named as in the extracted core (xstring_xqN for
+* the schematic's xstring.xqN), so this bench needs the drawn core
 foreach device 1 2 3 4 5 6
-  alter @q.xdut.xcore.{$string}{$device}.qnpn13g2[dtemp] = 10
+  alter @q.xdut.xcore.xstring_xq{$device}.qnpn13g2[dtemp] = 10
 end
 run
 let well = @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] + i(vtpad)

@@ -276,3 +276,24 @@ table below gives each with its fix.
      - minor
      - The model adds the well junction; it comes with the model.
      - Pending ``model``.
+
+5. Crossings that failed
+========================
+
+The shortest bench of each block was run once at the crossings of the ranges by ``make
+crossings`` (``crossings/crossings.csv``, extracted clamp_core, at the 15 MOhm design). 59 of 63
+rows were met. The table below gives the cases that were not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Bench
+     - Cases
+     - Outcome
+     - Covered by
+   * - leakage
+     - slow_1p08V_m40C, fast_1p32V_m40C, and the two resistor crossings at -40 C
+     - Not measured. The operating point fails at -40 C and the transient start does not
+       settle to 1% in 10 us. Every reading lies under 0.52 nA, against 200 nA.
+     - Pending ``crossings_leakage_cold``.

@@ -46,48 +46,73 @@ writes, because the core's extraction holds neither. The pins are listed below.
 
 ## 2. Results
 
-Every figure below is from the schematic, with estimated wire loads, in one run of `.ci/run` on
-a clean clone (`signoff run signoff/railclamp.toml`, verdict SIGNOFF OPEN, 72 s on 8 cores),
-called run A here. No figure is from an extracted layout yet, and none is from the model.
+The extracted figures below come from one run of `.ci/run` on a clean clone (run C: `signoff
+run signoff/railclamp.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/clamp_core.toml`,
+verdict SIGNOFF PASS, 538 s for the whole of CI on 8 cores). In run C the core is clamp_core as
+extracted from `scripts/draw_clamp_core.py`'s layout, with the drawn rail resistance of
+`cells/clamp_rails.spice` in the pulse benches, and test_path and rf_diodes are simulated from
+their schematics. The schematic figures come from `signoff sim signoff/railclamp.toml BENCH
+--corner NAME --samples 0 --schematic` on the same sources (run S), except leak_hot and
+leak_typ, which the leakage bench reads only from the extraction and are taken from the design
+map (`make map`, schematic with estimated wire loads, run M). No figure is from the model.
 Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast (fast_1p32V_125C).
 
-| row                    | limit              | typical   | slow      | fast      | source    | run | status  |
-|------------------------|--------------------|-----------|-----------|-----------|-----------|-----|---------|
-| leak_hot               | at most 200 nA     |           |           | 173.9 nA  | schematic | A   | met on the schematic; extracted pending |
-| leak_typ               | at most 2 nA       | 1.422 nA  |           |           | schematic | A   | met     |
-| leak_typ_mismatch      | at most 2 nA       | 1.340 to 1.599 nA, 16 samples | | | schematic | A | met |
-| pulse_rail             | at most 4.0 V      | 2.369 V   | 2.461 V   | 2.234 V   | schematic | A   | met on the schematic; extracted pending |
-| function_typical       | at most 4.0 V      | 2.369 V   |           |           | schematic | A   | met     |
-| function_release       | at most 200 nA     | 5.94 nA   | 7.42 nA   | 170.9 nA  | schematic | A   | met     |
-| ramp_peak              | at most 50 uA      |           |           | 18.78 uA  | schematic | A   | met     |
-| ramp_settled           | at most 200 nA     |           |           | 154.8 nA  | schematic | A   | met     |
-| tester_reading, 125 C  | 0.8 to 1.2         | 1.0002    | 1.0003    | 1.0003    | schematic | A   | met     |
-| passgate_leak, 125 C   | at most 1 nA       | 0.026 nA  | 0.014 nA  | 0.051 nA  | schematic | A   | met     |
-| model_agreement        | 0.667 to 1.5       |           |           |           | model     |     | pending, no model yet |
-| r_at_model_minimum     | 0.8 to 1.2, stretch |          |           |           | model     |     | not measured, no model yet |
+| row | limit | typical | slow | fast | schematic | status |
+|---|---|---|---|---|---|---|
+| ramp_settled | at most 200 nA | | | 97.5 nA | 125.4 nA (S, fast) | met, extracted |
+| ramp_peak | at most 50 uA | | | 37.34 uA | 28.43 uA (S, fast) | met, extracted |
+| leak_hot | at most 200 nA | | | 129.3 nA | 129.3 nA (M) | met, extracted |
+| leak_typ | at most 2 nA | 1.327 nA | | | 1.327 nA (M) | met, extracted |
+| leak_typ_mismatch | at most 2 nA | 1.216 to 1.471 nA, 16 samples | | | | met, extracted |
+| pulse_rail | at most 4.0 V | 2.300 V | 2.409 V | 2.141 V | 2.300, 2.409, 2.141 V (S) | met, extracted |
+| function_typical | at most 4.0 V | 2.300 V | | | 2.300 V (S) | met, extracted |
+| function_release | at most 200 nA | 1.28 nA | 0.13 nA | 130.7 nA | 130.5 nA (S, fast) | met, extracted |
+| tester_reading, 125 C | 0.8 to 1.2 | 1.0002 | 1.0003 | 1.0002 | | met, extracted |
+| passgate_leak, 125 C | at most 1 nA | 0.026 nA | 0.014 nA | 0.051 nA | | met |
+| model_agreement | 0.667 to 1.5 | | | | | pending, no model yet |
+| r_at_model_minimum | 0.8 to 1.2, stretch | | | | | not measured, no model yet |
 
-The project adds rows of its own for cases found in the review of the plan
-(`doc/design_review.rst`). They are listed below.
+The project adds rows of its own for cases found in the reviews (`doc/design_review.rst`). The
+table below gives them from run C.
 
-| row                    | limit              | typical   | slow      | fast      | source    | run | status |
-|------------------------|--------------------|-----------|-----------|-----------|-----------|-----|--------|
-| pulse_slow_edge        | at most 4.0 V      | 2.477 V   | 2.837 V   | 2.228 V   | schematic | A   | met    |
-| release_stiff_supply   | at most 200 nA     | 6.48 nA   | 8.60 nA   | 170.7 nA  | schematic | A   | met    |
-| rfpad_capacitance      | at most 100 fF     | 66.85 fF  | 66.62 fF  | 66.72 fF  | schematic | A   | met    |
-| rfpad_pulse_over       | at most 10 V       | 8.98 V    | 8.99 V    | 9.11 V    | schematic | A   | met    |
-| rfpad_pulse_under      | at most 7.5 V      | 6.84 V    | 6.86 V    | 6.80 V    | schematic | A   | met    |
-| rfpad_return_vdd       | at least 0.9       | 0.965     | 0.963     | 0.985     | schematic | A   | met    |
-| rfpad_return_vss       | at least 0.99      | 1.000     | 1.000     | 1.000     | schematic | A   | met    |
+| row | limit | typical | slow | fast | status |
+|---|---|---|---|---|---|
+| leak_hot_mismatch | at most 200 nA | | | 127.2 to 130.2 nA, 16 samples | met |
+| tester_reading_mismatch | 0.8 to 1.2 | | | 1.0002, 16 samples | met |
+| pulse_rail_mismatch | at most 4.0 V | | | 2.132 to 2.153 V, 16 samples | met |
+| pulse_slow_edge | at most 4.0 V | 2.580 V | 2.947 V | 2.135 V | met |
+| release_stiff_supply | at most 200 nA | 1.27 nA | 0.19 nA | 130.7 nA | met |
+| surge_start_settled | at most 2 nA | 0.0005 nA | 0.006 nA | 0.207 nA | met |
+| surge_stiff_start_settled | at most 2 nA | 0.0005 nA | 0.0002 nA | 0.207 nA | met |
+| rfpad_capacitance | at most 100 fF | 66.85 fF | 66.62 fF | 66.72 fF | met |
+| rfpad_pulse_over | at most 10 V | 9.29 V | 9.31 V | 9.24 V | met |
+| rfpad_pulse_under | at most 7.5 V | 6.84 V | 6.86 V | 6.80 V | met |
+| rfpad_return_vdd | at least 0.9 | 1.000 | 0.9997 | 1.000 | met |
+| rfpad_return_vss | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
+| rfpad_pulse_rail | at most 4.0 V | 2.24 V | 2.37 V | 2.07 V | met |
+| rfpad_pulse_over_powered | at most 10 V | 9.29 V | 9.32 V | 9.24 V | met |
+| rfpad_pulse_under_powered | at most 7.5 V | 6.84 V | 6.86 V | 6.80 V | met |
+| rfpad_return_vdd_powered | at least 0.9 | 1.000 | 0.99995 | 1.000 | met |
+| rfpad_return_vss_powered | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
+| rfpad_pulse_rail_powered | at most 4.0 V | 3.15 V | 3.37 V | 2.87 V | met |
+| latchup_ties, wide_line_space, well_tap | 0 | 0 | | | met, drawn core |
+| pulse_unit_share | at most 1.2 | | | 1.19 to 1.33, 16 samples (`make unit-share`, schematic) | pending |
 
-The benches also print figures that no row judges. The tester reads 0.64, 0.56 and 0.62 of the
-total leakage at 125 C (typical, slow and fast), above the aim of 0.5. When the string runs
-10 K hotter the reading moves 0.36, 0.72 and 0.26 times as much as the total, so the aim of 0.5
-is missed at the typical and fast corners (pending as `tester_tracking`). In the pulse a unit's
-junction peaks at 104 C, 42 C and 196 C, so the fast-corner pulse figure lies beyond the
-card's 125 C range and is an extrapolation. The string's current is under 0.2% of what Ro
-carries at the array's turn-on, so the array is turned on by Miller current on the edge and held by its own
-avalanche. With 10 nF of decoupling the array still turns on by avalanche, at 2.84 V at the slow
-corner. Everything that is not met or not built yet stands in `signoff/pending`.
+The drawn core (`doc/layout.png`) is 262 by 147 um (38,524 um2). It passes the kit's KLayout
+DRC, netgen LVS and extraction in run C. Its rails add 0.035 Ohm in VDD and 0.048 Ohm in VSS,
+and its wiring adds about 5 uA to the ramp peak over the schematic (37.34 against 28.43 uA),
+most of it from the capacitance between the rails and from the resistor block to its well.
+The tail after the ramp is lower on the extraction (97.5 against 125.4 nA at 1 us).
+
+The benches also print figures that no row judges. At 125 C the tester reads 0.52, 0.42 and
+0.59 of the total leakage (typical, slow and fast, extracted), against an aim of 0.5. When the
+string runs 10 K hotter the reading moves 0.52, 0.67 and 0.47 times as much as the total, so
+the aim of 0.5 is missed at the fast corner (pending as `tester_tracking`). The array units
+carry 1.19 to 1.33 times their mean current in the worst unit under mismatch, which needs
+emitter ballast that is not drawn yet (`doc/notes/pulse-unit-share.md`). The hottest unit
+reaches about 195 C at the fast corner (schematic, `make unit-share`), so the fast-corner pulse figure lies beyond the card's
+125 C range and is an extrapolation. Everything that is not met or not built yet stands in
+`signoff/pending`.
 
 ## 3. Choice of n, R and RA
 

@@ -81,3 +81,18 @@ ballast in silicon. The netlist lumps the rails into clamp_rails, so none of the
 runs above carries it per unit, and an added ballast of about 3.2 Ohm would make up
 the 4 Ohm. The drawn rails also leave the units' VDD plus VSS drops up to 26.1 mV
 apart at 1 A, which ballast divides in the same way.
+
+## 5. Status
+
+The ballast is not drawn, so the row stays unmet. The three attempts so far are listed
+below. The second and third were runs outside the product's netlists and change nothing in it.
+
+| attempt | change | unit_share over 16 samples |
+|---|---|---|
+| 1 | none (drawn rails in clamp_rails, R = RA = 15 MOhm, `make unit-share`) | 1.194 to 1.327 |
+| 2 | ideal 3 Ohm in each emitter, plain ngspice | 1.119 to 1.193 |
+| 3 | ideal 4 Ohm in each emitter, plain ngspice | 1.106 to 1.170 |
+
+Drawn ballast needs a kit resistor in each unit's emitter lead that the extraction and LVS
+see (a short rsil or rppd segment), or a per-unit metal resistance that the extraction, which
+holds capacitance only, would not carry.
