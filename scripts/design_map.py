@@ -88,6 +88,20 @@ def macro(n, r_ohm, ra_ohm, body, segments=None):
     return "\n".join(parts)
 
 
+RF_PAD = """vrf    rfdrv 0 0
+rrf    rfdrv rfp 50
+vrfp   rfp rfpad 0
+
+xdut vdd vss test tpad rfpad railclamp"""
+
+
+def supply(vdd):
+    return f"""vsup  sup 0 {vdd}
+rsup  sup vddp 1k
+vvdd  vddp vdd 0
+vvss  vss 0 0"""
+
+
 def operating_deck(netlist, point, n):
     """Leakage split by path with RFPAD at VSS and at VDD, the tester reading,
     then total and reading again with the string devices warmer."""
@@ -101,10 +115,7 @@ def operating_deck(netlist, point, n):
 {netlist}
 
 * supply through 1 kOhm, currents read in the macro's pins
-vsup  sup 0 {vdd}
-rsup  sup vddp 1k
-vvdd  vddp vdd 0
-vvss  vss 0 0
+{supply(vdd)}
 
 * TEST low, TPAD at VSS through 100 Ohm, RFPAD at VSS through 50 Ohm
 vtest  tdrv 0 0
@@ -112,11 +123,7 @@ rtest  tdrv test 1k
 vtpdrv tpdrv 0 0
 rtpdrv tpdrv tpp 100
 vtpad  tpp tpad 0
-vrf    rfdrv 0 0
-rrf    rfdrv rfp 50
-vrfp   rfp rfpad 0
-
-xdut vdd vss test tpad rfpad railclamp
+{RF_PAD}
 
 {OPTIONS}
 
@@ -165,18 +172,11 @@ def typical_deck(netlist, point):
 {kit.header(point)}
 {netlist}
 
-vsup  sup 0 {vdd}
-rsup  sup vddp 1k
-vvdd  vddp vdd 0
-vvss  vss 0 0
+{supply(vdd)}
 vtest tdrv 0 0
 rtest tdrv test 1k
 vtpad tpad 0 0
-vrf   rfdrv 0 0
-rrf   rfdrv rfp 50
-vrfp  rfp rfpad 0
-
-xdut vdd vss test tpad rfpad railclamp
+{RF_PAD}
 
 {OPTIONS}
 
