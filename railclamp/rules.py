@@ -286,10 +286,6 @@ def well_tap_faults(layout, net="VDD"):
 
 
 # ------------------------------------------------------------------------------
-# Command bench
-# ------------------------------------------------------------------------------
-
-# ------------------------------------------------------------------------------
 # Resistor bodies in the extracted netlist
 # ------------------------------------------------------------------------------
 # The drawn tap proves a contact to the well, the extraction proves that it
@@ -326,6 +322,10 @@ def body_faults(text, cell, model="rhigh", body="VDD"):
         raise LayoutError(f"no {model} instance in cell {cell} of the netlist")
     return faults
 
+
+# ------------------------------------------------------------------------------
+# Command bench
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Count LU.b, wide-line spacing and well-tap faults on a GDS.")

@@ -12,11 +12,11 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from scripts.resistor_block import RHIGH_HEADS_OHM, RHIGH_OHM_PER_UM, block, rhigh_length_um  # noqa: E402,F401
 
-ROOT = Path(__file__).resolve().parent.parent
 STRING_CELL = ROOT / "cells" / "diode_string.spice"
 BODIES = ("substrate", "nwell")
 

@@ -2,14 +2,10 @@
 # test_rules.py : own layout rule counts on shapes of known answer
 # ==============================================================================
 
-from pathlib import Path
-
 import gdstk
 import pytest
 
 from railclamp import rules
-
-CASES = Path(__file__).parent / "cases"
 
 
 def layer(name):
@@ -215,9 +211,11 @@ def test_missing_gds_fails(tmp_path):
     assert rules.main([str(tmp_path / "none.gds")]) == 1
 
 
-def test_garbled_gds_fails():
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"HEADER not a stream of GDS records\n\x00\x06\x02\x02")
     with pytest.raises(rules.LayoutError):
-        rules.read(CASES / "rules_garbled.gds")
+        rules.read(garbled)
 
 
 def test_unnamed_cell_among_two_tops_fails(tmp_path):
