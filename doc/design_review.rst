@@ -110,9 +110,9 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - One rhigh instance charges from both ends at once and hides R's distributed tail.
      - serious
      - R and RA are chains of equal segments, one a drawn leg each.
-     - Recorded run ``make ramp-segments`` at fast_1p32V_125C (schematic, 20 MOhm over the
-       n-well): one instance each gives 36.75 uA peak and 109 nA at 1 us, 56 segments give
-       36.49 uA and 125.3 nA.
+     - Recorded run ``make ramp-segments`` at fast_1p32V_125C (schematic, 15 MOhm over the
+       n-well): one instance each gives 32.43 uA peak and 115.7 nA at 1 us, 48 segments give
+       32.18 uA and 125.0 nA.
    * - C2
      - Self-heating read as a 5 us pole.
      - withdrawn
