@@ -73,3 +73,21 @@ is a testbench that cannot start its circuit at -40 C, so the leakage there is
 unknown rather than out of range. The leakage testbench must find its operating
 point at -40 C before the corners are closed, and until then the case stands in the
 pending list.
+
+## 5. Attempts at a cold start
+
+Three changes to the leakage testbench were tried at slow_1p08V_m40C with `signoff sim
+signoff/railclamp.toml leakage --corner slow_1p08V_m40C --samples 0` on the extracted core
+(R = RA = 15 MOhm), one at a time on a working copy of the deck, and none was kept.
+
+| attempt | change | result |
+|---|---|---|
+| 1 | `rshunt=1e15` on every node | operating point and transient start both fail, as before |
+| 2 | 200 gmin and 200 source steps, itl1 and itl6 at 1000 | spice3 gmin and source stepping fail, then the transient start |
+| 3 | no operating point, the supply ramped from 0 V in 1 us | runs, but the current still falls: 0.216 nA at 5 us, 0.026 nA at 15 us, 2.12 pA at 40 us and 1.98 pA at 50 us |
+
+Every failed start logs a NaN in the self-heating limiter of the npn13G2 model before gmin
+stepping begins. The third attempt bounds the cold leakage from above, because the current
+is still falling as R and the string charge, but the two readings 10 us apart differ by 7%,
+so railclamp.measure refuses them. The best figure is therefore an upper bound of about
+2 pA at the slow corner, against the limit of 200 nA, and the case stays in the pending list.
