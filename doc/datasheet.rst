@@ -1,0 +1,545 @@
+.. ==============================================================================
+.. datasheet.rst : railclamp power-rail ESD clamp datasheet
+.. ==============================================================================
+
+===================
+railclamp datasheet
+===================
+
+1. Description
+==============
+
+railclamp is a power-rail ESD clamp macro for the 1.2 V always-on domain of a duty-cycled
+power-management chip in IHP SG13G2. It holds VDD at or below 4.0 V while a 1 A, 100 ns pulse
+strikes the rail, leaks at most 200 nA at 125 C and stays off through a 100 ns supply ramp.
+
+A string of six npn13G2 base-emitter junctions (Nx = 1) drives the base of a main array of 96
+npn13G2 units (Nx = 4, 384 emitters) that carries the pulse from VDD to VSS. The collector of
+every string device is its isolating well, and all of them sit on WELL, which is fed from VDD
+through the 15 MOhm rhigh resistor R, so the parasitic current of the string flows down the
+string rather than into the substrate. Ro (20 kOhm) holds the array off, and the anode resistor
+RA (15 MOhm) keeps the top string device out of deep saturation at 125 C. R and RA lie over one
+n-well tied to VDD. A TEST pin moves the supply end of R from VDD to the test pad TPAD, so a
+tester can read the well-bias current at a hot insertion. Two ESD diode cells return the
+current of one RF pad to the rails.
+
+1.1 Block diagram
+-----------------
+
+The four blocks of the macro are drawn below. clamp_core is drawn and extracted, clamp_well
+is written from the drawn well, and test_path and rf_diodes are schematics.
+
+::
+
+   VDD ──┬─────────────────────┬──────────────────────────────┬─────────────────┐
+         │                     │                              │                 │
+     test_path            clamp_core                      rf_diodes        clamp_well
+   TEST ─┤ P1  VDD to RTOP     RTOP ── R ── WELL          diodevdd_2kv     n-well under
+   TPAD ─┤ P2  TPAD to RTOP    VDD ── RA ── ANODE             ├── RFPAD     R and RA
+         │ inverter, Rpd       ANODE ── 6 x npn13G2 ── BASE   │                 │
+         │                     BASE ── Ro ── VSS          diodevss_2kv          │
+         │                     96 x npn13G2, VDD to VSS       │                 │
+   VSS ──┴─────────────────────┴──────────────────────────────┴─────────────────┘
+
+1.2 Pins
+--------
+
+The pins of the macro are listed in Table 1.1.
+
+.. table:: Table 1.1. Pins
+
+   =====  ======  ==================================================================
+   Pin    Type    Function
+   =====  ======  ==================================================================
+   VDD    supply  protected rail
+   VSS    ground  ground and substrate
+   TEST   input   high (VDD) steers the well-bias current to TPAD, pulled low inside
+   TPAD   analog  test pad, forced to VDD by the tester in TEST mode
+   RFPAD  analog  RF pad protected by the dual diodes
+   =====  ======  ==================================================================
+
+1.3 Sources of figures
+----------------------
+
+Every figure in this datasheet names the run that made it, and the runs are listed in Table
+1.2. Extracted means clamp_core as extracted from the layout, with test_path and rf_diodes
+from their schematics and the drawn rail resistance in series in the pulse benches.
+
+.. table:: Table 1.2. Runs
+
+   ===  =======================================================================  =========================
+   Run  What was run                                                             View
+   ===  =======================================================================  =========================
+   C    ``.ci/run`` on a clean clone at commit a9c79fb                           extracted
+   S    ``signoff sim ... --schematic`` on the sources of run C                  schematic
+   M    design map, ``make map``                                                 schematic with wire loads
+   U    ``make unit-share``, 16 mismatch samples at fast_1p32V_125C              schematic
+   X    ``make crossings`` at commit 06e9124                                     extracted
+   R    ``signoff sim`` of rfpulse and rfpulse_powered at commit 06e9124         extracted
+   D    ``signoff sim`` of leakage, tester, passgate, core_leakage at 2b77af1    extracted
+   H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin    extracted
+   T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1  schematic
+   P    FILL(sweep targets and commit)                                           extracted
+   L    FILL(model bench run and commit)                                         model
+   ===  =======================================================================  =========================
+
+Only the figures of run L come from the model.
+
+2. Operating conditions and limits
+==================================
+
+The macro is specified over the conditions of Table 2.1. TEST is held at VSS or left open in
+normal operation and is driven to VDD in test mode.
+
+.. table:: Table 2.1. Operating conditions
+
+   =================  ====  ====  =========  ====
+   Parameter          Min   Typ   Max        Unit
+   =================  ====  ====  =========  ====
+   Supply VDD         1.08  1.20  1.32       V
+   Temperature        -40   27    125        C
+   TPAD in test mode        VDD   VDD + 0.1  V
+   RFPAD, DC level    VSS         VDD        V
+   =================  ====  ====  =========  ====
+
+Every bench is run at the corners of Table 2.2.
+
+.. table:: Table 2.2. Corners
+
+   ===============  ==============  ==========================  ======  ===========
+   Corner           MOS and diodes  Resistors, capacitors, HBT  VDD     Temperature
+   ===============  ==============  ==========================  ======  ===========
+   typ_1p20V_27C    tt              typical                     1.20 V  27 C
+   slow_1p08V_m40C  ss              wcs                         1.08 V  -40 C
+   fast_1p32V_125C  ff              bcs                         1.32 V  125 C
+   ===============  ==============  ==========================  ======  ===========
+
+The limits that bound the use of the macro are given in Table 2.3. The npn13G2 figures are the
+range that the kit's model card states.
+
+.. table:: Table 2.3. Limits
+
+   ====================================================  ===============================  =========
+   Limit                                                 Value                            Source
+   ====================================================  ===============================  =========
+   npn13G2 collector to emitter                          1.6 V                            card
+   npn13G2 junction temperature                          125 C                            card
+   npn13G2 emitter current                               3 mA an emitter                  card
+   DC supply, below the DC trigger at 1 uA               FILL(lowest DC trigger at 1 uA)  P
+   TPAD above VDD at 125 C                               0.1 V                            Section 7
+   Reverse breakdown of the RFPAD diodes to VSS and VDD  11.3 V and 11.8 V                card
+   ====================================================  ===============================  =========
+
+During a pulse the array sees nearly the whole rail from collector to emitter, 2.14 to 3.37 V,
+so every pulse figure of this datasheet is an extrapolation of the card's 1.6 V. At the fast
+corner the hottest unit reaches 196.1 C (run T) and 194.5 to 197.2 C under mismatch (run U), so
+the fast-corner pulse figures are extrapolated in temperature as well. The largest unit under
+mismatch carries 1.33 times the mean of 2.69 mA an emitter (runs T and U), beyond the card's 3 mA.
+
+3. Electrical characteristics
+=============================
+
+Min and Max are the least and the greatest figure over the three corners, and Typ is the
+typical corner's. A row judged at one corner only has its figure under Typ (typical corner) or
+Max (fast corner). The rows of the specification are given in Table 3.1.
+
+.. table:: Table 3.1. Rows of the specification
+
+   ==================  ===================================  ===========  =============  ==============  ============  ====  ============
+   Row                 Condition                            Min          Typ            Max             Limit         Run   Status
+   ==================  ===================================  ===========  =============  ==============  ============  ====  ============
+   leak_hot            total leakage, fast corner                                       129.3 nA        max 200 nA    C, D  met
+   leak_typ            total leakage, typical corner                     1.327 nA                       max 2 nA      C, D  met
+   pulse_rail          rail during 1 A, 100 ns              2.141 V      2.300 V        2.409 V         max 4.0 V     C     met
+   function_typical    pulse_rail, typical corner                        2.300 V                        max 4.0 V     C     met
+   function_release    1 us after the pulse, 10 Ohm supply  0.13 nA      1.28 nA        130.7 nA        max 200 nA    C     met
+   ramp_peak           peak current, 100 ns ramp                                        37.34 uA        max 50 uA     C     met
+   ramp_settled        current 1 us after the ramp                                      97.5 nA         max 200 nA    C     met
+   tester_reading      reading over well bias, 125 C        1.0002       1.0002         1.0003          0.8 to 1.2    C, D  met
+   passgate_leak       P2 with TEST low, 125 C              0.014 nA     0.026 nA       0.051 nA        max 1 nA      C, D  met
+   model_agreement     model over transistors, 125 C        FILL(least)  FILL(typical)  FILL(greatest)  0.667 to 1.5  L     FILL(status)
+   r_at_model_minimum  15 MOhm over the model's best R      FILL(least)  FILL(typical)  FILL(greatest)  0.8 to 1.2    L     stretch
+   ==================  ===================================  ===========  =============  ==============  ============  ====  ============
+
+The project adds rows of its own for cases found in its reviews, judged at every corner. They
+are given in Table 3.2, all from run C, and the RF pad rows are discussed in Section 8.
+
+.. table:: Table 3.2. Rows of the project
+
+   =========================  ==============================  =========  =========  ========  ==========  ======
+   Row                        Condition                       Min        Typ        Max       Limit       Status
+   =========================  ==============================  =========  =========  ========  ==========  ======
+   pulse_slow_edge            pulse with 10 nF decoupling     2.135 V    2.580 V    2.947 V   max 4.0 V   met
+   release_stiff_supply       1 us after, 0.1 Ohm supply      0.19 nA    1.27 nA    130.7 nA  max 200 nA  met
+   surge_start_settled        drift of the surge start        0.0005 nA  0.0005 nA  0.207 nA  max 2 nA    met
+   surge_stiff_start_settled  drift of the stiff-surge start  0.0002 nA  0.0005 nA  0.207 nA  max 2 nA    met
+   rfpad_capacitance          RFPAD at VDD/2, 100 MHz         66.62 fF   66.85 fF   66.85 fF  max 100 fF  met
+   rfpad_pulse_over           RFPAD above VDD, +1 A           9.24 V     9.29 V     9.31 V    max 10 V    met
+   rfpad_pulse_under          RFPAD below VSS, -1 A           6.80 V     6.84 V     6.86 V    max 7.5 V   met
+   rfpad_return_vdd           share through the VDD diode     0.9997     1.000      1.000     min 0.9     met
+   rfpad_return_vss           share through the VSS diode     1.000      1.000      1.000     min 0.99    met
+   rfpad_pulse_rail           VDD during +1 A into RFPAD      2.07 V     2.24 V     2.37 V    max 4.0 V   met
+   rfpad_pulse_over_powered   as rfpad_pulse_over, powered    9.24 V     9.29 V     9.32 V    max 10 V    met
+   rfpad_pulse_under_powered  as rfpad_pulse_under, powered   6.80 V     6.84 V     6.86 V    max 7.5 V   met
+   rfpad_return_vdd_powered   as rfpad_return_vdd, powered    0.99995    1.000      1.000     min 0.9     met
+   rfpad_return_vss_powered   as rfpad_return_vss, powered    1.000      1.000      1.000     min 0.99    met
+   rfpad_pulse_rail_powered   as rfpad_pulse_rail, powered    2.87 V     3.15 V     3.37 V    max 4.0 V   met
+   =========================  ==============================  =========  =========  ========  ==========  ======
+
+Mismatch is run with 16 fixed-seed samples where matching matters, and the spread over the
+samples is given in Table 3.3.
+
+.. table:: Table 3.3. Mismatch rows
+
+   =======================  ===============  ========  ========  ==========  ===  =======
+   Row                      Corner           Least     Greatest  Limit       Run  Status
+   =======================  ===============  ========  ========  ==========  ===  =======
+   leak_typ_mismatch        typ_1p20V_27C    1.216 nA  1.471 nA  max 2 nA    C    met
+   leak_hot_mismatch        fast_1p32V_125C  127.2 nA  130.2 nA  max 200 nA  C    met
+   tester_reading_mismatch  fast, at 125 C   1.0002    1.0002    0.8 to 1.2  C    met
+   pulse_rail_mismatch      fast_1p32V_125C  2.132 V   2.153 V   max 4.0 V   C    met
+   pulse_unit_share         fast_1p32V_125C  1.194     1.327     max 1.2     U    pending
+   =======================  ===============  ========  ========  ==========  ===  =======
+
+pulse_unit_share is pending because the emitter ballast that would mend it is not drawn
+(Section 11). It runs outside CI, since the extraction renumbers the array units and a probe of
+one unit works only on the schematic. The drawn core is judged on its own by the rows of Table
+3.4.
+
+.. table:: Table 3.4. Rows of the drawn core
+
+   ===============  =======================================  ==========  ==============  ===  ======
+   Row              Condition                                Figure      Limit           Run  Status
+   ===============  =======================================  ==========  ==============  ===  ======
+   core_area        drawn core                               38,524 um2  max 45,000 um2  C    met
+   core_leak_hot    core and well, RTOP on VDD, fast         122.5 nA    max 200 nA      D    met
+   drc              the kit's KLayout deck                   0 errors    0               C    met
+   lvs              netgen against the schematic             match       match           C    met
+   latchup_ties     N+ outside a well over 20 um from a tie  0           0               C    met
+   wide_line_space  edges closer than the wide-line spacing  0           0               C    met
+   well_tap         wells with no tap, rhigh bodies off VDD  0           0               C    met
+   ===============  =======================================  ==========  ==============  ===  ======
+
+4. ESD characteristics
+======================
+
+4.1 Rail pulse
+--------------
+
+The rail pulse is 1 A for 100 ns with 10 ns edges, from a 50 Ohm line charged to 54 V into the
+unpowered VDD. The drawn rail resistance is in series, TEST is held low by 100 kOhm and RFPAD is
+loaded by 50 Ohm. The rail peaks at 2.141 to 2.409 V over the corners (pulse_rail). Over the
+crossings of the ranges the highest peak is 2.48 V, where slow transistors meet best-case
+resistors at 1.08 V and 125 C (run X). One microsecond after a pulse on the powered rail the
+clamp is off again (function_release and release_stiff_supply).
+
+4.2 TLP-style I-V curve
+-----------------------
+
+The rail voltage at the end of the flat top is plotted against the pulse current in
+``doc/tlp.png``, from the points in FILL(TLP CSV path). Selected points are given in Table 4.1.
+
+.. table:: Table 4.1. Rail voltage at the end of a 100 ns pulse (run P)
+
+   =======  ================  ================  ================
+   Current  Typical           Slow              Fast
+   =======  ================  ================  ================
+   10 mA    FILL(TLP 10 mA)   FILL(TLP 10 mA)   FILL(TLP 10 mA)
+   100 mA   FILL(TLP 100 mA)  FILL(TLP 100 mA)  FILL(TLP 100 mA)
+   1 A      FILL(TLP 1 A)     FILL(TLP 1 A)     FILL(TLP 1 A)
+   1.5 A    FILL(TLP 1.5 A)   FILL(TLP 1.5 A)   FILL(TLP 1.5 A)
+   =======  ================  ================  ================
+
+.. figure:: tlp.png
+
+   Rail voltage against pulse current at the three corners, extracted core (run P).
+
+4.3 Trigger
+-----------
+
+The array turns itself on. On a 10 ns edge the base-collector capacitance of the 96 units
+drives Miller current into BASE, more than Ro can sink, and the array reaches 0.1 A at 1.67 to
+2.09 V on the rail. It then holds the rail by its own avalanche near BVceo. The string adds
+little to the base drive because RA starves it, since a few volts across 15 MOhm give the
+string well under a microampere while Ro carries 45 to 99 uA. With 10 nF of decoupling the edge
+slows to 0.1 V/ns, Miller current no longer helps, and avalanche alone catches the rail at
+2.135 to 2.947 V (pulse_slow_edge). The trigger figures are given in Table 4.2.
+
+.. table:: Table 4.2. Trigger figures
+
+   ==============================================  ==================  ==================  ==================  ===
+   Figure                                          Typical             Slow                Fast                Run
+   ==============================================  ==================  ==================  ==================  ===
+   Rail as the array reaches 0.1 A, 10 ns edge     1.915 V             2.087 V             1.674 V             T
+   String current over Ro current at that moment   0.10%               0.003%              0.32%               T
+   String current over Ro current on the flat top  0.11%               0.006%              0.45%               T
+   Hottest unit at the end of the flat top         104.3 C             41.6 C              196.1 C             T
+   Trigger with 1 us edges                         FILL(1 us trigger)  FILL(1 us trigger)  FILL(1 us trigger)  P
+   Rail peak with 1 us edges                       FILL(1 us peak)     FILL(1 us peak)     FILL(1 us peak)     P
+   DC trigger at 1 uA                              FILL(DC at 1 uA)    FILL(DC at 1 uA)    FILL(DC at 1 uA)    P
+   DC trigger at 1 mA                              FILL(DC at 1 mA)    FILL(DC at 1 mA)    FILL(DC at 1 mA)    P
+   ==============================================  ==================  ==================  ==================  ===
+
+The benches cannot separate Miller from avalanche current, so only the string's share is
+given. The card scales a unit's heat path with its area, so under mismatch the largest unit's
+current share (pulse_unit_share) stands in for its temperature.
+
+5. Supply ramp
+==============
+
+The supply ramps from 0 to 1.32 V in 100 ns through 10 Ohm at the fast corner. TEST is held low
+by its own pull-down, TPAD is open and RFPAD is tied to VSS through 50 Ohm. The ramp figures
+are given in Table 5.1.
+
+.. table:: Table 5.1. Supply ramp at fast_1p32V_125C
+
+   ================================  =============  =============  ==========
+   Figure                            Extracted (C)  Schematic (S)  Limit
+   ================================  =============  =============  ==========
+   Peak rail current                 37.34 uA       28.43 uA       max 50 uA
+   Rail current 1 us after the ramp  97.5 nA        125.4 nA       max 200 nA
+   ================================  =============  =============  ==========
+
+The drawn wiring adds 8.9 uA to the peak over the schematic and 5.2 uA over the design map's
+estimate of the wire loads (32.18 uA, run M). Most of it comes from the capacitance between the
+rails and from the resistor block to its well. The bodies of R and RA lie over the VDD-tied
+n-well and charge from the ramp itself, so 1 us later the current is already under the settled
+leakage of the hot part (129.3 nA). The waveform at the fast corner is plotted in ``doc/ramp.png``.
+
+.. figure:: ramp.png
+
+   VDD and rail current during the 100 ns ramp at fast_1p32V_125C, extracted core
+   (FILL(run of the ramp plot)).
+
+6. Leakage
+==========
+
+6.1 Leakage by path
+-------------------
+
+The leakage bench feeds VDD through 1 kOhm with TEST low and TPAD at VSS, first with RFPAD at
+VSS and then at VDD. Run D gives the total, the current through R, the anode current through RA
+and the substrate current of the top string device. Run H splits the rest by block, from
+zero-volt sources in the VDD pin of each block of the deck that run D wrote. The paths are
+given in Table 6.1, where the columns at 125 C keep each corner's process and supply.
+
+.. table:: Table 6.1. Leakage by path, extracted core
+
+   =====================================  =============  ==============  ===========  ===========  ===
+   Path                                   Typical, 27 C  Typical, 125 C  Slow, 125 C  Fast, 125 C  Run
+   =====================================  =============  ==============  ===========  ===========  ===
+   Through R, read by the tester          1323.0 pA      46.51 nA        28.29 nA     75.96 nA     D
+   Anode, through RA                      0.0026 pA      5.70 nA         1.16 nA      15.98 nA     D
+   Main array and resistor bodies         3.12 pA        22.77 nA        22.72 nA     22.82 nA     H
+   n-well junction under R and RA         0.055 pA       7.59 nA         7.59 nA      7.59 nA      H
+   RF diodes, RFPAD at VSS                0.080 pA       6.91 nA         6.91 nA      6.91 nA      H
+   Test path, less the current through R  0.036 pA       0.037 nA        0.022 nA     0.070 nA     H
+   Sum, RFPAD at VSS                      1326.3 pA      89.50 nA        66.68 nA     129.32 nA    H
+   Total, worse RFPAD state               1326.8 pA      89.50 nA        66.68 nA     129.33 nA    D
+   Top device into the substrate          0.0032 pA      0.54 nA         0.13 nA      1.94 nA      D
+   WELL                                   1.180 V        0.644 V         0.657 V      0.639 V      D
+   =====================================  =============  ==============  ===========  ===========  ===
+
+The top device's substrate current is already part of the R and anode rows. The sum of run H
+lies 0.04% under the total of run D at 27 C, within the resolution of the string's currents in
+ngspice at that temperature. With RFPAD at VDD the total rises by under 0.01 nA. At
+slow_1p08V_m40C the bench found no operating point and its transient start failed (run D).
+
+At 27 C WELL sits 0.02 V below VDD and nearly all of the leakage flows through R and down the
+string. At 125 C R cannot carry the chain's current, WELL sags to about 0.64 V and the top
+device saturates, and RA holds its substrate current to 0.13 to 1.94 nA. The main array, the
+n-well and the RF diodes take 37.3 nA at 125 C at every corner, none of which reaches the
+tester.
+
+6.2 Leakage against temperature
+-------------------------------
+
+The model of the string gives the leakage against temperature and R. Its curves are plotted
+with the transistor points in ``doc/model_curves.png``. Its figures at 125 C are given in
+Table 6.2, and its ratio to the transistor totals of Table 6.1 is the model_agreement row.
+No transistor point exists at -40 C, for the reason given in Section 11.
+
+.. table:: Table 6.2. Model at 125 C (run L)
+
+   =========================  ===================  ===================  ===================
+   Figure                     Typical              Slow                 Fast
+   =========================  ===================  ===================  ===================
+   Total leakage              FILL(leak_model_na)  FILL(leak_model_na)  FILL(leak_model_na)
+   Model's minimum-leakage R  FILL(r_min_mohm)     FILL(r_min_mohm)     FILL(r_min_mohm)
+   =========================  ===================  ===================  ===================
+
+.. figure:: model_curves.png
+
+   Leakage against R and against temperature, model (run L) and transistors.
+
+7. Production test
+==================
+
+7.1 Test mode
+-------------
+
+With TEST high, P1 opens and P2 closes, so the current into R comes from TPAD instead of VDD.
+The tester holds TPAD at VDD, WELL keeps the bias it has in normal operation, and the reading
+equals the well-bias current (tester_reading). The anode current, the main array, the n-well
+and the RF diodes draw from VDD and do not reach TPAD. The conditions of the insertion at
+125 C are given in Table 7.1.
+
+.. table:: Table 7.1. Test conditions
+
+   ===========================  ==============================================================
+   Condition                    Value
+   ===========================  ==============================================================
+   TEST                         VDD, sourcing up to 20 uA into Rpd (66 to 160 kOhm)
+   TPAD                         forced to VDD through 100 Ohm or less, at most 0.1 V above VDD
+   Settling before the reading  20 us after TEST rises
+   TPAD current with TEST low   0.014 to 0.051 nA (passgate_leak)
+   ===========================  ==============================================================
+
+P1 and P2 share one n-well on VDD, so once TPAD rises above VDD their drains conduct into that
+well and the tester reads the diode current as well-bias current. In the run of the test path's
+design note (schematic, 125 C) the reading erred by 0.3% to 1.7% at 0.1 V above VDD and by 4.7%
+to 27% at 0.2 V above.
+
+7.2 Reading and tester limit
+----------------------------
+
+The tester bench reads TPAD in TEST mode and compares it with the total leakage in normal
+operation, then repeats both with the string devices 10 K hotter. Tracking is the move of the
+reading over the move of the total between the two. The figures are given in Table 7.2.
+
+.. table:: Table 7.2. Tester reading at 125 C (run D)
+
+   ===============  ========  =========  ==================  ========
+   Corner           Reading   Total      Reading over total  Tracking
+   ===============  ========  =========  ==================  ========
+   typ_1p20V_27C    46.52 nA  89.50 nA   0.520               0.520
+   slow_1p08V_m40C  28.30 nA  66.68 nA   0.424               0.673
+   fast_1p32V_125C  75.98 nA  129.32 nA  0.588               0.473
+   ===============  ========  =========  ==================  ========
+
+The lowest reading over total is 0.424, at the slow corner. The tester limit for the
+specification's 200 nA is therefore 84.9 nA, the reading of a part at that ratio whose total is
+200 nA, and a part that reads more is rejected. Extra leakage of the string shows in the reading
+at 0.47 or more of its size, which is above 0.424, so the limit also holds for a leaky string.
+Extra leakage of the main array, the n-well or the RF diodes is not seen by the tester. The
+ratios were run at each corner's own supply, so the slow corner's figure is at 1.08 V.
+
+The design aims for a reading of at least half of the total and a tracking of at least 0.5 at
+every corner. The slow corner reads 0.424 of the total and the fast corner tracks at 0.473, so
+both aims are missed (Section 11).
+
+8. RF pad
+=========
+
+RFPAD carries two of the kit's 2 kV ESD diode cells, diodevdd_2kv to VDD and diodevss_2kv to
+VSS, whose cards model forward conduction. The pad measures 66.62 to 66.85 fF at half the
+supply (rfpad_capacitance), of which 15 fF is the estimated wire load. The pair leaks 6.91 nA
+at 125 C at every corner (run H), 5.3% of the fast total, and 0.08 pA at 27 C. Almost all of it
+flows from VDD to VSS in the substrate diode of each cell, and the pad pin itself carries 3.7 pA
+at 125 C with RFPAD at VDD (run D).
+
+A pulse of 1 A for 100 ns is forced into and drawn out of RFPAD, once on the unpowered chip,
+where only the macro holds VDD, and once with VDD at the corner's supply behind 10 Ohm and
+10 nH. The current passes through the macro's own clamp and the drawn rails, and every RF pad
+row of Table 3.2 is met at every corner. On the positive pulse the pad rises 11.25 to 11.63 V
+above VSS (run R), at the 11.3 V breakdown of the VSS diode, which takes at most 0.04% of the
+charge. On a powered chip 0.074 to 0.128 of the charge leaves by the VDD pin, and VDD peaks 0.8
+to 1.0 V higher than on an unpowered one, for a cause that was not traced.
+
+A receiver on RFPAD sees the pad voltages in full, 9.2 to 9.3 V above VDD and 6.8 to 6.9 V
+below VSS at 1 A. The series resistance of the 2 kV cells sets them, and the larger cells that
+would lower them exceed the pad's capacitance and leakage shares. A thin-oxide gate on the pad
+therefore needs secondary protection of its own, such as a series resistor and a local clamp to
+the receiver's supply. In normal operation the RF swing must stay between VSS and VDD, or the
+pad diodes conduct.
+
+9. Layout
+=========
+
+clamp_core is drawn by ``scripts/draw_clamp_core.py`` and plotted in ``doc/layout.png`` by
+``make layout-plot``. The main array of 8 by 12 units in a ring of dummy units fills the left
+side, the R and RA block with its n-well lies on the right, and the string and Ro sit in a band
+under the array. VSS enters at the bottom of a bus on the left and VDD at the top of a bus on
+the right, so every unit is reached through one bus length and one row of equal stripes. The
+drawn figures are given in Table 9.1.
+
+.. table:: Table 9.1. Drawn core
+
+   ======================================  =================================================
+   Figure                                  Value
+   ======================================  =================================================
+   Outline                                 262.2 by 146.9 um
+   Area                                    38,524 um2
+   R and RA                                48 plus 48 interleaved rhigh legs at 1.0 um pitch
+   n-well under R and RA                   98.0 by 101.81 um
+   Rail resistance in VDD                  0.0346 Ohm
+   Rail resistance in VSS                  0.0480 Ohm
+   Spread of the units' rail drops at 1 A  26.1 mV
+   Densest pulse current in a bus          0.0133 A/um2 (TopMetal1 and TopMetal2)
+   ======================================  =================================================
+
+The layout script computes the rail resistance from the drawn widths and via cuts and writes it
+to ``cells/clamp_rails.spice``, because the extraction holds capacitance only. The pins of the
+core are given in Table 9.2, in the coordinates of ``doc/layout.png``, where the outline runs
+from (-21.61, -23.0) to (240.55, 123.95) um.
+
+.. table:: Table 9.2. Pins of clamp_core
+
+   ====  =========  ==============  ==================================================
+   Pin   Layer      Label (um)      Place
+   ====  =========  ==============  ==================================================
+   VDD   TopMetal2  131.05, 112.95  top end of the VDD bus, right of the array
+   VSS   TopMetal2  -12.85, -21.5   bottom end of the VSS bus, left of the array
+   RTOP  Metal2     239.05, -3.1    under the lower right corner of the resistor block
+   ====  =========  ==============  ==================================================
+
+TEST, TPAD and RFPAD belong to test_path and rf_diodes, which are not drawn yet.
+
+.. figure:: layout.png
+
+   clamp_core as drawn (``make layout-plot``).
+
+10. Comparison with the kit's clamp
+===================================
+
+The kit's own rail clamp, sg13g2_IOPadVdd, is RC-triggered. An RC timer
+(sg13g2_RCClampResistor) and an inverter (sg13g2_RCClampInverter) drive the gate of a wide
+thick-oxide NMOS clamp (sg13g2_Clamp_N43N43D4R). It is run from the kit's library under the conditions of
+the project's leakage bench, with VDD through 1 kOhm and a settled transient from the operating
+point. The two clamps are compared in Table 10.1.
+
+.. table:: Table 10.1. railclamp against sg13g2_IOPadVdd
+
+   ================================  ============  ==============================
+   Figure                            railclamp     sg13g2_IOPadVdd
+   ================================  ============  ==============================
+   Leakage, typical, 1.2 V, 27 C     1.327 nA (C)  FILL(kit leakage, typical) (P)
+   Leakage, fast, 1.32 V, 125 C      129.3 nA (C)  FILL(kit leakage, fast) (P)
+   Rail during 1 A, 100 ns, typical  2.300 V (C)   FILL(kit rail at 1 A) (P)
+   ================================  ============  ==============================
+
+FILL(what of the kit's clamp could not be simulated, and why)
+
+11. Not run or out of reach
+===========================
+
+The cases below are not measured or not met.
+
+- Leakage at -40 C is not measured, since the leakage bench finds no operating point there and
+  its transient start does not settle. Every reading lies under 0.52 nA (run X). Pending as
+  crossings_leakage_cold.
+- At slow_1p08V_m40C the surge benches start only by ngspice's transient fallback, in a
+  different state in each bench. Pending as surge_start_slow.
+- The largest array unit carries 1.194 to 1.327 times the mean under mismatch (run U). Emitter
+  ballast of about 3.2 Ohm a unit would mend it and is not drawn. Pending as pulse_unit_share.
+- The tester tracks the total at 0.473 at the fast corner against an aim of 0.5, and no point of
+  the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total at
+  the slow corner, 0.424, also lies under the aim of 0.5.
+- FILL(status of the model, its two rows and its planted circuit fault)
+- Every pulse figure extrapolates the npn13G2 card beyond 1.6 V, and at the fast corner beyond
+  125 C (Section 2).
+- The benches give the string's share of the base drive only. A Miller current computed from
+  the VBIC capacitances came out negative on the rising edge, and the cause was not found.
+- test_path and rf_diodes are simulated from their schematics with estimated wire loads, and
+  the via stacks of the array units are lumped into the rail resistance.
+- The reading over total of a slow part at 1.32 V and 125 C was not run.
