@@ -102,22 +102,14 @@ normal operation and is driven to VDD in test mode.
    RFPAD, DC level    VSS         VDD        V
    =================  ====  ====  =========  ====
 
-Every bench is run at the corners of Table 2.2.
+Every bench is run at three corners. typ_1p20V_27C takes the typical models. slow_1p08V_m40C
+takes ss transistors with worst-case passives and HBT, and fast_1p32V_125C takes ff transistors
+with best-case passives and HBT.
 
-.. table:: Table 2.2. Corners
-
-   ===============  ==============  ==========================  ======  ===========
-   Corner           MOS and diodes  Resistors, capacitors, HBT  VDD     Temperature
-   ===============  ==============  ==========================  ======  ===========
-   typ_1p20V_27C    tt              typical                     1.20 V  27 C
-   slow_1p08V_m40C  ss              wcs                         1.08 V  -40 C
-   fast_1p32V_125C  ff              bcs                         1.32 V  125 C
-   ===============  ==============  ==========================  ======  ===========
-
-The limits that bound the use of the macro are given in Table 2.3. The npn13G2 figures are the
+The limits that bound the use of the macro are given in Table 2.2. The npn13G2 figures are the
 range that the kit's model card states.
 
-.. table:: Table 2.3. Limits
+.. table:: Table 2.2. Limits
 
    ====================================================  ===============================  =========
    Limit                                                 Value                            Source
@@ -389,6 +381,7 @@ and the RF diodes draw from VDD and do not reach TPAD. The conditions of the ins
    ===========================  ==============================================================
    Condition                    Value
    ===========================  ==============================================================
+   VDD                          1.32 V
    TEST                         VDD, sourcing up to 20 uA into Rpd (66 to 160 kOhm)
    TPAD                         forced to VDD through 100 Ohm or less, at most 0.1 V above VDD
    Settling before the reading  20 us after TEST rises
@@ -405,7 +398,8 @@ to 27% at 0.2 V above.
 
 The tester bench reads TPAD in TEST mode and compares it with the total leakage in normal
 operation, then repeats both with the string devices 10 K hotter. Tracking is the move of the
-reading over the move of the total between the two. The figures are given in Table 7.2.
+reading over the move of the total between the two. The figures at the three corners, each at
+its own supply, are given in Table 7.2.
 
 .. table:: Table 7.2. Tester reading at 125 C (run D)
 
@@ -417,16 +411,30 @@ reading over the move of the total between the two. The figures are given in Tab
    fast_1p32V_125C  75.98 nA  129.32 nA  0.588               0.473
    ===============  ========  =========  ==================  ========
 
-The lowest reading over total is 0.424, at the slow corner. The tester limit for the
-specification's 200 nA is therefore 84.9 nA, the reading of a part at that ratio whose total is
-200 nA, and a part that reads more is rejected. Extra leakage of the string shows in the reading
-at 0.47 or more of its size, which is above 0.424, so the limit also holds for a leaky string.
-Extra leakage of the main array, the n-well or the RF diodes is not seen by the tester. The
-ratios were run at each corner's own supply, so the slow corner's figure is at 1.08 V.
+The reading over total rises with the supply, and the insertion is made at 1.32 V, where the
+specification sets its 200 nA. The figures of each process corner at both ends of the supply
+are given in Table 7.3.
 
-The design aims for a reading of at least half of the total and a tracking of at least 0.5 at
-every corner. The slow corner reads 0.424 of the total and the fast corner tracks at 0.473, so
-both aims are missed (Section 11).
+.. table:: Table 7.3. Reading over total and tracking at 125 C against supply (run D)
+
+   ==============  =============  =============  ================  ================
+   Process         Ratio, 1.08 V  Ratio, 1.32 V  Tracking, 1.08 V  Tracking, 1.32 V
+   ==============  =============  =============  ================  ================
+   typical (tt)    0.494          0.530          0.631             0.479
+   slow (ss, wcs)  0.424          0.478          0.673             0.493
+   fast (ff, bcs)  0.571          0.588          0.621             0.473
+   ==============  =============  =============  ================  ================
+
+At 1.32 V the lowest ratio is 0.478, on a slow part. The tester limit for the specification's
+200 nA is therefore 95.6 nA at 1.32 V and 125 C, the reading of a slow part whose total is
+200 nA, and a part that reads more is rejected. Where extra string leakage lifts the total of
+any of the three parts to 200 nA, the reading extrapolated along its tracking is 97.3 nA or
+more, so the limit catches it. Extra leakage of the main array, the n-well or the RF diodes is
+not seen by the tester.
+
+The design aims for a reading of at least half of the total and a tracking of at least 0.5.
+Both aims are missed, the ratio on a slow part (0.424 at 1.08 V, 0.478 at 1.32 V) and the
+tracking at 1.32 V on every part (0.473 to 0.493).
 
 8. RF pad
 =========
@@ -532,9 +540,9 @@ The cases below are not measured or not met.
   different state in each bench. Pending as surge_start_slow.
 - The largest array unit carries 1.194 to 1.327 times the mean under mismatch (run U). Emitter
   ballast of about 3.2 Ohm a unit would mend it and is not drawn. Pending as pulse_unit_share.
-- The tester tracks the total at 0.473 at the fast corner against an aim of 0.5, and no point of
-  the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total at
-  the slow corner, 0.424, also lies under the aim of 0.5.
+- The tester tracks the total at 0.473 to 0.493 at 1.32 V against an aim of 0.5, and no point
+  of the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total
+  of a slow part, 0.424 to 0.478, also lies under the aim of 0.5.
 - FILL(status of the model, its two rows and its planted circuit fault)
 - Every pulse figure extrapolates the npn13G2 card beyond 1.6 V, and at the fast corner beyond
   125 C (Section 2).
@@ -542,4 +550,3 @@ The cases below are not measured or not met.
   the VBIC capacitances came out negative on the rising edge, and the cause was not found.
 - test_path and rf_diodes are simulated from their schematics with estimated wire loads, and
   the via stacks of the array units are lumped into the rail resistance.
-- The reading over total of a slow part at 1.32 V and 125 C was not run.
