@@ -251,13 +251,14 @@ The rail voltage at the end of the flat top is plotted against the pulse current
 
 The array turns itself on. On a 10 ns edge the base-collector capacitance of the 96 units
 drives Miller current into BASE, more than Ro can sink, and the array reaches 0.1 A at 1.67 to
-2.09 V on the rail. It then holds the rail by its own avalanche near BVceo. The string adds
-little to the base drive because RA starves it, since a few volts across 15 MOhm give the
+2.09 V on the rail (run T). It then holds the rail by its own avalanche near BVceo. The string
+adds little to the base drive because RA starves it, since a few volts across 15 MOhm give the
 string well under a microampere while Ro carries 45 to 99 uA. With 10 nF of decoupling the edge
 slows to 0.1 V/ns, Miller current no longer helps, and avalanche alone catches the rail at
-2.135 to 2.947 V (pulse_slow_edge). The trigger figures are given in Table 4.2.
+2.135 to 2.947 V (pulse_slow_edge). The trigger figures and the hottest unit are given in Table
+4.2.
 
-.. table:: Table 4.2. Trigger figures
+.. table:: Table 4.2. Trigger and heating
 
    ==============================================  ==================  ==================  ==================  ===
    Figure                                          Typical             Slow                Fast                Run
