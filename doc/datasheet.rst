@@ -513,9 +513,9 @@ TEST, TPAD and RFPAD belong to test_path and rf_diodes, which are not drawn yet.
 
 The kit's own rail clamp, sg13g2_IOPadVdd, is RC-triggered. An RC timer
 (sg13g2_RCClampResistor) and an inverter (sg13g2_RCClampInverter) drive the gate of a wide
-thick-oxide NMOS clamp (sg13g2_Clamp_N43N43D4R). It is run from the kit's library under the conditions of
-the project's leakage bench, with VDD through 1 kOhm and a settled transient from the operating
-point. The two clamps are compared in Table 10.1.
+thick-oxide NMOS clamp (sg13g2_Clamp_N43N43D4R). It is run from the kit's library under the
+conditions of the project's leakage bench, with VDD through 1 kOhm and a settled transient from
+the operating point. The two clamps are compared in Table 10.1.
 
 .. table:: Table 10.1. railclamp against sg13g2_IOPadVdd
 
