@@ -100,7 +100,7 @@ table below gives them from run C.
 
 The drawn core (`doc/layout.png`) is 262 by 147 um (38,524 um2). It passes the kit's KLayout
 DRC, netgen LVS and extraction in run C. Its rails add 0.035 Ohm in VDD and 0.048 Ohm in VSS,
-and its wiring adds about 5 uA to the ramp peak over the schematic (37.34 against 28.43 uA),
+and its wiring adds about 9 uA to the ramp peak over the schematic without wire loads (37.34 against 28.43 uA),
 most of it from the capacitance between the rails and from the resistor block to its well.
 The tail after the ramp is lower on the extraction (97.5 against 125.4 nA at 1 us).
 
