@@ -33,6 +33,7 @@ JACOBIAN_STEP_V   = 1e-7
 SETTLED_V         = 1e-10
 CURRENT_SCALE_A   = 1e-9
 RESIDUAL_LIMIT    = 1e-6
+RESIDUAL_FLOOR_A  = 1e-21
 
 
 class FitError(ValueError):
@@ -397,7 +398,7 @@ def solve_chain(vdd, device, array, r, ra, ro, n, start=None):
         if voltages is None:
             return False
         currents, scales = chain_currents(voltages, supply, device, array, r, ra, ro, n)
-        return bool(np.all(np.abs(currents) <= RESIDUAL_LIMIT * scales + 1e-24))
+        return bool(np.all(np.abs(currents) <= RESIDUAL_LIMIT * scales + RESIDUAL_FLOOR_A))
 
     def function(supply):
         return lambda voltages: chain_currents(voltages, supply, device, array, r, ra, ro, n)[0] / CURRENT_SCALE_A

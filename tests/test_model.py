@@ -1,0 +1,273 @@
+# ==============================================================================
+# test_model.py : leakage model, its fits, solver and R search
+# ==============================================================================
+
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from railclamp import model, model_bench  # noqa: E402
+from railclamp.model import FitError  # noqa: E402
+
+VT = 0.025
+TERMINALS = ["base", "collector", "emitter", "substrate"]
+
+
+def near(value, rel=1e-3):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def device(**changes):
+    """Beta of 100 from the ideal terms; every other term chosen so one hand line gives it."""
+    fields = dict(vt=VT, is_forward=1e-15, nf=1.0, is_reverse=1e-15, nr=1.0,
+                  ibe_ideal=1e-17, nbe_ideal=1.0, ibe_low=1e-14, nbe_low=2.0,
+                  ibc_ideal=1e-14, nbc_ideal=1.0, ibc_low=0.0, nbc_low=2.0,
+                  isub=1e-15, nsub=1.0, ics=1e-12, gcs=0.0)
+    fields.update(changes)
+    return model.Device(**fields)
+
+
+def at_ratio(ratio, ideality=1.0):
+    """The junction voltage at which exp(V / n VT) - 1 equals ratio."""
+    return ideality * VT * math.log1p(ratio)
+
+
+# ------------------------------------------------------------------------------
+# One device
+# ------------------------------------------------------------------------------
+def test_forward_active_device_by_hand():
+    # exp(vbe/VT) - 1 = 1e6: It = 1e-15 * 1e6 = 1 nA
+    # Ibe = 1e-17 * 1e6 + 1e-14 * (sqrt(1e6 + 1) - 1) = 10 pA + 9.990 pA = 19.990 pA
+    # VBC = 0, so no reverse, base-collector or pnp term; well leakage 1 pA at VCS = 1 V
+    # IC = 1 nA + 1 pA, IB = 19.990 pA, IE = -(1 nA + 19.990 pA), IS = -1 pA
+    vbe = at_ratio(1e6)
+    collector, base, emitter, substrate = device().currents(vbe, 0.0, 1.0)
+    low = 1e-14 * (math.sqrt(1e6 + 1) - 1)
+    assert collector == near(1.001e-9)
+    assert base == near(1e-11 + low)
+    assert emitter == near(-(1e-9 + 1e-11 + low))
+    assert substrate == near(-1e-12)
+
+
+def test_saturated_device_by_hand():
+    # as above, with exp(vbc/VT) - 1 = 1e3 on the base-collector junction:
+    # reverse transfer 1 pA, base-collector 10 pA, substrate pnp 1 pA
+    # IC = 1 nA - 1 pA - 10 pA + 1 pA = 0.990 nA
+    # IB = 19.990 pA + 10 pA + 1 pA = 30.990 pA, IS = -(1 pA + 1 pA)
+    vbe, vbc = at_ratio(1e6), at_ratio(1e3)
+    collector, base, emitter, substrate = device().currents(vbe, vbc, 1.0)
+    low = 1e-14 * (math.sqrt(1e6 + 1) - 1)
+    assert collector == near(0.990e-9)
+    assert base == near(2.1e-11 + low)
+    assert substrate == near(-2e-12)
+    assert collector + base + emitter + substrate == pytest.approx(0, abs=1e-24)
+
+
+def test_substrate_current_follows_the_base_collector_junction_only():
+    forward = device().currents(at_ratio(1e6), -0.5, 1.0)[3]
+    reverse = device().currents(at_ratio(1e6), at_ratio(1e3), 1.0)[3]
+    assert forward == near(-1e-12)
+    assert reverse == near(-2e-12)
+
+
+# ------------------------------------------------------------------------------
+# Chain of two
+# ------------------------------------------------------------------------------
+def ideal_device():
+    return device(is_reverse=0.0, ibe_low=0.0, ibc_ideal=0.0, isub=0.0, ics=0.0)
+
+
+def quiet_array():
+    return model.Array(VT, 0.0, 0.0, 1.0, 0.0, 0.0)
+
+
+def test_chain_of_two_by_hand():
+    # Anode current 10 pA into Q1 (beta 100): Q1's emitter, Q2's base, 1.01 nA;
+    # Q2's emitter 102.01 nA into Ro = 1 MOhm, so BASE = 0.10201 V.
+    # VBE1 = VT ln(1 + 1e6) = 0.345388 V, VBE2 = VT ln(1 + 1.01e8) = 0.460762 V.
+    # RA = 1 MOhm drops 10 uV, so VDD = 10 uV + VBE1 + VBE2 + 0.10201 V.
+    # Collectors 1 nA + 101 nA come through R = 1 kOhm, 102 uV below VDD.
+    ra, ro, r = 1e6, 1e6, 1e3
+    vbe1, vbe2 = at_ratio(1e6), at_ratio(1.01e8)
+    vdd = 1e-5 + vbe1 + vbe2 + 0.10201
+    voltages = model.solve_chain(vdd, ideal_device(), quiet_array(), r, ra, ro, 2)
+    anode, middle, base, well = voltages
+    assert (vdd - anode) / ra == near(1e-11)
+    assert anode - middle == near(vbe1, 1e-5)
+    assert base == near(0.10201)
+    assert vdd - well == near(1.02e-4)
+
+
+def test_chain_of_two_with_a_warm_start_gives_the_same_answer():
+    ra, ro, r = 1e6, 1e6, 1e3
+    vdd = 1e-5 + at_ratio(1e6) + at_ratio(1.01e8) + 0.10201
+    cold = model.solve_chain(vdd, ideal_device(), quiet_array(), r, ra, ro, 2)
+    warm = model.solve_chain(vdd, ideal_device(), quiet_array(), r, ra, ro, 2, start=cold + 0.01)
+    assert warm == pytest.approx(cold, abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Fits
+# ------------------------------------------------------------------------------
+def synthetic_sweeps(known, high_v=0.9):
+    gummel_v = np.arange(0.01, 0.655, 0.01)
+    saturated_v = np.arange(0.01, 0.705, 0.01)
+    collector, base, emitter, substrate = known.currents(gummel_v, 0.0 * gummel_v, gummel_v)
+    gummel = {"sweep": gummel_v, "base": base, "collector": collector, "emitter": emitter, "substrate": substrate}
+    collector, base, emitter, substrate = known.currents(0.0 * saturated_v, saturated_v, high_v - saturated_v)
+    saturated = {"sweep": saturated_v, "base": base, "collector": collector, "emitter": emitter,
+                 "substrate": substrate}
+    return gummel, saturated
+
+
+def test_device_fit_recovers_a_known_device():
+    known = device(vt=0.0343, is_forward=5e-13, nf=1.04, is_reverse=4e-13, nr=1.02,
+                   ibe_ideal=1e-15, nbe_ideal=1.07, ibe_low=3e-14, nbe_low=2.0,
+                   ibc_ideal=8e-15, nbc_ideal=1.15, ibc_low=2e-12, nbc_low=2.0,
+                   isub=5e-16, nsub=1.04, ics=8e-11, gcs=0.0)
+    gummel, saturated = synthetic_sweeps(known)
+    fitted = model.fit_device(gummel, saturated, known.vt, 0.9)
+    for name in ("is_forward", "nf", "is_reverse", "nr", "ibe_ideal", "nbe_ideal", "isub", "nsub", "ics"):
+        assert getattr(fitted, name) == near(getattr(known, name), 0.02), name
+    assert fitted.ibc_ideal == near(known.ibc_ideal, 0.1)
+
+
+def test_device_fit_follows_the_simulated_sweeps():
+    gummel = model.sweep_table((CASES / "model_gummel.txt").read_text(), TERMINALS)
+    saturated = model.sweep_table((CASES / "model_saturated.txt").read_text(), TERMINALS)
+    vt = model.thermal_voltage(125)
+    fitted = model.fit_device(gummel, saturated, vt, 0.9)
+    window = (gummel["sweep"] > 0.15) & (gummel["sweep"] < 0.5)
+    collector, base, _, _ = fitted.currents(gummel["sweep"][window], 0.0, gummel["sweep"][window])
+    assert collector == pytest.approx(gummel["collector"][window], rel=0.1)
+    assert base == pytest.approx(gummel["base"][window], rel=0.1)
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing", "short", "backwards", "ragged"])
+def test_a_bad_sweep_is_refused(case):
+    with pytest.raises(FitError):
+        model.sweep_table((CASES / f"model_gummel_{case}.txt").read_text(), TERMINALS)
+
+
+def test_an_empty_sweep_is_refused():
+    with pytest.raises(FitError):
+        model.sweep_table("", TERMINALS)
+
+
+def test_a_sweep_without_current_cannot_be_fitted():
+    gummel = model.sweep_table((CASES / "model_gummel.txt").read_text(), TERMINALS)
+    saturated = model.sweep_table((CASES / "model_saturated.txt").read_text(), TERMINALS)
+    gummel["collector"] = -gummel["substrate"]
+    with pytest.raises(FitError):
+        model.fit_device(gummel, saturated, model.thermal_voltage(125), 0.9)
+
+
+def test_a_sweep_the_fit_cannot_follow_is_refused():
+    voltage = np.arange(0.01, 0.6, 0.01)
+    current = 1e-12 * (1 + 50 * np.sin(40 * voltage) ** 2)
+    with pytest.raises(FitError):
+        model.fit_diode(voltage, current, VT)
+
+
+def test_well_densities_from_two_shapes():
+    # 2 fA/um2 and 3 fA/um: 100 x 100 um gives 20 pA + 1.2 pA, 10 x 1000 um 20 pA + 6.06 pA
+    per_area, per_perimeter = model.fit_well([1e4, 1e4], [400, 2020], [21.2e-12, 26.06e-12])
+    assert per_area == near(2e-15)
+    assert per_perimeter == near(3e-15)
+    with pytest.raises(FitError):
+        model.fit_well([1e4, 4e4], [400, 1600], [1e-12, 4e-12])
+
+
+def test_resistor_from_two_lengths():
+    # 2000 Ohm/um and 300 Ohm of heads: 20 um gives 40.3 kOhm, 100 um 200.3 kOhm
+    fitted = model.fit_resistor((20.0, 100.0), [40.3e3, 200.3e3], "rhigh")
+    assert fitted.ohm_per_um == near(2000)
+    assert fitted.heads_ohm == near(300)
+    with pytest.raises(FitError):
+        model.fit_resistor((20.0, 100.0), [200.3e3, 40.3e3], "rhigh")
+
+
+def test_array_base_share_keeps_its_sign():
+    voltage = np.arange(0.0, 0.405, 0.01)
+    extra = 2e-10 * np.expm1(voltage / (1.04 * 0.0343))
+    for share in (-1.6e-3, 1.6e-3):
+        sweep = {"sweep": voltage, "collector": 22.8e-9 + extra, "base": -0.75e-9 + share * extra}
+        fitted = model.fit_array(sweep, 0.0343)
+        assert fitted.collector_off == near(22.8e-9)
+        assert fitted.base_off == near(-0.75e-9)
+        assert fitted.base_share == near(share, 0.01)
+
+
+# ------------------------------------------------------------------------------
+# R search
+# ------------------------------------------------------------------------------
+def bowl(r_ohm):
+    """a/R + b R with its least value at 20 MOhm."""
+    return 1.0 / r_ohm + r_ohm / (20e6) ** 2
+
+
+@pytest.mark.parametrize("ends", [(1e5, 1e9), (1e9, 1e5)])
+def test_search_finds_the_bottom_of_a_known_curve(ends):
+    found = model.search_minimum(bowl, *ends)
+    assert found.interior
+    assert found.r_ohm == near(20e6, 0.01)
+
+
+@pytest.mark.parametrize("ends", [(1e5, 1e9), (1e9, 1e5)])
+def test_search_returns_the_edge_where_there_is_no_minimum(ends):
+    falling = model.search_minimum(lambda r: 1 / r, *ends)
+    rising = model.search_minimum(lambda r: r, *ends)
+    assert not falling.interior and falling.r_ohm == near(1e9, 1e-9)
+    assert not rising.interior and rising.r_ohm == near(1e5, 1e-9)
+    assert "edge" in falling.note
+
+
+def test_search_refuses_an_empty_range():
+    with pytest.raises(ValueError):
+        model.search_minimum(bowl, 1e6, 1e6)
+
+
+# ------------------------------------------------------------------------------
+# Bench inputs
+# ------------------------------------------------------------------------------
+def test_string_card_is_read_from_the_cell():
+    card, count = model_bench.string_card()
+    assert card.startswith("npn13G2 Nx=1")
+    assert count == 6
+
+
+def test_string_cell_with_two_cards_is_refused():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_cards(CASES / "model_string_mixed.spice", "xq")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.device_cards(CASES / "model_string_mixed.spice", "xu")
+
+
+def test_unsettled_or_missing_macro_readings_are_refused():
+    log = (CASES / "model_macro_unsettled.log").read_text()
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_leakage(log)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_leakage(log.replace("macro_well_v", "macro_wellv"))
+
+
+def test_settled_macro_readings_are_taken():
+    log = (CASES / "model_macro_unsettled.log").read_text().replace("1.193247e-07", "1.293247e-07")
+    total, well, base = model_bench.transistor_leakage(log)
+    assert total == near(1.293246e-07, 1e-6)
+    assert well == near(0.6390288, 1e-6)
+    assert base == near(1.659459e-03, 1e-6)
+
+
+def test_operating_point_adds_every_path():
+    point = model.Operating(np.zeros(3), 1e-9, 2e-9, 4e-9, 8e-9, 0.5e-9, 16e-9)
+    assert point.total_a == near(31e-9, 1e-9)
+    assert replace(point, side_a=0.0).total_a == near(15e-9, 1e-9)
