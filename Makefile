@@ -85,6 +85,11 @@ signoff: setup netlists layout
 unit-share: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/unit_share.toml pulse_units --schematic --corner fast_1p32V_125C --out build/unit_share
 
+# The leakage model against the design map and against temperature, outside CI.
+.PHONY: model-curves
+model-curves: setup
+	$(VENV)/bin/python scripts/model_curves.py --plot doc/model_curves.png --csv doc/model_curves.csv --work build/model_curves
+
 # Run once before the corners are closed, not in CI.
 .PHONY: crossings
 crossings: setup netlists layout

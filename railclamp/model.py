@@ -25,6 +25,11 @@ HIGH_INJECT_A  = 1e-6
 MIN_POINTS     = 5
 MAX_LOG_ERROR  = 0.25
 
+# The array's collector rise is fitted only where it stands clear of the
+# off current, because below that the gmin across its collector junctions
+# bends the rise negative at 0 C and colder.
+ARRAY_RISE     = 0.2
+
 # solver
 SUPPLY_STEPS      = 12
 STEP_LIMIT_V      = 0.03
@@ -56,9 +61,9 @@ def junction(saturation, ideality, voltage, vt):
 # Sweep tables
 # ------------------------------------------------------------------------------
 def sweep_table(text, names, rows=MIN_POINTS):
-    """Columns of a wrdata table written with wr_vecnames and wr_singlescale.
-
-    The first column is the swept value and must rise from row to row."""
+    """Columns of a wrdata table written with wr_vecnames and wr_singlescale,
+    in rising order of the swept value, which is the first column and must
+    move one way only."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if len(lines) < rows + 1:
         raise FitError(f"the sweep has {max(len(lines) - 1, 0)} rows, fewer than {rows}")
@@ -74,8 +79,10 @@ def sweep_table(text, names, rows=MIN_POINTS):
         raise FitError("the sweep's rows do not match its header")
     if not np.all(np.isfinite(table)):
         raise FitError("the sweep holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) <= 0):
-        raise FitError("the swept value does not rise")
+    steps = np.diff(table[:, 0])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise FitError("the swept value turns back")
+    table = table[np.argsort(table[:, 0])]
     columns = {"sweep": table[:, 0]}
     for name in names:
         columns[name] = table[:, header.index(name.lower())]
@@ -116,22 +123,28 @@ def fit_diode(voltage, current, vt, floor=FLOOR_A, ceiling=HIGH_INJECT_A, what="
 
 
 def fit_two_diodes(voltage, current, vt, floor=FLOOR_A, ceiling=HIGH_INJECT_A, what="junction"):
-    """Ideal and low-current terms, I = I1 (exp(V / n1 VT) - 1) + I2 (exp(V / n2 VT) - 1)."""
+    """Ideal and low-current terms and a shunt,
+    I = I1 (exp(V / n1 VT) - 1) + I2 (exp(V / n2 VT) - 1) + G V.
+
+    The shunt stands for the gmin that the simulator puts across every
+    junction. It sets the base currents of a cold string, so it is fitted
+    rather than left out."""
     voltage, current = _window(voltage, current, floor, ceiling)
     upper = voltage >= np.median(voltage)
     slope, offset = np.polyfit(voltage[upper], np.log(current[upper]), 1)
     ideal = min(max(1 / (slope * vt), 0.9), 1.5)
-    start = [offset, ideal, offset - 6.0, 2.0]
+    start = [offset, ideal, offset - 6.0, 2.0, math.log(1e-16)]
 
     def model(x, v):
-        return junction(math.exp(x[0]), x[1], v, vt) + junction(math.exp(x[2]), x[3], v, vt)
+        return (junction(math.exp(x[0]), x[1], v, vt) + junction(math.exp(x[2]), x[3], v, vt)
+                + math.exp(x[4]) * v)
 
     def residual(x):
         return np.log(model(x, voltage) / current)
 
-    found = least_squares(residual, start, bounds=([-120, 0.8, -120, 1.3], [0, 1.6, 0, 5.0]))
+    found = least_squares(residual, start, bounds=([-120, 0.8, -120, 1.3, -80], [0, 1.6, 0, 5.0, math.log(1e-11)]))
     _checked(lambda v: model(found.x, v), voltage, current, what)
-    return math.exp(found.x[0]), found.x[1], math.exp(found.x[2]), found.x[3]
+    return math.exp(found.x[0]), found.x[1], math.exp(found.x[2]), found.x[3], math.exp(found.x[4])
 
 
 def fit_line(x, y, what="line"):
@@ -159,10 +172,12 @@ class Device:
     nbe_ideal:   float
     ibe_low:     float
     nbe_low:     float
+    gbe:         float
     ibc_ideal:   float
     nbc_ideal:   float
     ibc_low:     float
     nbc_low:     float
+    gbc:         float
     isub:        float
     nsub:        float
     ics:         float
@@ -172,8 +187,10 @@ class Device:
         """Collector, base, emitter and substrate currents, each into its terminal."""
         vt = self.vt
         transfer = junction(self.is_forward, self.nf, vbe, vt) - junction(self.is_reverse, self.nr, vbc, vt)
-        base_emitter = junction(self.ibe_ideal, self.nbe_ideal, vbe, vt) + junction(self.ibe_low, self.nbe_low, vbe, vt)
-        base_collector = junction(self.ibc_ideal, self.nbc_ideal, vbc, vt) + junction(self.ibc_low, self.nbc_low, vbc, vt)
+        base_emitter = (junction(self.ibe_ideal, self.nbe_ideal, vbe, vt) + junction(self.ibe_low, self.nbe_low, vbe, vt)
+                        + self.gbe * np.asarray(vbe, dtype=float))
+        base_collector = (junction(self.ibc_ideal, self.nbc_ideal, vbc, vt) + junction(self.ibc_low, self.nbc_low, vbc, vt)
+                          + self.gbc * np.asarray(vbc, dtype=float))
         parasitic_pnp = junction(self.isub, self.nsub, vbc, vt)
         well_substrate = -junction(self.ics, 1.0, -np.asarray(vcs, dtype=float), vt) + self.gcs * vcs
 
@@ -236,12 +253,12 @@ class Array:
 
 def fit_array(sweep, vt, base_window_v=0.25):
     voltage, collector, base = sweep["sweep"], sweep["collector"], sweep["base"]
-    zero = np.flatnonzero(voltage == 0)
-    if len(zero) != 1:
-        raise FitError("array: the sweep does not start at exactly 0 V")
-    collector_off, base_off = collector[zero[0]], base[zero[0]]
+    zero = int(np.argmin(np.abs(voltage)))
+    if abs(voltage[zero]) > 1e-6:
+        raise FitError("array: the sweep does not reach 0 V")
+    collector_off, base_off = collector[zero], base[zero]
     rise = collector - collector_off
-    saturation, ideality = fit_diode(voltage, rise, vt, floor=max(FLOOR_A, 0.02 * abs(collector_off)),
+    saturation, ideality = fit_diode(voltage, rise, vt, floor=max(FLOOR_A, ARRAY_RISE * abs(collector_off)),
                                      ceiling=1e-3, what="array collector current")
     window = voltage <= base_window_v
     extra = junction(saturation, ideality, voltage[window], vt)

@@ -28,21 +28,22 @@ TIMEOUT = 900
 
 # block sweeps
 GUMMEL_V         = (0.01, 0.65)
-GUMMEL_STEP_V    = 0.01
+SATURATED_V      = (0.01, 0.7)
 SATURATED_HIGH_V = 0.9
-SATURATED_TOP_V  = 0.7
+SWEEP_STEP_V     = 0.01
 ARRAY_TOP_V      = 0.4
 RHIGH_LENGTHS_UM = (20.0, 100.0)
 RPPD_LENGTHS_UM  = (40.0, 120.0)
 RESISTOR_DROP_V  = 0.05
 WELL_SIZES_UM    = ((100.0, 100.0), (10.0, 1000.0))
 
-# With gmin at 1e-15 the internal nodes of an npn13G2 at nanoamperes are close
-# to floating, so an operating point can meet a singular matrix under one
-# stepping scheme and not under another (the whole macro at the typical corner,
-# 125 C, under dynamic gmin stepping). The runner counts any singular matrix as
-# a failure, so each deck is tried under these options in turn.
-OPERATING_OPTIONS = ("", "noopiter gminsteps=20", "noopiter")
+# With gmin at 1e-15 the internal nodes of an npn13G2 at femtoamperes are
+# close to floating, so an operating point can meet a singular matrix under
+# one stepping scheme and not under another, and the runner counts any
+# singular matrix as a failure. Each deck is tried under these options in
+# turn. The last adds 1e-20 S from every node to ground, which moves no
+# current that the model reads by more than 1e-19 A.
+OPERATING_OPTIONS = ("", "noopiter gminsteps=20", "noopiter", "rshunt=1e20")
 
 # whole macro readings, 10 us apart, that must agree within 1%
 MACRO_READINGS_US = (10.0, 20.0)
@@ -85,38 +86,48 @@ def array_card():
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-def device_deck(header, card):
+def gummel_deck(header, card):
     low, high = GUMMEL_V
-    return f"""railclamp model: string device sweeps
+    return f"""railclamp model: string device, Gummel sweep with VBC = 0
 .include {header}
 
-* Gummel sweep with VBC = 0
-vgummel gb 0 dc {high}
+vgummel gb 0 dc {low}
 vgb gb gqb 0
 vgc gb gqc 0
 vge gqe 0 0
 vgs gqs 0 0
 xgummel gqc gqb gqe gqs {card}
 
-* base-collector forward with VBE = 0
+.control
+set wr_vecnames
+set wr_singlescale
+dc vgummel {low} {high} {SWEEP_STEP_V}
+let base      = i(vgb)
+let collector = i(vgc)
+let emitter   = -i(vge)
+let substrate = -i(vgs)
+wrdata gummel.txt base collector emitter substrate
+.endc
+.end
+"""
+
+
+def saturated_deck(header, card):
+    low, high = SATURATED_V
+    return f"""railclamp model: string device, base-collector forward with VBE = 0
+.include {header}
+
 vhigh     sh 0 dc {SATURATED_HIGH_V}
 vsb       sh sqb 0
 vse       sh sqe 0
-vsaturate sh sqc dc {high}
+vsaturate sh sqc dc {low}
 vss       sqs 0 0
 xsaturated sqc sqb sqe sqs {card}
 
 .control
 set wr_vecnames
 set wr_singlescale
-dc vgummel {low} {high} {GUMMEL_STEP_V}
-let base      = i(vgb)
-let collector = i(vgc)
-let emitter   = -i(vge)
-let substrate = -i(vgs)
-wrdata gummel.txt base collector emitter substrate
-
-dc vsaturate {low} {SATURATED_TOP_V} {GUMMEL_STEP_V}
+dc vsaturate {low} {high} {SWEEP_STEP_V}
 let base      = i(vsb)
 let collector = i(vsaturate)
 let emitter   = i(vse)
@@ -133,14 +144,14 @@ def array_deck(header, card):
 
 vasupply as 0 {{vdd}}
 vac      as aqc 0
-vabase   ab 0 dc 0
+vabase   ab 0 dc {ARRAY_TOP_V}
 vab      ab aqb 0
 xunit    aqc aqb 0 0 {card}
 
 .control
 set wr_vecnames
 set wr_singlescale
-dc vabase 0 {ARRAY_TOP_V} {GUMMEL_STEP_V}
+dc vabase {ARRAY_TOP_V} 0 -{SWEEP_STEP_V}
 let collector = i(vac)
 let base      = i(vab)
 wrdata array.txt collector base
@@ -270,8 +281,8 @@ def fit_macro(folder, logs, vdd, temp_c, n):
     vt = model.thermal_voltage(temp_c)
     table = lambda name, columns: model.sweep_table((folder / name).read_text(), columns)
     terminals = ["base", "collector", "emitter", "substrate"]
-    gummel = table("devices/gummel.txt", terminals)
-    saturated = table("devices/saturated.txt", terminals)
+    gummel = table("gummel/gummel.txt", terminals)
+    saturated = table("saturated/saturated.txt", terminals)
     device = model.fit_device(gummel, saturated, vt, SATURATED_HIGH_V)
 
     # one unit simulated, the array's currents scaled by its unit count
@@ -340,8 +351,10 @@ def simulate(header, netlist, folder, macro=True):
     """Logs of the block decks, and of the whole macro unless macro is False.
     At most two ngspice runs go at once, the long macro run first."""
     folder = Path(folder)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     decks = {"macro": macro_deck(header, netlist)} if macro else {}
-    decks["devices"] = device_deck(header, string_card()[0])
+    decks["gummel"] = gummel_deck(header, string_card()[0])
+    decks["saturated"] = saturated_deck(header, string_card()[0])
     decks["array"] = array_deck(header, array_card()[0])
     decks["side"] = side_deck(header, netlist)
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -383,10 +396,12 @@ def figures(result):
         "fit_nbe_ideal":       device.nbe_ideal,
         "fit_ibe_low_a":       device.ibe_low,
         "fit_nbe_low":         device.nbe_low,
+        "fit_gbe_fs":          device.gbe * 1e15,
         "fit_ibc_ideal_a":     device.ibc_ideal,
         "fit_nbc_ideal":       device.nbc_ideal,
         "fit_ibc_low_a":       device.ibc_low,
         "fit_nbc_low":         device.nbc_low,
+        "fit_gbc_fs":          device.gbc * 1e15,
         "fit_isub_a":          device.isub,
         "fit_nsub":            device.nsub,
         "fit_ics_a":           device.ics,
@@ -427,7 +442,7 @@ def main():
         for cell in ("clamp_core", "test_path", "rf_diodes"):
             if not re.search(rf"(?mi)^\.subckt\s+{cell}\s", text):
                 raise BenchError(f"{netlist} holds no {cell}")
-        result = run(header.resolve(), netlist.resolve(), folder, vdd, temp_c)
+        result = run(header, netlist, folder, vdd, temp_c)
     except (BenchError, model.FitError, model.SolveError, ngspice.SimulationError, OSError, ValueError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -28,8 +28,8 @@ def near(value, rel=1e-3):
 def device(**changes):
     """Beta of 100 from the ideal terms; every other term chosen so one hand line gives it."""
     fields = dict(vt=VT, is_forward=1e-15, nf=1.0, is_reverse=1e-15, nr=1.0,
-                  ibe_ideal=1e-17, nbe_ideal=1.0, ibe_low=1e-14, nbe_low=2.0,
-                  ibc_ideal=1e-14, nbc_ideal=1.0, ibc_low=0.0, nbc_low=2.0,
+                  ibe_ideal=1e-17, nbe_ideal=1.0, ibe_low=1e-14, nbe_low=2.0, gbe=0.0,
+                  ibc_ideal=1e-14, nbc_ideal=1.0, ibc_low=0.0, nbc_low=2.0, gbc=0.0,
                   isub=1e-15, nsub=1.0, ics=1e-12, gcs=0.0)
     fields.update(changes)
     return model.Device(**fields)
@@ -130,8 +130,8 @@ def synthetic_sweeps(known, high_v=0.9):
 
 def test_device_fit_recovers_a_known_device():
     known = device(vt=0.0343, is_forward=5e-13, nf=1.04, is_reverse=4e-13, nr=1.02,
-                   ibe_ideal=1e-15, nbe_ideal=1.07, ibe_low=3e-14, nbe_low=2.0,
-                   ibc_ideal=8e-15, nbc_ideal=1.15, ibc_low=2e-12, nbc_low=2.0,
+                   ibe_ideal=1e-15, nbe_ideal=1.07, ibe_low=3e-14, nbe_low=2.0, gbe=1e-15,
+                   ibc_ideal=8e-15, nbc_ideal=1.15, ibc_low=2e-12, nbc_low=2.0, gbc=1e-15,
                    isub=5e-16, nsub=1.04, ics=8e-11, gcs=0.0)
     gummel, saturated = synthetic_sweeps(known)
     fitted = model.fit_device(gummel, saturated, known.vt, 0.9)
