@@ -1,11 +1,8 @@
 # ==============================================================================
 # model_bench.py : leakage model against the transistors at one corner
 # ==============================================================================
-"""Fit the leakage model from block simulations at the corner, simulate the
-whole macro on transistors beside it, and print both as 'name = value' lines.
-
-Run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD
-and SIGNOFF_TEMP set; scripts/model_curves.py calls run() directly."""
+"""Fit the leakage model from block simulations at one corner and set it
+beside the whole macro simulated on transistors."""
 
 import math
 import os
