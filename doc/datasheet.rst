@@ -80,7 +80,7 @@ from their schematics and the drawn rail resistance in series in the pulse bench
    H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin    extracted
    T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1  schematic
    P    FILL(sweep targets and commit)                                           extracted
-   L    FILL(model bench run and commit)                                         model
+   L    ``signoff sim`` of the model bench at 125 C, each corner, at b18341d     model and extracted
    ===  =======================================================================  =========================
 
 Only the figures of run L come from the model.
@@ -149,8 +149,8 @@ Max (fast corner). The rows of the specification are given in Table 3.1.
    ramp_settled        current 1 us after the ramp                                      97.5 nA         max 200 nA    C     met
    tester_reading      reading over well bias, 125 C        1.0002       1.0002         1.0003          0.8 to 1.2    C, D  met
    passgate_leak       P2 with TEST low, 125 C              0.014 nA     0.026 nA       0.051 nA        max 1 nA      C, D  met
-   model_agreement     model over transistors, 125 C        FILL(least)  FILL(typical)  FILL(greatest)  0.667 to 1.5  L     FILL(status)
-   r_at_model_minimum  15 MOhm over the model's best R      FILL(least)  FILL(typical)  FILL(greatest)  0.8 to 1.2    L     stretch
+   model_agreement     model over transistors, 125 C        0.9991       0.9997         0.9998          0.667 to 1.5  L     met
+   r_at_model_minimum  15 MOhm over the model's best R      0.213        0.287          0.375           0.8 to 1.2    L     stretch, missed
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
 
 The project adds rows of its own for cases found in its reviews, judged at every corner. They
@@ -357,8 +357,8 @@ No transistor point exists at -40 C, for the reason given in Section 11.
    =========================  ===================  ===================  ===================
    Figure                     Typical              Slow                 Fast
    =========================  ===================  ===================  ===================
-   Total leakage              FILL(leak_model_na)  FILL(leak_model_na)  FILL(leak_model_na)
-   Model's minimum-leakage R  FILL(r_min_mohm)     FILL(r_min_mohm)     FILL(r_min_mohm)
+   Total leakage              89.47 nA             66.62 nA             129.30 nA
+   Model's minimum-leakage R  52.2 MOhm            40.0 MOhm            70.3 MOhm
    =========================  ===================  ===================  ===================
 
 .. figure:: model_curves.png
@@ -544,7 +544,11 @@ The cases below are not measured or not met.
 - The tester tracks the total at 0.473 to 0.493 at 1.32 V against an aim of 0.5, and no point
   of the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total
   of a slow part, 0.424 to 0.478, also lies under the aim of 0.5.
-- FILL(status of the model, its two rows and its planted circuit fault)
+- The model's minimum-leakage R lies at 40 to 70 MOhm with RA held at 15 MOhm (run L), so the
+  stretch row r_at_model_minimum (0.8 to 1.2) is missed at 0.213 to 0.375. A larger R lowers
+  the tester's share and tracking (design map, run M), so R stays at 15 MOhm. The model is
+  judged at 125 C only. At 27 C it reads 15 to 25% under the transistors, and at 0 C and
+  below no transistor point has settled.
 - Every pulse figure extrapolates the npn13G2 card beyond 1.6 V, and at the fast corner beyond
   125 C (Section 2).
 - The benches give the string's share of the base drive only. A Miller current computed from
