@@ -55,7 +55,8 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
        bench prints the string's and Ro's shares of the base drive at array turn-on and on the
        flat top (schematic core, ``make unit-share``).
      - ``pulse_rail``, ``function_typical`` and the printed ``on_string_share``,
-       ``flat_string_share``.
+       ``flat_string_share``; the layout fault ``base_strap_over_dummies``, which ties BASE to
+       VSS through the dummy units and is caught by the core's LVS.
    * - L4
      - BVceo at the fast corner and 125 C is below the 1.32 V rail, so the array's off state
        rests on Ro.
@@ -72,7 +73,8 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - The tester reads only part of the hot total.
      - minor
      - The datasheet gives the ratio at each corner.
-     - Tester bench ``reading_over_total``; the datasheet is not written yet (pending).
+     - Tester bench ``reading_over_total``; the datasheet's production-test section gives
+       the ratio at each corner and the tester limit that it sets.
    * - B1
      - A leakage transient started from a power-up edge has not settled after 100 us once R is
        large.
@@ -86,8 +88,8 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - correction
      - The pulse_units bench prints the hottest unit's junction temperature at the end of the
        flat top (``unit_tj_hot_c``).
-     - ``make unit-share``; flagging the fast-corner figure as extrapolated is for the
-       datasheet (pending).
+     - ``make unit-share``; the datasheet's operating conditions flag the fast-corner pulse
+       figures as extrapolated beyond the card's 125 C.
    * - B3
      - Segmented R moves the ramp's risk from the peak to the tail.
      - correction
@@ -274,8 +276,14 @@ table below gives each with its fix.
    * - N4
      - The model has no term that grows with R.
      - minor
-     - The model adds the well junction; it comes with the model.
-     - Pending ``model``.
+     - The model (``railclamp/model.py``) adds the n-well junction under R and RA, with area
+       and perimeter densities fitted from two ddnwpsub block simulations at the corner and
+       the outline taken from the resistor block. Its minimum-leakage R lies at 40 to 70 MOhm
+       with RA at 15 MOhm, so the stretch row stays unmet.
+     - ``model_agreement`` (0.9991 to 0.9998 at 125 C, model bench); stretch row
+       ``r_at_model_minimum`` (0.213 to 0.375, missed); planted fault
+       ``string_collector_on_base``, which the fitted model does not follow; tests of
+       ``railclamp.model``.
 
 5. Crossings that failed
 ========================
@@ -295,5 +303,7 @@ rows were met. The table below gives the cases that were not.
    * - leakage
      - slow_1p08V_m40C, fast_1p32V_m40C, and the two resistor crossings at -40 C
      - Not measured. The operating point fails at -40 C and the transient start does not
-       settle to 1% in 10 us. Every reading lies under 0.52 nA, against 200 nA.
+       settle to 1% in 10 us. Every reading lies under 0.52 nA, against 200 nA. Three
+       attempts at a cold start (rshunt, more gmin and source steps, a ramped start) left an
+       upper bound of about 2 pA at slow_1p08V_m40C, still falling.
      - Pending ``crossings_leakage_cold``.
