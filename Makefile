@@ -7,6 +7,7 @@ CONFIG  := signoff/railclamp.toml
 TYPICAL := typ_1p20V_27C
 VENV    := build/venv
 OUT     ?= .
+JOBS    ?= 2
 
 .PHONY: setup netlists tables map ramp-segments layout layout-plot typical test signoff clean
 
@@ -92,3 +93,31 @@ crossings: setup netlists layout
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Datasheet sweeps
+# ------------------------------------------------------------------------------
+# Outside CI, on the extracted core through benches/sweeps.toml. Each writes
+# its CSV to sweeps/ and its plot to doc/.
+
+.PHONY: tlp
+tlp: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/tlp.py --work build/sweeps/tlp --jobs $(JOBS)
+
+.PHONY: kit-clamp
+kit-clamp: setup
+	$(VENV)/bin/python scripts/kit_clamp.py --work build/sweeps/kit_clamp
+
+.PHONY: dc-trigger slow-edge ramp-plot unit-heat
+dc-trigger: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/dc_trigger.py --work build/sweeps/dc_trigger --jobs $(JOBS)
+
+slow-edge: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/slow_edge.py --work build/sweeps/slow_edge --jobs $(JOBS)
+
+ramp-plot: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/ramp_plot.py --work build/sweeps/ramp --jobs $(JOBS)
+
+# The schematic core, because the extraction renumbers the array units.
+unit-heat: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/unit_heat.py --work build/sweeps/unit_heat --jobs $(JOBS)

@@ -1,0 +1,109 @@
+# ==============================================================================
+# test_sweep.py : sweep figures read from signoff's output
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT))
+
+from railclamp import sweep  # noqa: E402
+from railclamp.sweep import SweepError  # noqa: E402
+from scripts import dc_trigger, tlp  # noqa: E402
+
+TLP = ["tlp_rail_v", "tlp_rail_a", "rail_flat_v", "rail_peak_v"]
+
+
+def read(name):
+    return (CASES / name).read_text()
+
+
+# ------------------------------------------------------------------------------
+# Summary lines
+# ------------------------------------------------------------------------------
+def test_summaries_of_a_swept_bench():
+    found = sweep.summaries(read("sweep_tlp.txt"), "tlp", TLP)
+    assert set(found) == {("typ_1p20V_27C", 3.0), ("typ_1p20V_27C", 54.0)}
+    assert found[("typ_1p20V_27C", 3.0)]["tlp_rail_a"] == 0.023726
+    assert found[("typ_1p20V_27C", 54.0)]["tlp_rail_v"] == 2.2872
+    assert found[("typ_1p20V_27C", 54.0)]["tlp_rail_a"] == 1.0343
+
+
+def test_summaries_of_a_bench_without_sweep():
+    found = sweep.summaries(read("sweep_tlp.txt"), "pulse", ["rail_flat_v"])
+    assert found == {("typ_1p20V_27C", None): pytest.approx(
+        {"rail_peak_v": 2.3001, "rail_flat_v": 2.2872, "base_peak_v": 1.0, "base_flat_v": 0.98, "pulse_flat_a": 1.0343})}
+
+
+@pytest.mark.parametrize("case", ["sweep_tlp_garbled.txt", "sweep_tlp_missing.txt", "sweep_tlp_twice.txt",
+                                  "sweep_tlp_nan.txt"])
+def test_summaries_refuse_a_bad_line(case):
+    with pytest.raises(SweepError):
+        sweep.summaries(read(case), "tlp", TLP)
+
+
+def test_summaries_refuse_output_without_the_bench():
+    with pytest.raises(SweepError):
+        sweep.summaries(read("sweep_tlp.txt"), "dc_trigger", [])
+    with pytest.raises(SweepError):
+        sweep.summaries("", "tlp", TLP)
+
+
+def test_complete_names_a_missing_run():
+    found = sweep.summaries(read("sweep_tlp.txt"), "tlp", TLP)
+    assert sweep.complete(found, ["typ_1p20V_27C"], [3.0, 54.0]) is found
+    with pytest.raises(SweepError, match="fast_1p32V_125C"):
+        sweep.complete(found, ["typ_1p20V_27C", "fast_1p32V_125C"], [3.0, 54.0])
+    with pytest.raises(SweepError, match="80.1"):
+        sweep.complete(found, ["typ_1p20V_27C"], [3.0, 54.0, 80.1])
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+def test_columns_of_a_dc_table():
+    columns = sweep.columns(read("sweep_dc_table.txt"), "v-sweep")
+    assert columns["v-sweep"] == [-9, -6, -3]
+    assert columns["v(pin)"] == [0.5, 1.5, 2.0]
+    assert columns["i(vvdd)"] == [1e-9, 1e-6, 1e-3]
+
+
+@pytest.mark.parametrize("case", ["sweep_dc_ragged.txt", "sweep_dc_stalled.txt", "sweep_time_table.txt"])
+def test_columns_refuse_a_bad_table(case):
+    with pytest.raises(SweepError):
+        sweep.columns(read(case), "v-sweep")
+
+
+def test_columns_refuse_garbled_and_empty_text():
+    with pytest.raises(SweepError):
+        sweep.columns("v-sweep v(pin)\n-9 0.5\n-6 1.5e\n", "v-sweep")
+    with pytest.raises(SweepError):
+        sweep.columns("", "v-sweep")
+
+
+def test_run_folder_must_exist(tmp_path):
+    (tmp_path / "spec" / "tlp" / "typ_1p20V_27C_line_v_3.0").mkdir(parents=True)
+    assert sweep.run_folder(tmp_path, "tlp", "typ_1p20V_27C", "line_v", 3.0).name == "typ_1p20V_27C_line_v_3.0"
+    with pytest.raises(SweepError):
+        sweep.run_folder(tmp_path, "tlp", "fast_1p32V_125C", "line_v", 3.0)
+
+
+# ------------------------------------------------------------------------------
+# Sweep points and checks
+# ------------------------------------------------------------------------------
+def test_tlp_line_lands_on_the_pulse_bench_at_one_ampere():
+    assert tlp.line_volts(1.0) == 54.0
+    assert tlp.line_volts(0.01) == 2.32
+    assert tlp.line_volts(1.5) == 80.1
+
+
+def test_forced_current_must_match():
+    dc_trigger.check_forced({"raw_1ua_a": 1.0e-6, "raw_1ma_a": 1.004e-3}, "typ_1p20V_27C")
+    with pytest.raises(SweepError):
+        dc_trigger.check_forced({"raw_1ua_a": 2.0e-6, "raw_1ma_a": 1.0e-3}, "typ_1p20V_27C")
+    with pytest.raises(SweepError):
+        dc_trigger.check_forced({"raw_1ua_a": 1.0e-6, "raw_1ma_a": -1.0e-3}, "typ_1p20V_27C")
