@@ -1,0 +1,42 @@
+railclamp ramp_wave: supply ramp from 0 to vdd in 100 ns through 10 Ohm, 2 us written out
+* ==============================================================================
+* ramp_wave.sp : rail voltage and current of the ramp for the plot
+* ==============================================================================
+.include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
+.include ../cells/railclamp.spice
+
+vsup  sup 0 pwl(0 0 100n {vdd})
+rsup  sup vddp 10
+vvdd  vddp vdd 0
+vvss  vss 0 0
+
+* TEST held low by its own pull-down, TPAD unbonded, RFPAD to VSS through 50 Ohm
+rtest  test  0 1g
+rtpad  tpad  0 1g
+rrfpad rfpad 0 50
+
+xdut vdd vss test tpad rfpad railclamp
+
+.options method=gear reltol=1e-4
+.tran 1n 2u uic
+
+.control
+save v(vdd) i(vvdd)
+run
+
+* the ramp bench's two figures
+let idd = i(vvdd)
+meas tran raw_peak max idd from=0 to=1.1u
+meas tran raw_1us find idd at=1.1u
+meas tran raw_2us find idd at=2u
+let idd_peak_ua = raw_peak * 1e6
+let idd_1us_na = raw_1us * 1e9
+let idd_2us_na = raw_2us * 1e9
+print idd_peak_ua idd_1us_na idd_2us_na
+
+set wr_singlescale
+set wr_vecnames
+wrdata ramp_wave.txt v(vdd) i(vvdd)
+.endc
+.end
