@@ -27,9 +27,11 @@ def main():
     parser.add_argument("--plot", default="doc/ramp.png")
     parser.add_argument("--work", default="build/sweeps/ramp")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true", help="read the last run's output and table again")
     arguments = parser.parse_args()
 
-    text = sweep.simulate(CONFIG, ["ramp_wave"], [CORNER], arguments.work, jobs=arguments.jobs)
+    text = sweep.simulate(CONFIG, ["ramp_wave"], [CORNER], arguments.work, jobs=arguments.jobs,
+                          reuse=arguments.reuse)
     figures = sweep.complete(sweep.summaries(text, "ramp_wave", FIGURES), [CORNER])[(CORNER, None)]
     table = (sweep.run_folder(arguments.work, "ramp_wave", CORNER) / "ramp_wave.txt").read_text()
     columns = sweep.columns(table, "time")
@@ -44,10 +46,11 @@ def main():
     upper.set_title(f"railclamp supply ramp, {CORNER}, extracted core")
     lower.plot(time_us, [current * 1e6 for current in columns["i(vvdd)"]])
     lower.axvline(1.1, color="grey", linestyle="--", linewidth=1)
-    lower.set_yscale("symlog", linthresh=0.1)
+    lower.set_yscale("log")
+    lower.set_ylim(0.05, 100)
     lower.set_ylabel("rail current (uA)")
     lower.set_xlabel("time (us)")
-    lower.text(1.15, figures["idd_peak_ua"] / 3, f"peak {figures['idd_peak_ua']:.4g} uA\n"
+    lower.text(1.15, 3, f"peak {figures['idd_peak_ua']:.4g} uA\n"
                f"{figures['idd_1us_na']:.4g} nA 1 us after the ramp", fontsize=8)
     for axes in (upper, lower):
         axes.grid(True, which="both", linewidth=0.3)
