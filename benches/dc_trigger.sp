@@ -1,4 +1,4 @@
-railclamp dc_trigger: current forced into the unpowered rail, 1 nA to 10 mA in DC
+railclamp dc_trigger: current forced into the unpowered rail, 20 mA down to 1 nA in DC
 * ==============================================================================
 * dc_trigger.sp : rail voltage against a forced DC current
 * ==============================================================================
@@ -26,14 +26,16 @@ rrfpad rfpad 0 50
 
 .control
 save v(pin) v(decade) i(vvdd) v(xdut.xcore.base) v(xdut.xcore.well)
-dc vdecade -9 -2 0.05
+* The sweep runs down from 20 mA, because at slow_1p08V_m40C no operating point
+* converges at 1 nA, where the string carries femtoamperes.
+dc vdecade -1.7 -9 -0.05
 
-meas dc rail_1ua_v find v(pin) at=-6
-meas dc rail_1ma_v find v(pin) at=-3
-meas dc rail_10ma_v find v(pin) at=-2
-meas dc base_1ma_v find v(xdut.xcore.base) at=-3
-meas dc raw_1ua_a find i(vvdd) at=-6
-meas dc raw_1ma_a find i(vvdd) at=-3
+meas dc rail_1ua_v find v(pin) when v(decade)=-6
+meas dc rail_1ma_v find v(pin) when v(decade)=-3
+meas dc rail_10ma_v find v(pin) when v(decade)=-2
+meas dc base_1ma_v find v(xdut.xcore.base) when v(decade)=-3
+meas dc raw_1ua_a find i(vvdd) when v(decade)=-6
+meas dc raw_1ma_a find i(vvdd) when v(decade)=-3
 
 set wr_singlescale
 set wr_vecnames

@@ -34,12 +34,15 @@ def number(text, what):
 def summaries(text, bench, expected):
     """{(corner, point): {figure: value}} of the bench's lines in signoff's output.
 
-    point is the swept value, or None without --at. Every expected figure must
-    be printed once for every run."""
+    point is the swept value, or None without --at. A run that signoff reports
+    as failed is left out, and every other run must print every expected
+    figure once."""
     found = {}
     for line in text.splitlines():
         match = SUMMARY.match(line.strip())
         if not match or match["bench"] != bench:
+            continue
+        if match["figures"].startswith("ngspice:"):
             continue
         point = None if match["name"] is None else number(match["value"], match["name"])
         key = (match["corner"], point)
@@ -70,7 +73,8 @@ def complete(found, corners, points=(None,)):
 
 def columns(text, scale):
     """Columns of a wrdata table written with wr_vecnames and wr_singlescale,
-    whose first column is the scale (time, v-sweep) and must rise."""
+    whose first column is the scale (time, v-sweep). The rows come back in
+    rising order of the scale, which must be strictly monotonic."""
     lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 3:
         raise SweepError("the table has fewer than two rows")
@@ -83,9 +87,11 @@ def columns(text, scale):
         if len(fields) != len(names):
             raise SweepError(f"line {count} has {len(fields)} values for {len(names)} names")
         rows.append([number(field, f"line {count}") for field in fields])
+    if len(rows) > 1 and rows[1][0] < rows[0][0]:
+        rows.reverse()
     found = {name: [row[index] for row in rows] for index, name in enumerate(names)}
     if any(later <= earlier for earlier, later in zip(found[scale], found[scale][1:])):
-        raise SweepError(f"{scale} does not rise")
+        raise SweepError(f"{scale} is not monotonic")
     return found
 
 

@@ -56,7 +56,7 @@ def test_summaries_refuse_output_without_the_bench():
 def test_complete_names_a_missing_run():
     found = sweep.summaries(read("sweep_tlp.txt"), "tlp", TLP)
     assert sweep.complete(found, ["typ_1p20V_27C"], [3.0, 54.0]) is found
-    with pytest.raises(SweepError, match="fast_1p32V_125C"):
+    with pytest.raises(SweepError, match="fast_1p32V_125C 3.0"):
         sweep.complete(found, ["typ_1p20V_27C", "fast_1p32V_125C"], [3.0, 54.0])
     with pytest.raises(SweepError, match="80.1"):
         sweep.complete(found, ["typ_1p20V_27C"], [3.0, 54.0, 80.1])
@@ -65,6 +65,13 @@ def test_complete_names_a_missing_run():
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
+def test_columns_of_a_falling_sweep_come_back_rising():
+    columns = sweep.columns("v-sweep v(pin)\n-3 2.0\n-6 1.5\n-9 0.5\n", "v-sweep")
+    assert columns == {"v-sweep": [-9, -6, -3], "v(pin)": [0.5, 1.5, 2.0]}
+    with pytest.raises(SweepError):
+        sweep.columns("v-sweep v(pin)\n-3 2.0\n-6 1.5\n-5 0.5\n", "v-sweep")
+
+
 def test_columns_of_a_dc_table():
     columns = sweep.columns(read("sweep_dc_table.txt"), "v-sweep")
     assert columns["v-sweep"] == [-9, -6, -3]
@@ -107,3 +114,11 @@ def test_forced_current_must_match():
         dc_trigger.check_forced({"raw_1ua_a": 2.0e-6, "raw_1ma_a": 1.0e-3}, "typ_1p20V_27C")
     with pytest.raises(SweepError):
         dc_trigger.check_forced({"raw_1ua_a": 1.0e-6, "raw_1ma_a": -1.0e-3}, "typ_1p20V_27C")
+
+
+def test_failed_runs_are_named_with_signoff_reason():
+    text = ("dc_trigger typ_1p20V_27C: rail_1ua_v=9.4685\n"
+            "dc_trigger fast_1p32V_125C: ngspice: Error: Transient op failed, timestep too small; see run.log\n")
+    assert dc_trigger.failures(text, ["fast_1p32V_125C"]) == {"fast_1p32V_125C": "ngspice: Error: Transient op failed"}
+    with pytest.raises(SweepError):
+        dc_trigger.failures(text, ["slow_1p08V_m40C"])
