@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp import sweep  # noqa: E402
 
-CONFIG  = "benches/unit_share.toml"
+CONFIG  = "benches/sweeps.toml"
 FIGURES = ["unit_tj_hot_c", "unit_hot", "unit_share", "unit_mean_ma", "flat_ro_ua", "flat_string_ua"]
 
 

@@ -1,0 +1,144 @@
+# ==============================================================================
+# kit_clamp.py : the kit's RC-triggered rail clamp on the same benches
+# ==============================================================================
+"""Leakage and the 1 A pulse of the kit's sg13g2_IOPadVdd, included from the
+kit where it lies, on the conditions of the project's leakage and pulse
+benches."""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from railclamp import kit, measure, ngspice  # noqa: E402
+
+CONDITIONS = ["fast_1p32V_125C", "typ_1p20V_27C"]
+OPTIONS    = ".options method=gear reltol=1e-4 gmin=1e-15"
+
+# The kit's clamp stalls on the pulse edge with steps near 1e-17 s that ngspice
+# still accepts. A step floor of delmin=1e-15 did not end it in 8 minutes,
+# so the runner's time-out does, and the last time point that ngspice
+# reported is kept.
+PROGRESS = re.compile(r"Reference value :\s*(\S+)")
+
+
+def io_library():
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+    if not path.is_file():
+        raise RuntimeError(f"no IO library at {path}")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+# The pad cell's iovdd feeds only its guard rings, which the library leaves as
+# empty subcircuits, so it is tied to VDD to keep the node from floating.
+PAD = """.include {library}
+.global sub!
+vsub sub! 0 0
+xpad 0 vdd 0 vdd sg13g2_IOPadVdd
+"""
+
+
+def leakage_deck(point):
+    return f"""kit clamp leakage: sg13g2_IOPadVdd on vdd through 1 kOhm, settled from the operating point
+{kit.header(point)}
+{PAD.format(library=io_library())}
+vsup sup 0 {point.vdd}
+rsup sup vddp 1k
+vvdd vddp vdd 0
+
+{OPTIONS}
+.tran 100n 20u
+
+.control
+save i(vvdd)
+run
+meas tran raw_idd_t1 find i(vvdd) at=10u
+meas tran raw_idd_t2 find i(vvdd) at=20u
+.endc
+.end
+"""
+
+
+def pulse_deck(point):
+    return f"""kit clamp pulse: 1 A, 100 ns, 10 ns edges from a 50 Ohm line into the unpowered rail
+{kit.header(point)}
+{PAD.format(library=io_library())}
+vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
+rline line pin 50
+vvdd  pin vdd 0
+
+{OPTIONS}
+.tran 0.05n 200n
+
+.control
+save v(pin) i(vvdd)
+run
+meas tran raw_rail_peak_v max v(pin) from=0 to=130n
+meas tran raw_rail_flat_v avg v(pin) from=60n to=100n
+meas tran raw_pulse_flat_a avg i(vvdd) from=60n to=100n
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+def leakage(point, folder):
+    log = ngspice.run(leakage_deck(point), folder)
+    values = measure.raw_values(log)
+    return measure.settled(*measure.need(values, "raw_idd_t1", "raw_idd_t2")) * 1e9
+
+
+def pulse(point, folder):
+    """The rail's peak and flat-top voltage, or the reason that none was simulated."""
+    try:
+        log = ngspice.run(pulse_deck(point), folder)
+    except ngspice.SimulationError:
+        text = (Path(folder) / "run.log").read_text()
+        stall = [line.strip() for line in text.splitlines() if "timestep too small" in line.lower()]
+        return None, None, stall[0] if stall else "ngspice failed, see run.log"
+    except subprocess.TimeoutExpired as stalled:
+        text = stalled.stderr.decode() if isinstance(stalled.stderr, bytes) else stalled.stderr or ""
+        reached = PROGRESS.findall(text)
+        where = f", last time point {float(reached[-1]) * 1e9:.4g} ns" if reached else ""
+        return None, None, f"stalled, no result within the runner's {stalled.timeout:g} s{where}"
+    values = measure.raw_values(log)
+    peak, flat, current = measure.need(values, "raw_rail_peak_v", "raw_rail_flat_v", "raw_pulse_flat_a")
+    return peak, flat, f"simulated, {current:.4g} A on the flat top"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="sweeps/kit_clamp.csv")
+    parser.add_argument("--work", default="build/sweeps/kit_clamp")
+    arguments = parser.parse_args()
+
+    rows = []
+    for name in CONDITIONS:
+        point = kit.corner(name)
+        leak_na = leakage(point, Path(arguments.work) / name / "leakage")
+        peak, flat, status = pulse(point, Path(arguments.work) / name / "pulse")
+        rows.append({"corner": name, "vdd_v": point.vdd, "temp_c": point.temp, "leakage_na": f"{leak_na:.4g}",
+                     "pulse_rail_peak_v": "" if peak is None else f"{peak:.4g}",
+                     "pulse_rail_flat_v": "" if flat is None else f"{flat:.4g}", "pulse_status": status})
+        print(rows[-1])
+
+    with Path(arguments.out).open("w", newline="") as handle:
+        handle.write("# Generated by scripts/kit_clamp.py (make kit-clamp): the kit's sg13g2_IOPadVdd from its own"
+                     " schematic netlist, plain ngspice at the project's corners.\n")
+        writer = csv.DictWriter(handle, list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+if __name__ == "__main__":
+    main()

@@ -166,7 +166,11 @@ Other targets are `make signoff` (the whole sign-off), `make netlists` and `make
 (generated netlists and device tables), `make layout` (the core's GDS in `build/layout` and
 its two includes), `make layout-plot` (`doc/layout.png`), and, outside CI, `make map`,
 `make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
-shortest bench of each block at the crossings of the ranges). CI runs `.ci/run`, which
+shortest bench of each block at the crossings of the ranges). The datasheet's sweeps run
+through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
+to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in DC),
+`make slow-edge` (the pulse with 1 us edges), `make unit-heat` (hottest array unit),
+`make ramp-plot` (ramp waveform) and `make kit-clamp` (the kit's own rail clamp). CI runs `.ci/run`, which
 installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
 rebuilt files with the committed ones) and prints `signoff/pending`.
@@ -182,6 +186,7 @@ rebuilt files with the committed ones) and prints `signoff/pending`.
 | `tables/`   | device tables made by `make tables`                                          |
 | `map/`      | design map and the lumped-against-segmented ramp run                         |
 | `crossings/`| results of `make crossings`                                                   |
+| `sweeps/`   | tables of the datasheet's sweeps                                              |
 | `signoff/`  | configuration, the locked limits and the pending list                        |
 | `doc/`      | design review table, design notes and the layout plot                         |
 | `tests/`    | tests, their inputs in `tests/cases/` and planted faults in `tests/faults/`  |
