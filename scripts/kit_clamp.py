@@ -1,15 +1,12 @@
 # ==============================================================================
 # kit_clamp.py : the kit's RC-triggered rail clamp on the same benches
 # ==============================================================================
-"""Leakage and the 1 A pulse of the kit's sg13g2_IOPadVdd, included from the
-kit where it lies, on the conditions of the project's leakage and pulse
-benches."""
+"""Leakage of the kit's sg13g2_IOPadVdd, included from the kit where it lies,
+on the conditions of the project's leakage bench."""
 
 import argparse
 import csv
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,11 +17,9 @@ from railclamp import kit, measure, ngspice  # noqa: E402
 CONDITIONS = ["fast_1p32V_125C", "typ_1p20V_27C"]
 OPTIONS    = ".options method=gear reltol=1e-4 gmin=1e-15"
 
-# The kit's clamp stalls on the pulse edge with steps near 1e-17 s that ngspice
-# still accepts. A step floor of delmin=1e-15 did not end it in 8 minutes,
-# so the runner's time-out does, and the last time point that ngspice
-# reported is kept.
-PROGRESS = re.compile(r"Reference value :\s*(\S+)")
+# The 1 A pulse is not run. One fast-corner trial crept through the edge in
+# steps near 1e-17 s and had reached only 0.229 ns after 68 minutes.
+PULSE_NOT_RUN = "not simulated, see doc/notes/kit-clamp-pulse-stall.md"
 
 
 def io_library():
@@ -67,28 +62,6 @@ meas tran raw_idd_t2 find i(vvdd) at=20u
 """
 
 
-def pulse_deck(point):
-    return f"""kit clamp pulse: 1 A, 100 ns, 10 ns edges from a 50 Ohm line into the unpowered rail
-{kit.header(point)}
-{PAD.format(library=io_library())}
-vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
-rline line pin 50
-vvdd  pin vdd 0
-
-{OPTIONS}
-.tran 0.05n 200n
-
-.control
-save v(pin) i(vvdd)
-run
-meas tran raw_rail_peak_v max v(pin) from=0 to=130n
-meas tran raw_rail_flat_v avg v(pin) from=60n to=100n
-meas tran raw_pulse_flat_a avg i(vvdd) from=60n to=100n
-.endc
-.end
-"""
-
-
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -96,24 +69,6 @@ def leakage(point, folder):
     log = ngspice.run(leakage_deck(point), folder)
     values = measure.raw_values(log)
     return measure.settled(*measure.need(values, "raw_idd_t1", "raw_idd_t2")) * 1e9
-
-
-def pulse(point, folder):
-    """The rail's peak and flat-top voltage, or the reason that none was simulated."""
-    try:
-        log = ngspice.run(pulse_deck(point), folder)
-    except ngspice.SimulationError:
-        text = (Path(folder) / "run.log").read_text()
-        stall = [line.strip() for line in text.splitlines() if "timestep too small" in line.lower()]
-        return None, None, stall[0] if stall else "ngspice failed, see run.log"
-    except subprocess.TimeoutExpired as stalled:
-        text = stalled.stderr.decode() if isinstance(stalled.stderr, bytes) else stalled.stderr or ""
-        reached = PROGRESS.findall(text)
-        where = f", last time point {float(reached[-1]) * 1e9:.4g} ns" if reached else ""
-        return None, None, f"stalled, no result within the runner's {stalled.timeout:g} s{where}"
-    values = measure.raw_values(log)
-    peak, flat, current = measure.need(values, "raw_rail_peak_v", "raw_rail_flat_v", "raw_pulse_flat_a")
-    return peak, flat, f"simulated, {current:.4g} A on the flat top"
 
 
 def main():
@@ -126,10 +81,8 @@ def main():
     for name in CONDITIONS:
         point = kit.corner(name)
         leak_na = leakage(point, Path(arguments.work) / name / "leakage")
-        peak, flat, status = pulse(point, Path(arguments.work) / name / "pulse")
         rows.append({"corner": name, "vdd_v": point.vdd, "temp_c": point.temp, "leakage_na": f"{leak_na:.4g}",
-                     "pulse_rail_peak_v": "" if peak is None else f"{peak:.4g}",
-                     "pulse_rail_flat_v": "" if flat is None else f"{flat:.4g}", "pulse_status": status})
+                     "pulse": PULSE_NOT_RUN})
         print(rows[-1])
 
     with Path(arguments.out).open("w", newline="") as handle:
