@@ -79,7 +79,7 @@ from their schematics and the drawn rail resistance in series in the pulse bench
    D    ``signoff sim`` of leakage, tester, passgate, core_leakage at 2b77af1    extracted
    H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin    extracted
    T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1  schematic
-   P    FILL(sweep targets and commit)                                           extracted
+   P    ``make tlp dc-trigger slow-edge ramp-plot kit-clamp`` at 14d7c9e         extracted
    L    ``signoff sim`` of the model bench at 125 C, each corner, at b18341d     model and extracted
    ===  =======================================================================  =========================
 
@@ -117,7 +117,7 @@ range that the kit's model card states.
    npn13G2 collector to emitter                          1.6 V                            card
    npn13G2 junction temperature                          125 C                            card
    npn13G2 emitter current                               3 mA an emitter                  card
-   DC supply, below the DC trigger at 1 uA               FILL(lowest DC trigger at 1 uA)  P
+   DC supply, below the DC trigger at 1 uA               5.49 V                           P
    TPAD above VDD at 125 C                               0.1 V                            Section 7
    Reverse breakdown of the RFPAD diodes to VSS and VDD  11.3 V and 11.8 V                card
    ====================================================  ===============================  =========
@@ -229,18 +229,20 @@ clamp is off again (function_release and release_stiff_supply).
 -----------------------
 
 The rail voltage at the end of the flat top is plotted against the pulse current in
-``doc/tlp.png``, from the points in FILL(TLP CSV path). Selected points are given in Table 4.1.
+``doc/tlp.png``, from the points in ``sweeps/tlp.csv``. Selected points are given in Table 4.1.
+The current is the mean over the last 10 ns of the flat top, so it differs a little from the
+round figure of each row.
 
 .. table:: Table 4.1. Rail voltage at the end of a 100 ns pulse (run P)
 
-   =======  ================  ================  ================
-   Current  Typical           Slow              Fast
-   =======  ================  ================  ================
-   10 mA    FILL(TLP 10 mA)   FILL(TLP 10 mA)   FILL(TLP 10 mA)
-   100 mA   FILL(TLP 100 mA)  FILL(TLP 100 mA)  FILL(TLP 100 mA)
-   1 A      FILL(TLP 1 A)     FILL(TLP 1 A)     FILL(TLP 1 A)
-   1.5 A    FILL(TLP 1.5 A)   FILL(TLP 1.5 A)   FILL(TLP 1.5 A)
-   =======  ================  ================  ================
+   =======  ==================  ==================  ==================
+   Current  Typical             Slow                Fast
+   =======  ==================  ==================  ==================
+   10 mA    1.981 V (6.8 mA)    2.035 V (11.7 mA)   1.649 V (13.4 mA)
+   100 mA   1.775 V (105 mA)    1.873 V (103 mA)    1.608 V (108 mA)
+   1 A      2.287 V (1.034 A)   2.393 V (1.032 A)   2.135 V (1.037 A)
+   1.5 A    2.541 V (1.551 A)   2.650 V (1.549 A)   2.387 V (1.554 A)
+   =======  ==================  ==================  ==================
 
 .. figure:: tlp.png
 
@@ -267,11 +269,23 @@ slows to 0.1 V/ns, Miller current no longer helps, and avalanche alone catches t
    String current over Ro current at that moment   0.10%               0.003%              0.32%               T
    String current over Ro current on the flat top  0.11%               0.006%              0.45%               T
    Hottest unit at the end of the flat top         104.3 C             41.6 C              196.1 C             T
-   Trigger with 1 us edges                         FILL(1 us trigger)  FILL(1 us trigger)  FILL(1 us trigger)  P
-   Rail peak with 1 us edges                       FILL(1 us peak)     FILL(1 us peak)     FILL(1 us peak)     P
-   DC trigger at 1 uA                              FILL(DC at 1 uA)    FILL(DC at 1 uA)    FILL(DC at 1 uA)    P
-   DC trigger at 1 mA                              FILL(DC at 1 mA)    FILL(DC at 1 mA)    FILL(DC at 1 mA)    P
+   Rail at 10 mA, 1 us edges                       3.244 V             4.057 V             2.132 V             P
+   Rail peak with 1 us edges                       3.673 V             4.518 V             2.461 V             P
+   DC rail at 1 uA                                 9.47 V              not simulated       5.49 V              P
+   DC rail at 1 mA                                 10.60 V             not simulated       10.41 V             P
    ==============================================  ==================  ==================  ==================  ===
+
+With 1 us edges the Miller current is about a hundred times smaller, and the rail climbs
+until the array avalanches. The rail reaches 10 mA at 2.13 to 4.06 V and peaks at 2.46 to
+4.52 V before the flat top settles at the 10 ns figures. At the slow corner the peak passes
+4.0 V. The specification's pulse has 10 ns edges and is met at every corner, but a slow event
+on an undecoupled rail at the slow corner is held only to 4.5 V. No change was tried for it.
+
+In DC the array never turns on. BASE stays at 21 to 34 mV, since the string cannot drive Ro
+through R and RA, and the rail rises to 9.5 V at 1 uA and 10.4 to 10.6 V at 1 mA before another
+junction breaks down. The junction that conducts there was not identified. The macro must not
+be used as a DC voltage limiter, and the DC supply must stay below 5.49 V, the lowest DC rail at
+1 uA. At the slow corner no DC operating point converged.
 
 The benches cannot separate Miller from avalanche current, so only the string's share is
 given. The card scales a unit's heat path with its area, so under mismatch the largest unit's
@@ -302,7 +316,7 @@ leakage of the hot part (129.3 nA). The waveform at the fast corner is plotted i
 .. figure:: ramp.png
 
    VDD and rail current during the 100 ns ramp at fast_1p32V_125C, extracted core
-   (FILL(run of the ramp plot)).
+   (run P).
 
 6. Leakage
 ==========
@@ -522,12 +536,19 @@ the operating point. The two clamps are compared in Table 10.1.
    ================================  ============  ==============================
    Figure                            railclamp     sg13g2_IOPadVdd
    ================================  ============  ==============================
-   Leakage, typical, 1.2 V, 27 C     1.327 nA (C)  FILL(kit leakage, typical) (P)
-   Leakage, fast, 1.32 V, 125 C      129.3 nA (C)  FILL(kit leakage, fast) (P)
-   Rail during 1 A, 100 ns, typical  2.300 V (C)   FILL(kit rail at 1 A) (P)
+   Leakage, typical, 1.2 V, 27 C     1.327 nA (C)  0.018 nA (P)
+   Leakage, fast, 1.32 V, 125 C      129.3 nA (C)  34.91 nA (P)
+   Rail during 1 A, 100 ns, typical  2.300 V (C)   not simulated
    ================================  ============  ==============================
 
-FILL(what of the kit's clamp could not be simulated, and why)
+The kit's clamp leaks less than railclamp, 4 times less at 125 C and 70 times less at 27 C,
+because its thick-oxide NMOS is held off by a gate at VSS, while railclamp's string and array
+are bipolar junctions biased a few hundred millivolts forward. Its pad cell's iovdd feeds only
+guard rings, which the library leaves as empty subcircuits, so it is tied to VDD. Its 1 A pulse
+was not simulated. One trial at the fast corner advanced through the 10 ns edge in steps near
+1e-17 s and had reached 0.229 ns after 68 minutes of one core, and a step floor of 1e-15 s did
+not end the stall, so no rail voltage of the kit's clamp is given and the comparison of pulse
+figures is open.
 
 11. Not run or out of reach
 ===========================
@@ -544,6 +565,11 @@ The cases below are not measured or not met.
 - The tester tracks the total at 0.473 to 0.493 at 1.32 V against an aim of 0.5, and no point
   of the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total
   of a slow part, 0.424 to 0.478, also lies under the aim of 0.5.
+- With 1 us edges the rail peaks at 4.52 V at the slow corner (run P), over 4.0 V. The
+  specification's pulse has 10 ns edges and no row judges this case. Listed as
+  pulse_1us_edge_slow.
+- The DC trigger was not simulated at the slow corner, where no operating point converged.
+- The kit's clamp was not simulated on the 1 A pulse (Section 10).
 - The model's minimum-leakage R lies at 40 to 70 MOhm with RA held at 15 MOhm (run L), so the
   stretch row r_at_model_minimum (0.8 to 1.2) is missed at 0.213 to 0.375. A larger R lowers
   the tester's share and tracking (design map, run M), so R stays at 15 MOhm. The model is
