@@ -114,8 +114,11 @@ the aim of 0.5 is missed at the fast corner (pending as `tester_tracking`). The 
 carry 1.19 to 1.33 times their mean current in the worst unit under mismatch, which needs
 emitter ballast that is not drawn yet (`doc/notes/pulse-unit-share.md`). The hottest unit
 reaches about 195 C at the fast corner (schematic, `make unit-share`), so the fast-corner pulse figure lies beyond the card's
-125 C range and is an extrapolation. Everything that is not met or not built yet stands in
-`signoff/pending`.
+125 C range and is an extrapolation. With 1 us edges instead of 10 ns the rail peaks at 4.52 V
+at the slow corner (`make slow-edge`, extracted), a case that no row judges, listed as
+`pulse_1us_edge_slow`. The datasheet (`doc/datasheet.rst`) gives every figure by corner,
+with the pulsed I-V curve, the DC and slow-edge trigger and the leakage by path. Everything
+that is not met stands in `signoff/pending`.
 
 ## 3. Choice of n, R and RA
 
@@ -151,7 +154,32 @@ Note that the leakage at the typical corner depends on ngspice's gmin, which shu
 string devices. Every run of the project sets gmin to 1e-15 (see
 `doc/notes/gmin-false-leakage.md`).
 
-## 4. Use
+## 4. Leakage model
+
+`railclamp/model.py` treats the string as a Darlington chain with a substrate path, after the
+low-leakage diode string paper (Section III). Each string device has a transfer current, base
+currents of both junctions with an ideal and a low-current term, the substrate current of its
+parasitic pnp once the base-collector junction is forward, and the leakage of its well to the
+substrate. R with P1 in series feeds WELL, RA feeds the top base, and Ro and the main array load
+BASE. The n-well junction under R and RA, sized from the resistor block, grows with R. The
+array's off current, the RF diodes and the test path are added as block currents. The chain is
+solved node by node with a step-limited Newton method and a continuation in supply.
+
+The model bench (`python3 -m railclamp.model_bench`, bench `model`) fits every parameter at
+the corner from block simulations through the kit models: a Gummel sweep and a
+base-collector sweep of one string device as it is written in `cells/diode_string.spice`, one
+array unit with Ro, rhigh and rppd at two lengths, the n-well junction at two shapes, the test
+path and the RF diodes. In the same run it simulates the whole macro's leakage on the
+extracted core and prints the ratio of the two (leak_ratio) and the designed R over the
+model's minimum-leakage R (r_ratio). At 125 C the model is within 0.1% of the transistors at
+every corner (run L). Its minimum lies at 40 to 70 MOhm with RA held at 15 MOhm, so the
+stretch row is missed, and R stays at 15 MOhm for the tester's share (Section 3). At 27 C the
+model reads 15 to 25% under the transistors, and no row judges it there. The planted fault
+`string_collector_on_base` ties the bottom string device's collector to its own base in the
+cell and the layout. The macro then leaks less (76.5 nA at fast) and the model, which assumes
+every collector on WELL, reads 1.41 to 1.69 times the transistors, so model_agreement fails.
+
+## 5. Use
 
 The EDA tools (ngspice, signoff, KLayout, Magic, netgen) and the IHP SG13G2 kit under
 `$PDK_ROOT` come with the machine. `signoff` is the project's sign-off tool and is needed to
@@ -173,23 +201,25 @@ shortest bench of each block at the crossings of the ranges). The datasheet's sw
 through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
 to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in DC),
 `make slow-edge` (the pulse with 1 us edges), `make unit-heat` (hottest array unit),
-`make ramp-plot` (ramp waveform) and `make kit-clamp` (the kit's own rail clamp). CI runs `.ci/run`, which
+`make ramp-plot` (ramp waveform) and `make kit-clamp` (the kit's own rail clamp).
+`make model-curves` plots the leakage model against the design map and against temperature
+(`doc/model_curves.png`). CI runs `.ci/run`, which
 installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
 rebuilt files with the committed ones) and prints `signoff/pending`.
 
-## 5. Files
+## 6. Files
 
 | folder      | contents                                                                   |
 |-------------|-----------------------------------------------------------------------------|
 | `cells/`    | one subcircuit a block; `main_array` and `clamp_core` are typed out by scripts |
 | `benches/`  | plain ngspice decks, one a bench                                             |
-| `railclamp/`| kit corners, the ngspice runner and the measurements derived from bench logs |
+| `railclamp/`| kit corners, the ngspice runner, the measurements and the leakage model       |
 | `scripts/`  | netlist and table generators, the layout script, the design map and crossings |
 | `tables/`   | device tables made by `make tables`                                          |
 | `map/`      | design map and the lumped-against-segmented ramp run                         |
 | `crossings/`| results of `make crossings`                                                   |
 | `sweeps/`   | tables of the datasheet's sweeps                                              |
 | `signoff/`  | configuration, the locked limits and the pending list                        |
-| `doc/`      | design review table, design notes and the layout plot                         |
+| `doc/`      | datasheet, design review table, design notes and the plots                    |
 | `tests/`    | tests, their inputs in `tests/cases/` and planted faults in `tests/faults/`  |
