@@ -7,6 +7,7 @@ signoff prints one line a run, 'BENCH CORNER[ NAME=VALUE]: figure=value, ...',
 with five significant digits. The sweeps take their figures from those lines
 and their waveforms from the tables that a deck writes into its run folder."""
 
+import csv
 import math
 import re
 import subprocess
@@ -122,3 +123,22 @@ def run_folder(out, bench, corner, name=None, value=None):
     if not folder.is_dir():
         raise SweepError(f"no run folder {folder}")
     return folder
+
+
+def corner_rows(config, bench, figures, out, jobs=2, schematic=False):
+    """One row a corner of a bench's figures, from one run at each corner."""
+    text = simulate(config, [bench], CORNERS, out, jobs=jobs, schematic=schematic)
+    found = complete(summaries(text, bench, figures), CORNERS)
+    return [{"corner": corner, **{name: f"{found[(corner, None)][name]:.5g}" for name in figures}}
+            for corner in CORNERS]
+
+
+def write_table(path, note, rows):
+    """A CSV of rows under one comment line that names its generator."""
+    if not rows:
+        raise ValueError(f"no rows for {path}")
+    with Path(path).open("w", newline="") as handle:
+        handle.write(f"# {note}\n")
+        writer = csv.DictWriter(handle, list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
