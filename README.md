@@ -46,18 +46,19 @@ writes, because the core's extraction holds neither. The pins are listed below.
 
 ## 2. Results
 
-The extracted figures below come from one run of `.ci/run` on a clean clone (run C: `signoff
-run signoff/railclamp.toml`, verdict SIGNOFF OPEN, and `signoff run signoff/clamp_core.toml`,
-verdict SIGNOFF PASS, 538 s for the whole of CI on 8 cores). In run C the core is clamp_core as
+The extracted figures below come from one run of `.ci/run` on a clean clone at commit
+234eae0 (run C: `signoff run signoff/railclamp.toml` and `signoff run
+signoff/clamp_core.toml`, both SIGNOFF PASS, 496 s for the whole of CI on 8 cores). An earlier
+run at a9c79fb, before the model, gave the same figures for every other row. In run C the core is clamp_core as
 extracted from `scripts/draw_clamp_core.py`'s layout, with the drawn rail resistance of
 `cells/clamp_rails.spice` in the pulse benches, and test_path and rf_diodes are simulated from
 their schematics. The schematic figures come from `signoff sim signoff/railclamp.toml BENCH
 --corner NAME --samples 0 --schematic` on the same sources (run S), except leak_hot and
 leak_typ, which the leakage bench reads only from the extraction and are taken from the design
 map (`make map`, schematic with estimated wire loads, run M). The model's figures come from
-the model bench (run L: `signoff sim signoff/railclamp.toml model --corner NAME --at
-temp=125`, at b18341d), which fits the model from block simulations and compares it with the
-extracted macro in the same run.
+the model bench in run C (also run alone as run L, `signoff sim signoff/railclamp.toml model
+--corner NAME --at temp=125` at b18341d, with the same figures), which fits the model from
+block simulations and compares it with the extracted macro in the same run.
 Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast (fast_1p32V_125C).
 
 | row | limit | typical | slow | fast | schematic | status |
@@ -72,8 +73,8 @@ Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast (fast_1p32V
 | function_release | at most 200 nA | 1.28 nA | 0.13 nA | 130.7 nA | 130.5 nA (S, fast) | met, extracted |
 | tester_reading, 125 C | 0.8 to 1.2 | 1.0002 | 1.0003 | 1.0002 | | met, extracted |
 | passgate_leak, 125 C | at most 1 nA | 0.026 nA | 0.014 nA | 0.051 nA | | met |
-| model_agreement, 125 C | 0.667 to 1.5 | 0.9997 | 0.9991 | 0.9998 | | met, model against extracted (run L) |
-| r_at_model_minimum, 125 C | 0.8 to 1.2, stretch | 0.287 | 0.375 | 0.213 | | missed, model (run L) |
+| model_agreement, 125 C | 0.667 to 1.5 | 0.9997 | 0.9991 | 0.9998 | | met, model against extracted |
+| r_at_model_minimum, 125 C | 0.8 to 1.2, stretch | 0.287 | 0.375 | 0.213 | | missed, model |
 
 The project adds rows of its own for cases found in the reviews (`doc/design_review.rst`). The
 table below gives them from run C.
