@@ -105,15 +105,15 @@ FLAT_TO = 100e-9
 HOT_AT = 110e-9
 
 
-def wrdata_table(text):
-    """Column names and columns of a wrdata file written with wr_vecnames and
-    wr_singlescale; time is the first column and must not run backwards."""
+def wrdata_columns(text, scale="time"):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale,
+    whose first column is the scale."""
     lines = [line for line in text.splitlines() if line.strip()]
     if len(lines) < 3:
         raise MeasureError("the table has fewer than two rows")
     names = lines[0].split()
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError("the table's header is not time and unique vector names")
+    if names[0] != scale or len(set(names)) != len(names):
+        raise MeasureError(f"the table's header is not {scale} and unique vector names")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -126,7 +126,12 @@ def wrdata_table(text):
         if not all(math.isfinite(value) for value in row):
             raise MeasureError(f"line {number} holds a value that is not finite")
         rows.append(row)
-    columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    return {name: [row[index] for row in rows] for index, name in enumerate(names)}
+
+
+def wrdata_table(text):
+    """Columns of a transient's wrdata file; time must not run backwards."""
+    columns = wrdata_columns(text)
     time = columns["time"]
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError("time runs backwards")

@@ -13,6 +13,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from . import measure
+
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<name>\w+)=(?P<value>\S+))?: (?P<figures>.*)$")
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_m40C", "fast_1p32V_125C"]
@@ -76,21 +78,12 @@ def columns(text, scale):
     """Columns of a wrdata table written with wr_vecnames and wr_singlescale,
     whose first column is the scale (time, v-sweep). The rows come back in
     rising order of the scale, which must be strictly monotonic."""
-    lines = [line for line in text.splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise SweepError("the table has fewer than two rows")
-    names = lines[0].split()
-    if names[0] != scale or len(set(names)) != len(names):
-        raise SweepError(f"the table's header is not {scale} and unique vector names")
-    rows = []
-    for count, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise SweepError(f"line {count} has {len(fields)} values for {len(names)} names")
-        rows.append([number(field, f"line {count}") for field in fields])
-    if len(rows) > 1 and rows[1][0] < rows[0][0]:
-        rows.reverse()
-    found = {name: [row[index] for row in rows] for index, name in enumerate(names)}
+    try:
+        found = measure.wrdata_columns(text, scale)
+    except measure.MeasureError as error:
+        raise SweepError(str(error)) from None
+    if len(found[scale]) > 1 and found[scale][1] < found[scale][0]:
+        found = {name: values[::-1] for name, values in found.items()}
     if any(later <= earlier for earlier, later in zip(found[scale], found[scale][1:])):
         raise SweepError(f"{scale} is not monotonic")
     return found
