@@ -12,8 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
-from scripts.gen_clamp_core import rppd_length_um
-from scripts.resistor_block import block
+from .design import block, rppd_length_um
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19

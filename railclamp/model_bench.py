@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from . import model, ngspice
-from scripts.gen_clamp_core import DESIGN
+from .design import DESIGN
 
 ROOT = Path(__file__).resolve().parent.parent
 STRING_CELL = ROOT / "cells" / "diode_string.spice"

@@ -16,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp import kit, ngspice  # noqa: E402
+from railclamp.design import DESIGN  # noqa: E402
 from scripts import gen_clamp_core  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,7 +28,7 @@ N_VALUES     = (4, 5, 6, 7, 8)
 R_VALUES     = (10e6, 12.5e6, 15e6, 17.5e6, 20e6, 22.5e6, 25e6, 27.5e6, 30e6)
 RA_FRACTIONS = (1, 1 / 3)
 BODIES       = gen_clamp_core.BODIES
-RO_OHM       = gen_clamp_core.DESIGN["ro_ohm"]
+RO_OHM       = DESIGN["ro_ohm"]
 MAX_POINTS   = 200
 
 HOT     = "fast_1p32V_125C"

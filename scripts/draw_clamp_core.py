@@ -21,9 +21,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts.gen_clamp_core import DESIGN, rppd_length_um  # noqa: E402
-from scripts.gen_main_array import EMITTERS_PER_UNIT, UNITS  # noqa: E402
-from scripts.resistor_block import HEAD_UM, LEG_PITCH_UM, LEG_WIDTH_UM, TAP_ROW_UM, WELL_ENCLOSURE_UM, block  # noqa: E402
+from railclamp.design import (DESIGN, EMITTERS_PER_UNIT, HEAD_UM, LEG_PITCH_UM, LEG_WIDTH_UM, TAP_ROW_UM,  # noqa: E402
+                              UNITS, WELL_ENCLOSURE_UM, block, rppd_length_um)
 
 DESIGN_R_OHM = DESIGN["r_ohm"]
 DESIGN_RA_OHM = DESIGN["ra_ohm"]
@@ -217,7 +216,7 @@ class Plan:
         self.vss_bus = (snap(self.array_left - RAIL_GAP - BUS_WIDTH), snap(self.array_left - RAIL_GAP))
         self.vdd_bus = (snap(self.array_right + RAIL_GAP), snap(self.array_right + RAIL_GAP + BUS_WIDTH))
 
-        # resistor block right of the VDD bus, its well from resistor_block
+        # resistor block right of the VDD bus, its well from design.block
         self.well_x = snap(self.vdd_bus[1] + 4.0)
         self.well_y = 0.0
         self.well_width = snap(self.resistors.width_um)

@@ -15,28 +15,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts.resistor_block import RHIGH_HEADS_OHM, RHIGH_OHM_PER_UM, block, rhigh_length_um  # noqa: E402,F401
+from railclamp.design import DESIGN, block, rhigh_length_um, rppd_length_um  # noqa: E402
 
 STRING_CELL = ROOT / "cells" / "diode_string.spice"
 BODIES = ("substrate", "nwell")
 
-# rppd at w = 0.5 um, typical corner and 27 C (507.8 Ohm/um, 140 Ohm of heads)
-RPPD_OHM_PER_UM = 507.8
-RPPD_HEADS_OHM = 140.0
-
-DESIGN = {
-    "n":      6,
-    "r_ohm":  15e6,
-    "ra_ohm": 15e6,
-    "ro_ohm": 20e3,
-    "body":   "nwell",
-}
-
 BANNER = "* " + "=" * 78
-
-
-def rppd_length_um(ohms):
-    return (ohms - RPPD_HEADS_OHM) / RPPD_OHM_PER_UM
 
 
 # ------------------------------------------------------------------------------
@@ -81,7 +65,7 @@ def cell_string_devices(path=STRING_CELL):
 def core(n, r_ohm, ra_ohm, ro_ohm, body, probes=False, wire_loads=True, segments=None, name="clamp_core"):
     """The clamp core subcircuit for n string devices, R, RA and Ro over the given body.
 
-    R and RA get the segments of resistor_block unless segments = (R's, RA's) is
+    R and RA get the segments of design.block unless segments = (R's, RA's) is
     given. With probes, zero-volt sources in the array's supply, at the top of R
     and RA and, over an n-well, in the bodies show each path's current."""
     if body not in BODIES:

@@ -4,10 +4,12 @@
 """Write cells/main_array.spice, one instance a unit, never m=."""
 
 import argparse
+import sys
 from pathlib import Path
 
-UNITS = 96
-EMITTERS_PER_UNIT = 4
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from railclamp.design import EMITTERS_PER_UNIT, UNITS  # noqa: E402
 
 HEADER = """\
 * ==============================================================================

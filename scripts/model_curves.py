@@ -15,7 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp import kit, model, model_bench, ngspice  # noqa: E402
-from scripts.gen_clamp_core import DESIGN  # noqa: E402
+from railclamp.design import DESIGN  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MAP = ROOT / "map" / "design_map.csv"

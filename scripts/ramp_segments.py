@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp import kit, ngspice  # noqa: E402
 from scripts import design_map  # noqa: E402
-from scripts.gen_clamp_core import DESIGN, block  # noqa: E402
+from railclamp.design import DESIGN, block  # noqa: E402
 
 
 def main():

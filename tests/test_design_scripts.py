@@ -6,17 +6,18 @@ from pathlib import Path
 
 import pytest
 
+from railclamp import design
 from scripts import design_map, gen_clamp_core, gen_main_array
 
 
 # rhigh and rppd lengths
 
 def test_rhigh_length_known_answer():
-    assert gen_clamp_core.rhigh_length_um(3238.1 * 100 + 320) == pytest.approx(100, rel=1e-6)
+    assert design.rhigh_length_um(3238.1 * 100 + 320) == pytest.approx(100, rel=1e-6)
 
 
 def test_rppd_length_known_answer():
-    assert gen_clamp_core.rppd_length_um(507.8 * 40 + 140) == pytest.approx(40, rel=1e-6)
+    assert design.rppd_length_um(507.8 * 40 + 140) == pytest.approx(40, rel=1e-6)
 
 
 # main array
@@ -36,9 +37,9 @@ def test_clamp_core_segments_sum_to_r_and_ra():
     r_lengths = [float(length) for length in re.findall(r"(?m)^xr\d\d .* l=([\d.]+)u", text)]
     ra_lengths = [float(length) for length in re.findall(r"(?m)^xra\d\d .* l=([\d.]+)u", text)]
     assert len(r_lengths) == 16 and len(ra_lengths) == 16
-    total = sum(gen_clamp_core.RHIGH_OHM_PER_UM * length + gen_clamp_core.RHIGH_HEADS_OHM for length in r_lengths)
+    total = sum(design.RHIGH_OHM_PER_UM * length + design.RHIGH_HEADS_OHM for length in r_lengths)
     assert total == pytest.approx(10e6, rel=1e-3)
-    total = sum(gen_clamp_core.RHIGH_OHM_PER_UM * length + gen_clamp_core.RHIGH_HEADS_OHM for length in ra_lengths)
+    total = sum(design.RHIGH_OHM_PER_UM * length + design.RHIGH_HEADS_OHM for length in ra_lengths)
     assert total == pytest.approx(10e6 / 3, rel=1e-3)
 
 
@@ -95,14 +96,14 @@ def devices(text):
 # netlist of one point
 
 def test_map_design_point_is_the_committed_core_with_wire_loads():
-    design = gen_clamp_core.DESIGN
-    found = devices(design_map.macro(design["n"], design["r_ohm"], design["ra_ohm"], design["body"]))
+    point = design.DESIGN
+    found = devices(design_map.macro(point["n"], point["r_ohm"], point["ra_ohm"], point["body"]))
     loads = {name: found.pop(name) for name in list(found) if name.startswith(("xrw_", "xcw_"))}
     well = found.pop("xw")
     committed = devices((CELLS / "clamp_core.spice").read_text()) | devices((CELLS / "diode_string.spice").read_text())
     assert found == committed
     assert loads["xrw_vdd"] == ("Rparasitic", ("R=0.075",)) and loads["xrw_vss"] == ("Rparasitic", ("R=0.075",))
-    drawn = gen_clamp_core.block(design["r_ohm"], design["ra_ohm"])
+    drawn = design.block(point["r_ohm"], point["ra_ohm"])
     assert well == ("ddnwpsub", (f"w={drawn.width_um:.2f}u", f"l={drawn.height_um:.2f}u"))
 
 
@@ -120,7 +121,7 @@ def test_map_substrate_body_has_no_well_junction():
 
 
 def test_map_nwell_body_has_block_sized_junction():
-    drawn = gen_clamp_core.block(30e6, 10e6)
+    drawn = design.block(30e6, 10e6)
     text = design_map.macro(6, 30e6, 10e6, "nwell")
     assert f"ddnwpsub w={drawn.width_um:.2f}u l={drawn.height_um:.2f}u" in text
     assert drawn.width_um * drawn.height_um == pytest.approx(drawn.well_area_um2)
@@ -277,7 +278,7 @@ def test_map_choice_garbled_row_fails():
 
 
 def test_map_grid_holds_the_design_and_stays_in_count():
-    design = gen_clamp_core.DESIGN
+    point = design.DESIGN
     found = design_map.points()
-    assert (design["n"], design["r_ohm"], design["ra_ohm"], design["body"]) in found
+    assert (point["n"], point["r_ohm"], point["ra_ohm"], point["body"]) in found
     assert len(found) == len(set(found)) <= design_map.MAX_POINTS

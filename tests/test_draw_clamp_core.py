@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scripts import draw_clamp_core as draw  # noqa: E402
-from scripts.resistor_block import block  # noqa: E402
+from railclamp.design import block  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / draw.KIT_CELLS
 HAS_KIT = KIT.is_file() and shutil.which(os.environ.get("PYTHON_EXE", "")) is not None

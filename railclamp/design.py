@@ -1,18 +1,41 @@
 # ==============================================================================
-# resistor_block.py : leg count and well size of the R and RA block
+# design.py : design numbers of the clamp macro
 # ==============================================================================
-"""R and RA are drawn as straight rhigh legs, interleaved in one block, each leg
+"""The netlist generators, the layout script, the design map and the model all
+read the design from here.
+
+R and RA are drawn as straight rhigh legs, interleaved in one block, each leg
 one netlist segment. The leg count is chosen so that the block is near square,
-because the perimeter of the n-well under it adds to the supply-ramp current.
-The netlist, the design map and the layout script all take their legs and the
-well's area and perimeter from here."""
+because the perimeter of the n-well under it adds to the supply-ramp current."""
 
 import math
 from dataclasses import dataclass
 
+# ------------------------------------------------------------------------------
+# Design
+# ------------------------------------------------------------------------------
+DESIGN = {
+    "n":      6,
+    "r_ohm":  15e6,
+    "ra_ohm": 15e6,
+    "ro_ohm": 20e3,
+    "body":   "nwell",
+}
+
+# main array
+UNITS = 96
+EMITTERS_PER_UNIT = 4
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
 # rhigh at w = 0.5 um, typical corner and 27 C (tables/resistors.csv)
 RHIGH_OHM_PER_UM = 3238.1
 RHIGH_HEADS_OHM = 320.0
+
+# rppd at w = 0.5 um, typical corner and 27 C
+RPPD_OHM_PER_UM = 507.8
+RPPD_HEADS_OHM = 140.0
 
 # drawn geometry
 LEG_WIDTH_UM = 0.5
@@ -43,6 +66,10 @@ class Block:
 
 def rhigh_length_um(ohms):
     return (ohms - RHIGH_HEADS_OHM) / RHIGH_OHM_PER_UM
+
+
+def rppd_length_um(ohms):
+    return (ohms - RPPD_HEADS_OHM) / RPPD_OHM_PER_UM
 
 
 def outline(r_segments, ra_segments, r_leg_um, ra_leg_um):
