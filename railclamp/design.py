@@ -11,6 +11,8 @@ because the perimeter of the n-well under it adds to the supply-ramp current."""
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 # ------------------------------------------------------------------------------
 # Design
 # ------------------------------------------------------------------------------
@@ -96,3 +98,54 @@ def block(r_ohm, ra_ohm):
         if best is None or aspect < best[0]:
             best = (aspect, Block(r_segments, ra_segments, r_leg, ra_leg, width, height))
     return best[1]
+
+
+def segment_counts(r_ohm, ra_ohm):
+    """R's and RA's leg counts of block(r_ohm, ra_ohm), for many R at once."""
+    r_ohm = np.atleast_1d(np.asarray(r_ohm, dtype=float))[:, None]
+    counts = np.arange(MIN_SEGMENTS, 1025, 2, dtype=float)[None, :]
+    if ra_ohm > 0:
+        ra_counts = np.maximum(MIN_SEGMENTS, np.ceil(counts * ra_ohm / r_ohm))
+        ra_leg = rhigh_length_um(ra_ohm / ra_counts)
+    else:
+        ra_counts = np.zeros((r_ohm.shape[0], counts.shape[1]))
+        ra_leg = ra_counts
+    r_leg = rhigh_length_um(r_ohm / counts)
+    width = (counts + ra_counts) * LEG_PITCH_UM + 2 * WELL_ENCLOSURE_UM
+    height = np.maximum(r_leg, ra_leg) + 2 * HEAD_UM + 2 * WELL_ENCLOSURE_UM + TAP_ROW_UM
+    aspect = np.maximum(width, height) / np.minimum(width, height)
+
+    # block() stops at the first leg shorter than two widths
+    aspect = np.where(np.cumsum(r_leg < 2 * LEG_WIDTH_UM, axis=1) > 0, np.inf, aspect)
+    if np.any(np.isinf(aspect[:, 0])):
+        raise ValueError("R is too small for legs of two widths")
+    best = np.argmin(aspect, axis=1)
+    rows = np.arange(len(best))
+    return counts[0, best].astype(int), ra_counts[rows, best].astype(int)
+
+
+def realisable_blocks(r_low, r_high, ra_ohm, grid=20000, halvings=40):
+    """Ranges of R over [r_low, r_high] that share one leg count of R and RA.
+
+    Within a range the block changes only in its leg lengths, so anything
+    computed from the drawn block moves smoothly there and steps between ranges."""
+    r_low, r_high = sorted((r_low, r_high))
+    if not 0 < r_low < r_high:
+        raise ValueError("the range needs two distinct positive ends")
+
+    def key(r_ohm):
+        r_counts, ra_counts = segment_counts(r_ohm, ra_ohm)
+        return r_counts * 100000 + ra_counts
+
+    samples = np.geomspace(r_low, r_high, grid)
+    keys = key(samples)
+    changes = np.flatnonzero(np.diff(keys))
+
+    # every change of leg count bisected at once
+    low, high, below = samples[changes], samples[changes + 1], keys[changes]
+    for _ in range(halvings):
+        middle = np.sqrt(low * high)
+        same = key(middle) == below
+        low, high = np.where(same, middle, low), np.where(same, high, middle)
+    edges = [r_low, *high.tolist(), r_high]
+    return [(first, second) for first, second in zip(edges[:-1], edges[1:]) if second > first]

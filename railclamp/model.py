@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
-from .design import block, rppd_length_um
+from .design import block, realisable_blocks, rppd_length_um
 
 BOLTZMANN = 1.380649e-23
 CHARGE    = 1.602176634e-19
@@ -121,29 +121,29 @@ def fit_diode(voltage, current, vt, floor=FLOOR_A, ceiling=HIGH_INJECT_A, what="
     return saturation, ideality
 
 
-def fit_two_diodes(voltage, current, vt, floor=FLOOR_A, ceiling=HIGH_INJECT_A, what="junction"):
-    """Ideal and low-current terms and a shunt,
+def fit_two_diodes(voltage, current, vt, shunt, floor=FLOOR_A, ceiling=HIGH_INJECT_A, what="junction"):
+    """Ideal and low-current terms beside a known shunt,
     I = I1 (exp(V / n1 VT) - 1) + I2 (exp(V / n2 VT) - 1) + G V.
 
-    The shunt stands for the gmin that the simulator puts across every
-    junction. It sets the base currents of a cold string, so it is fitted
-    rather than left out."""
+    The shunt G is the gmin that the simulator puts across the junction. It
+    sets the base currents of a cold string, so it is given, not fitted."""
+    if not shunt >= 0:
+        raise FitError(f"{what}: the shunt must be a conductance of zero or more")
     voltage, current = _window(voltage, current, floor, ceiling)
     upper = voltage >= np.median(voltage)
     slope, offset = np.polyfit(voltage[upper], np.log(current[upper]), 1)
     ideal = min(max(1 / (slope * vt), 0.9), 1.5)
-    start = [offset, ideal, offset - 6.0, 2.0, math.log(1e-16)]
+    start = [offset, ideal, offset - 6.0, 2.0]
 
     def model(x, v):
-        return (junction(math.exp(x[0]), x[1], v, vt) + junction(math.exp(x[2]), x[3], v, vt)
-                + math.exp(x[4]) * v)
+        return junction(math.exp(x[0]), x[1], v, vt) + junction(math.exp(x[2]), x[3], v, vt) + shunt * v
 
     def residual(x):
         return np.log(model(x, voltage) / current)
 
-    found = least_squares(residual, start, bounds=([-120, 0.8, -120, 1.3, -80], [0, 1.6, 0, 5.0, math.log(1e-11)]))
+    found = least_squares(residual, start, bounds=([-120, 0.8, -120, 1.3], [0, 1.6, 0, 5.0]))
     _checked(lambda v: model(found.x, v), voltage, current, what)
-    return math.exp(found.x[0]), found.x[1], math.exp(found.x[2]), found.x[3], math.exp(found.x[4])
+    return math.exp(found.x[0]), found.x[1], math.exp(found.x[2]), found.x[3], shunt
 
 
 def fit_line(x, y, what="line"):
@@ -200,8 +200,9 @@ class Device:
         return collector, base, emitter, substrate
 
 
-def fit_device(gummel, saturated, vt, high_v):
-    """The string device from its Gummel sweep (VBC = 0) and its saturated sweep.
+def fit_device(gummel, saturated, vt, high_v, shunt):
+    """The string device from its Gummel sweep (VBC = 0) and its saturated sweep,
+    with the simulator's gmin as the shunt across each base junction.
 
     Both tables hold the terminal currents into the device as base, collector,
     emitter and substrate. In the saturated sweep base and emitter sit at high_v
@@ -210,7 +211,7 @@ def fit_device(gummel, saturated, vt, high_v):
     vbe = gummel["sweep"]
     transfer = gummel["collector"] + gummel["substrate"]
     is_forward, nf = fit_diode(vbe, transfer, vt, what="forward transfer current")
-    ibe = fit_two_diodes(vbe, gummel["base"], vt, what="base-emitter base current")
+    ibe = fit_two_diodes(vbe, gummel["base"], vt, shunt, what="base-emitter base current")
 
     leaking = vbe > 6 * vt
     ics, gcs = fit_line(vbe[leaking], -gummel["substrate"][leaking], what="collector-substrate leakage")
@@ -222,7 +223,7 @@ def fit_device(gummel, saturated, vt, high_v):
     pnp = -saturated["substrate"] - well_substrate
     isub, nsub = fit_diode(vbc, pnp, vt, floor=max(FLOOR_A, 0.05 * ics), what="substrate pnp current")
     base_collector = saturated["base"] - junction(isub, nsub, vbc, vt)
-    ibc = fit_two_diodes(vbc, base_collector, vt, what="base-collector base current")
+    ibc = fit_two_diodes(vbc, base_collector, vt, shunt, what="base-collector base current")
     return Device(vt, is_forward, nf, is_reverse, nr, *ibe, *ibc, isub, nsub, ics, gcs)
 
 
@@ -466,33 +467,42 @@ class Minimum:
         return f"no interior minimum, so the range's edge {self.r_ohm / 1e6:.4g} MOhm is returned"
 
 
-def search_minimum(leakage, low, high, points=49):
-    """Smallest leakage(R) over [low, high] on a log grid, refined between the
-    grid's neighbours; an edge of the grid is returned as it is."""
-    low, high = sorted((low, high))
-    if not 0 < low < high:
-        raise ValueError("the range needs two distinct positive ends")
-    grid = np.geomspace(low, high, points)
-    values = np.array([leakage(r) for r in grid])
-    best = int(np.argmin(values))
-    if best in (0, points - 1):
-        return Minimum(float(grid[best]), float(values[best]), False)
-    found = minimize_scalar(lambda x: leakage(math.exp(x)), method="bounded",
-                            bounds=(math.log(grid[best - 1]), math.log(grid[best + 1])),
-                            options={"xatol": 1e-4})
-    if found.fun < values[best]:
-        return Minimum(math.exp(found.x), float(found.fun), True)
-    return Minimum(float(grid[best]), float(values[best]), True)
+def search_minimum(leakage, pieces, refined=3):
+    """Smallest leakage(R) over ranges of R in each of which it is smooth.
+
+    The drawn block quantises its legs, so leakage steps between ranges and a
+    search between neighbours of a coarse grid can stop on a step. Every range
+    is evaluated at its middle, and the lowest few are minimised within."""
+    pieces = sorted((min(piece), max(piece)) for piece in pieces)
+    if not pieces or any(not 0 < low < high for low, high in pieces):
+        raise ValueError("the search needs ranges with two distinct positive ends")
+    middles = [math.sqrt(low * high) for low, high in pieces]
+    values = np.array([leakage(r) for r in middles])
+    candidates = [(float(values[index]), middles[index]) for index in range(len(pieces))]
+
+    for index in np.argsort(values, kind="stable")[:refined]:
+        low, high = pieces[index]
+        found = minimize_scalar(lambda x: leakage(math.exp(x)), method="bounded",
+                                bounds=(math.log(low), math.log(high)), options={"xatol": 1e-6})
+        candidates.append((float(found.fun), math.exp(found.x)))
+
+    # the range's own ends, so a falling or rising curve returns its edge
+    edges = (pieces[0][0], pieces[-1][1])
+    candidates += [(leakage(edge), edge) for edge in edges]
+    value, r_ohm = min(candidates)
+    interior = not (r_ohm <= pieces[0][1] or r_ohm >= pieces[-1][0])
+    return Minimum(r_ohm, value, interior)
 
 
-def minimum_leakage_r(macro, ra_ohm=15e6, low=1e5, high=1e9, points=49):
-    """Drawn R of least total leakage with RA and n as designed."""
-    starts = {}
+def minimum_leakage_r(macro, ra_ohm=15e6, low=1e5, high=1e9):
+    """Drawn R of least total leakage with RA and n as designed, over every
+    realisable resistor block between low and high."""
+    last = {}
 
+    # each solve starts from the one before, which the ranges keep close
     def leakage(r_ohm):
-        nearest = min(starts, key=lambda r: abs(math.log(r / r_ohm))) if starts else None
-        point = operate(macro, r_ohm, ra_ohm, starts.get(nearest))
-        starts[r_ohm] = point.voltages
+        point = operate(macro, r_ohm, ra_ohm, last.get("voltages"))
+        last["voltages"] = point.voltages
         return point.total_a
 
-    return search_minimum(leakage, low, high, points)
+    return search_minimum(leakage, realisable_blocks(low, high, ra_ohm))

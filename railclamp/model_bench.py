@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, ngspice
+from . import model, netlist, ngspice
 from .design import DESIGN
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,15 @@ WELL_SIZES_UM    = ((100.0, 100.0), (10.0, 1000.0))
 # turn. The last adds 1e-20 S from every node to ground, which moves no
 # current that the model reads by more than 1e-19 A.
 OPERATING_OPTIONS = ("", "noopiter gminsteps=20", "noopiter", "rshunt=1e20")
+
+# ngspice's gmin where the options leave it out
+DEFAULT_GMIN = 1e-12
+SPICE_SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+                "f": 1e-15, "a": 1e-18}
+
+# R away from the design, where the macro is simulated again on a generated
+# core with RA and n as designed
+OFF_DESIGN_R = {"5meg": 5e6, "60meg": 60e6}
 
 # whole macro readings, 10 us apart, that must agree within 1%
 MACRO_READINGS_US = (10.0, 20.0)
@@ -227,12 +236,39 @@ wrdata test_path.txt into_r pin
 """
 
 
-def macro_deck(header, netlist):
+def off_design_cells(r_ohm, tag):
+    """railclamp_TAG: the macro with a generated core at R, RA and n as designed.
+
+    The core's own subcircuits are renamed, so they never meet the cells of the
+    netlist under test, which keeps test_path and rf_diodes."""
+    string, array = f"diode_string_{tag}", f"main_array_{tag}"
+    core = netlist.core(string_card()[1], r_ohm, DESIGN["ra_ohm"], DESIGN["ro_ohm"], DESIGN["body"], wire_loads=False,
+                        name=f"clamp_core_{tag}", string=string, array=array)
+    return "\n".join([
+        netlist.renamed(STRING_CELL.read_text(), "diode_string", string),
+        netlist.renamed(ARRAY_CELL.read_text(), "main_array", array),
+        core,
+        netlist.well(r_ohm, DESIGN["ra_ohm"], name=f"clamp_well_{tag}"),
+        f".subckt railclamp_{tag} VDD VSS TEST TPAD RFPAD",
+        f"xcore VDD RTOP VSS clamp_core_{tag}",
+        f"xwell VDD VSS clamp_well_{tag}",
+        "xtest VDD VSS TEST TPAD RTOP test_path",
+        "xrf   RFPAD VDD VSS rf_diodes",
+        f".ends railclamp_{tag}",
+    ]) + "\n"
+
+
+def macro_deck(header, netlist_path, tag=None):
+    """Whole-macro leakage of the design, or with tag of the macro at OFF_DESIGN_R[tag]."""
     first, second = MACRO_READINGS_US
     cells = "\n".join(f".include {path}" for path in PROJECT_CELLS)
+    top = "railclamp"
+    if tag is not None:
+        cells += "\n" + off_design_cells(OFF_DESIGN_R[tag], tag)
+        top = f"railclamp_{tag}"
     return f"""railclamp model: whole-macro leakage on transistors
 .include {header}
-.include {netlist}
+.include {netlist_path}
 {cells}
 
 * supply through 1 kOhm, TEST low, TPAD and RFPAD at VSS
@@ -244,7 +280,7 @@ vtest tdrv 0 0
 rtest tdrv test 1k
 vtpad tpad 0 0
 vrf   rfpad 0 0
-xdut  vdd vss test tpad rfpad railclamp
+xdut  vdd vss test tpad rfpad {top}
 
 .tran 100n {second}u
 
@@ -273,14 +309,33 @@ def need(values, *names):
     return found
 
 
-def fit_macro(folder, logs, vdd, temp_c, n):
+def spice_number(text):
+    match = re.fullmatch(r"(?i)([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text)
+    if not match:
+        raise BenchError(f"{text!r} is not a number")
+    return float(match[1]) * SPICE_SCALE.get((match[2] or "").lower(), 1.0)
+
+
+def simulator_gmin(header_text):
+    """gmin of the last .option line that sets it, else ngspice's default."""
+    found = DEFAULT_GMIN
+    for line in header_text.splitlines():
+        if re.match(r"(?i)^\s*\.options?\b", line):
+            for value in re.findall(r"(?i)\bgmin\s*=\s*(\S+)", line):
+                found = spice_number(value)
+    if not found > 0:
+        raise BenchError(f"gmin of {found:g} S in the options")
+    return found
+
+
+def fit_macro(folder, logs, vdd, temp_c, n, shunt):
     folder = Path(folder)
     vt = model.thermal_voltage(temp_c)
     table = lambda name, columns: model.sweep_table((folder / name).read_text(), columns)
     terminals = ["base", "collector", "emitter", "substrate"]
     gummel = table("gummel/gummel.txt", terminals)
     saturated = table("saturated/saturated.txt", terminals)
-    device = model.fit_device(gummel, saturated, vt, SATURATED_HIGH_V)
+    device = model.fit_device(gummel, saturated, vt, SATURATED_HIGH_V, shunt)
 
     # one unit simulated, the array's currents scaled by its unit count
     unit = table("array/array.txt", ["collector", "base"])
@@ -329,6 +384,7 @@ class Result:
     transistor:  float
     well_v:      float
     base_v:      float
+    off_design:  dict
 
 
 def run_clean(deck, folder):
@@ -350,6 +406,8 @@ def simulate(header, netlist, folder, macro=True):
     folder = Path(folder)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
     decks = {"macro": macro_deck(header, netlist)} if macro else {}
+    if macro:
+        decks.update({f"macro_{tag}": macro_deck(header, netlist, tag) for tag in OFF_DESIGN_R})
     card, _ = string_card()
     decks["gummel"] = gummel_deck(header, card)
     decks["saturated"] = saturated_deck(header, card)
@@ -362,11 +420,17 @@ def simulate(header, netlist, folder, macro=True):
 
 def run(header, netlist, folder, vdd, temp_c, search=True, macro=True):
     logs = simulate(header, netlist, folder, macro)
-    fitted = fit_macro(folder, logs, vdd, temp_c, string_card()[1])
+    shunt = simulator_gmin(Path(header).read_text())
+    fitted = fit_macro(folder, logs, vdd, temp_c, string_card()[1], shunt)
     design = model.operate(fitted, DESIGN["r_ohm"], DESIGN["ra_ohm"])
     minimum = model.minimum_leakage_r(fitted, DESIGN["ra_ohm"]) if search else None
     transistor, well, base = transistor_leakage(logs["macro"]) if macro else (math.nan,) * 3
-    return Result(fitted, design, minimum, transistor, well, base)
+    off_design = {}
+    if macro:
+        for tag, r_ohm in OFF_DESIGN_R.items():
+            off_design[tag] = (model.operate(fitted, r_ohm, DESIGN["ra_ohm"]).total_a,
+                               transistor_leakage(logs[f"macro_{tag}"])[0])
+    return Result(fitted, design, minimum, transistor, well, base, off_design)
 
 
 def figures(result):
@@ -412,6 +476,10 @@ def figures(result):
         "fit_well_pa_per_um2": macro.well_per_um2 * 1e12,
         "fit_well_pa_per_um":  macro.well_per_um * 1e12,
     }
+    for tag, (modelled, simulated) in result.off_design.items():
+        found[f"leak_ratio_{tag}"] = modelled / simulated
+        found[f"leak_model_{tag}_na"] = modelled * 1e9
+        found[f"leak_transistor_{tag}_na"] = simulated * 1e9
     if result.minimum is not None:
         found["r_min_mohm"] = result.minimum.r_ohm / 1e6
         found["r_min_interior"] = 1.0 if result.minimum.interior else 0.0

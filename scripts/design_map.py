@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp import kit, ngspice  # noqa: E402
 from railclamp.design import DESIGN  # noqa: E402
-from scripts import gen_clamp_core  # noqa: E402
+from railclamp import netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,7 +27,7 @@ ROOT = Path(__file__).resolve().parent.parent
 N_VALUES     = (4, 5, 6, 7, 8)
 R_VALUES     = (10e6, 12.5e6, 15e6, 17.5e6, 20e6, 22.5e6, 25e6, 27.5e6, 30e6)
 RA_FRACTIONS = (1, 1 / 3)
-BODIES       = gen_clamp_core.BODIES
+BODIES       = netlist.BODIES
 RO_OHM       = DESIGN["ro_ohm"]
 MAX_POINTS   = 200
 
@@ -79,10 +79,10 @@ def macro(n, r_ohm, ra_ohm, body, segments=None):
     """Core, string and well from the generator, the rest from cells/.
 
     segments = (R's, RA's) overrides the legs of the drawn block."""
-    core = gen_clamp_core.core(n, r_ohm, ra_ohm, RO_OHM, body, probes=True, wire_loads=True, segments=segments)
-    parts = [gen_clamp_core.diode_string(n), core]
+    core = netlist.core(n, r_ohm, ra_ohm, RO_OHM, body, probes=True, wire_loads=True, segments=segments)
+    parts = [netlist.diode_string(n), core]
     if body == "nwell":
-        parts.append(gen_clamp_core.well(r_ohm, ra_ohm))
+        parts.append(netlist.well(r_ohm, ra_ohm))
     else:
         parts.append(".subckt clamp_well VDD VSS\n.ends clamp_well\n")
     parts += [f".include {ROOT / 'cells' / name}.spice\n" for name in ("main_array", "test_path", "rf_diodes", "railclamp")]

@@ -88,7 +88,8 @@ def temperature_points(work):
             points.append(point)
             try:
                 logs = model_bench.simulate(header, netlist, folder, macro=False)
-                fitted = model_bench.fit_macro(folder, logs, kit.corner(corner).vdd, temp, DESIGN["n"])
+                shunt = model_bench.simulator_gmin(header.read_text())
+                fitted = model_bench.fit_macro(folder, logs, kit.corner(corner).vdd, temp, DESIGN["n"], shunt)
                 point["model_na"] = model.operate(fitted, DESIGN["r_ohm"], DESIGN["ra_ohm"]).total_a * 1e9
             except (model_bench.BenchError, model.FitError, model.SolveError, ngspice.SimulationError) as error:
                 notes.append(f"{corner} at {temp:g} C, model: {brief(error)}")

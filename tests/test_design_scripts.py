@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from railclamp import design
-from scripts import design_map, gen_clamp_core, gen_main_array
+from railclamp import netlist
+from scripts import design_map, gen_main_array
 
 
 # rhigh and rppd lengths
@@ -33,7 +34,7 @@ def test_main_array_is_separate_instances():
 # clamp core
 
 def test_clamp_core_segments_sum_to_r_and_ra():
-    text = gen_clamp_core.core(6, 10e6, 10e6 / 3, 20e3, "substrate", segments=(16, 16))
+    text = netlist.core(6, 10e6, 10e6 / 3, 20e3, "substrate", segments=(16, 16))
     r_lengths = [float(length) for length in re.findall(r"(?m)^xr\d\d .* l=([\d.]+)u", text)]
     ra_lengths = [float(length) for length in re.findall(r"(?m)^xra\d\d .* l=([\d.]+)u", text)]
     assert len(r_lengths) == 16 and len(ra_lengths) == 16
@@ -44,26 +45,26 @@ def test_clamp_core_segments_sum_to_r_and_ra():
 
 
 def test_clamp_core_ro_legs_end_on_vss():
-    text = gen_clamp_core.core(6, 10e6, 1e6, 20e3, "substrate", segments=(16, 16))
+    text = netlist.core(6, 10e6, 1e6, 20e3, "substrate", segments=(16, 16))
     assert re.findall(r"(?m)^xro\d (\S+) (\S+) VSS rppd", text) == [("BASE", "VSS"), ("BASE", "VSS")]
 
 
 def test_clamp_core_refuses_zero_ra():
     with pytest.raises(ValueError):
-        gen_clamp_core.core(6, 10e6, 0, 20e3, "substrate", segments=(16, 16))
+        netlist.core(6, 10e6, 0, 20e3, "substrate", segments=(16, 16))
 
 
 def test_clamp_core_nwell_bodies_on_vdd():
-    text = gen_clamp_core.core(6, 20e6, 20e6, 20e3, "nwell", segments=(16, 16))
+    text = netlist.core(6, 20e6, 20e6, 20e3, "nwell", segments=(16, 16))
     bodies = re.findall(r"(?m)^xra?\d+ \S+ \S+ (\S+) rhigh", text)
     assert len(bodies) == 32 and set(bodies) == {"VDD"}
-    text = gen_clamp_core.core(6, 20e6, 20e6, 20e3, "substrate", segments=(16, 16))
+    text = netlist.core(6, 20e6, 20e6, 20e3, "substrate", segments=(16, 16))
     assert set(re.findall(r"(?m)^xra?\d+ \S+ \S+ (\S+) rhigh", text)) == {"VSS"}
 
 
 def test_clamp_core_refuses_unknown_body():
     with pytest.raises(ValueError):
-        gen_clamp_core.core(6, 20e6, 20e6, 20e3, "pwell", segments=(16, 16))
+        netlist.core(6, 20e6, 20e6, 20e3, "pwell", segments=(16, 16))
 
 
 # ------------------------------------------------------------------------------

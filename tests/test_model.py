@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 
-from railclamp import model, model_bench  # noqa: E402
+from railclamp import design, model, model_bench, netlist  # noqa: E402
 from railclamp.model import FitError  # noqa: E402
 
 VT = 0.025
@@ -134,7 +134,7 @@ def test_device_fit_recovers_a_known_device():
                    ibc_ideal=8e-15, nbc_ideal=1.15, ibc_low=2e-12, nbc_low=2.0, gbc=1e-15,
                    isub=5e-16, nsub=1.04, ics=8e-11, gcs=0.0)
     gummel, saturated = synthetic_sweeps(known)
-    fitted = model.fit_device(gummel, saturated, known.vt, 0.9)
+    fitted = model.fit_device(gummel, saturated, known.vt, 0.9, 1e-15)
     for name in ("is_forward", "nf", "is_reverse", "nr", "ibe_ideal", "nbe_ideal", "isub", "nsub", "ics"):
         assert getattr(fitted, name) == near(getattr(known, name), 0.02), name
     assert fitted.ibc_ideal == near(known.ibc_ideal, 0.1)
@@ -144,7 +144,7 @@ def test_device_fit_follows_the_simulated_sweeps():
     gummel = model.sweep_table((CASES / "model_gummel.txt").read_text(), TERMINALS)
     saturated = model.sweep_table((CASES / "model_saturated.txt").read_text(), TERMINALS)
     vt = model.thermal_voltage(125)
-    fitted = model.fit_device(gummel, saturated, vt, 0.9)
+    fitted = model.fit_device(gummel, saturated, vt, 0.9, 1e-15)
     window = (gummel["sweep"] > 0.15) & (gummel["sweep"] < 0.5)
     collector, base, _, _ = fitted.currents(gummel["sweep"][window], 0.0, gummel["sweep"][window])
     assert collector == pytest.approx(gummel["collector"][window], rel=0.1)
@@ -167,7 +167,7 @@ def test_a_sweep_without_current_cannot_be_fitted():
     saturated = model.sweep_table((CASES / "model_saturated.txt").read_text(), TERMINALS)
     gummel["collector"] = -gummel["substrate"]
     with pytest.raises(FitError):
-        model.fit_device(gummel, saturated, model.thermal_voltage(125), 0.9)
+        model.fit_device(gummel, saturated, model.thermal_voltage(125), 0.9, 1e-15)
 
 
 def test_a_sweep_the_fit_cannot_follow_is_refused():
@@ -214,30 +214,130 @@ def bowl(r_ohm):
     return 1.0 / r_ohm + r_ohm / (20e6) ** 2
 
 
-@pytest.mark.parametrize("ends", [(1e5, 1e9), (1e9, 1e5)])
-def test_search_finds_the_bottom_of_a_known_curve(ends):
-    found = model.search_minimum(bowl, *ends)
+def log_pieces(low, high, count):
+    edges = np.geomspace(low, high, count + 1)
+    return list(zip(edges[:-1], edges[1:]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_finds_the_bottom_of_a_known_curve(order):
+    found = model.search_minimum(bowl, log_pieces(1e5, 1e9, 60)[::order])
     assert found.interior
-    assert found.r_ohm == near(20e6, 0.01)
+    assert found.r_ohm == near(20e6, 1e-3)
 
 
-@pytest.mark.parametrize("ends", [(1e5, 1e9), (1e9, 1e5)])
-def test_search_returns_the_edge_where_there_is_no_minimum(ends):
-    falling = model.search_minimum(lambda r: 1 / r, *ends)
-    rising = model.search_minimum(lambda r: r, *ends)
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_returns_the_edge_where_there_is_no_minimum(order):
+    pieces = log_pieces(1e5, 1e9, 60)[::order]
+    falling = model.search_minimum(lambda r: 1 / r, pieces)
+    rising = model.search_minimum(lambda r: r, pieces)
     assert not falling.interior and falling.r_ohm == near(1e9, 1e-9)
     assert not rising.interior and rising.r_ohm == near(1e5, 1e-9)
     assert "edge" in falling.note
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_takes_the_lowest_step_away_from_any_grid_point(order):
+    # A staircase over 400 ranges: flat steps that follow the bowl, with one
+    # step 8% under its neighbours at 28.7 MOhm. That step lies halfway between
+    # two points of a 49-point grid and beyond the neighbours of the grid point
+    # nearest the bowl's bottom at 20 MOhm.
+    pieces = log_pieces(1e5, 1e9, 400)
+    dip = next(index for index, (low, high) in enumerate(pieces) if low <= 28.7e6 < high)
+
+    def stepped(r_ohm):
+        index = next(index for index, (low, high) in enumerate(pieces) if low <= r_ohm <= high)
+        value = bowl(math.sqrt(pieces[index][0] * pieces[index][1]))
+        return value * (0.92 if index == dip else 1.0)
+
+    grid = np.geomspace(1e5, 1e9, 49)
+    assert not any(pieces[dip][0] <= r <= pieces[dip][1] for r in grid)
+    found = model.search_minimum(stepped, pieces[::order])
+    assert found.interior
+    assert pieces[dip][0] <= found.r_ohm <= pieces[dip][1]
+
+
 def test_search_refuses_an_empty_range():
     with pytest.raises(ValueError):
-        model.search_minimum(bowl, 1e6, 1e6)
+        model.search_minimum(bowl, [(1e6, 1e6)])
+    with pytest.raises(ValueError):
+        model.search_minimum(bowl, [])
+
+
+def test_realisable_blocks_hold_one_leg_count_each():
+    pieces = design.realisable_blocks(30e6, 10e6, 15e6)
+    assert pieces[0][0] == 10e6 and pieces[-1][1] == 30e6
+    assert all(first[1] == second[0] for first, second in zip(pieces[:-1], pieces[1:]))
+    counts = set()
+    for low, high in pieces:
+        inner = design.block(low * (1 + 1e-9), 15e6), design.block(high * (1 - 1e-9), 15e6)
+        assert (inner[0].r_segments, inner[0].ra_segments) == (inner[1].r_segments, inner[1].ra_segments)
+        counts.add((inner[0].r_segments, inner[0].ra_segments))
+    assert len(counts) == len(pieces) > 2
+
+
+def test_vectorised_leg_counts_agree_with_the_block():
+    values = np.geomspace(2e6, 200e6, 37)
+    r_counts, ra_counts = design.segment_counts(values, 15e6)
+    for r_ohm, r_count, ra_count in zip(values, r_counts, ra_counts):
+        drawn = design.block(r_ohm, 15e6)
+        assert (drawn.r_segments, drawn.ra_segments) == (r_count, ra_count)
 
 
 # ------------------------------------------------------------------------------
 # Bench inputs
 # ------------------------------------------------------------------------------
+HEADER = """* typ_1p20V_27C temp=125.0
+.lib /kit/cornerHBT.lib hbt_typ
+.option seed=1 method=gear reltol=1e-4 gmin=1e-15
+.temp 125.0
+"""
+
+
+def test_gmin_is_read_from_the_header_options():
+    assert model_bench.simulator_gmin(HEADER) == near(1e-15, 1e-12)
+    assert model_bench.simulator_gmin(HEADER.replace("gmin=1e-15", "gmin=2.5f")) == near(2.5e-15, 1e-12)
+    later = HEADER + ".options gmin=3e-14\n"
+    assert model_bench.simulator_gmin(later) == near(3e-14, 1e-12)
+
+
+def test_gmin_defaults_to_ngspice_own_without_the_option():
+    assert model_bench.simulator_gmin(HEADER.replace(" gmin=1e-15", "")) == near(1e-12, 1e-12)
+    assert model_bench.simulator_gmin("* gmin=1e-15 in a comment\n") == near(1e-12, 1e-12)
+
+
+@pytest.mark.parametrize("value", ["abc", "-1e-15", "0"])
+def test_a_garbled_gmin_is_refused(value):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.simulator_gmin(HEADER.replace("gmin=1e-15", f"gmin={value}"))
+
+
+def test_the_known_shunt_is_kept_and_the_junction_terms_recovered():
+    # I = 1e-15 (exp(V / 1.05 VT) - 1) + 3e-14 (exp(V / 2 VT) - 1) + G V with G = 4e-15 S
+    voltage = np.arange(0.01, 0.6, 0.01)
+    current = (1e-15 * np.expm1(voltage / (1.05 * VT)) + 3e-14 * np.expm1(voltage / (2 * VT)) + 4e-15 * voltage)
+    ideal, n_ideal, low, n_low, shunt = model.fit_two_diodes(voltage, current, VT, 4e-15)
+    assert shunt == 4e-15
+    assert ideal == near(1e-15, 0.02) and n_ideal == near(1.05, 0.01)
+    assert low == near(3e-14, 0.05) and n_low == near(2.0, 0.02)
+    with pytest.raises(FitError):
+        model.fit_two_diodes(voltage, current, VT, -1e-15)
+
+
+def test_off_design_macro_renames_the_core_cells():
+    text = model_bench.off_design_cells(5e6, "5meg")
+    for name in ("diode_string_5meg", "main_array_5meg", "clamp_core_5meg", "clamp_well_5meg", "railclamp_5meg"):
+        assert f".subckt {name} " in text
+    assert ".subckt diode_string " not in text and ".subckt main_array " not in text
+    assert "xstring ANODE BASE WELL VSS diode_string_5meg" in text
+    assert "R: 5 MOhm" in text and "RA: 15 MOhm" in text
+
+
+def test_renaming_a_text_without_its_cell_is_refused():
+    with pytest.raises(ValueError):
+        netlist.renamed(".subckt other A B\n.ends other\n", "main_array", "main_array_x")
+
+
 def test_string_card_is_read_from_the_cell():
     card, count = model_bench.string_card()
     assert card.startswith("npn13G2 Nx=1")
