@@ -50,6 +50,11 @@ tables:
 map: setup
 	$(VENV)/bin/python scripts/design_map.py --out map/design_map.csv --plot map/design_map.png --work build/map
 
+# String length and RA against the DC trigger and leakage, outside CI.
+.PHONY: trigger-map
+trigger-map: setup
+	$(VENV)/bin/python scripts/trigger_map.py --out map/trigger_map.csv --work build/trigger_map --jobs $(JOBS)
+
 ramp-segments:
 	$(PYTHON) scripts/ramp_segments.py --out map/ramp_segments.csv --work build/ramp_segments
 

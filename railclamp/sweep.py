@@ -19,6 +19,10 @@ SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: (?P<name>\w+)=(?P<valu
 FIGURE = re.compile(r"^(\w+)=(\S+)$")
 CORNERS = ["typ_1p20V_27C", "slow_1p08V_m40C", "fast_1p32V_125C"]
 
+# The npn13G2 card's Vce range ends at 2.0 V and the card has no
+# collector-base breakdown, so a DC rail above it is an artefact of the card.
+CARD_VCE_MAX_V = 2.0
+
 
 class SweepError(ValueError):
     pass
@@ -32,6 +36,14 @@ def number(text, what):
     if not math.isfinite(value):
         raise SweepError(f"{what} is {value}")
     return value
+
+
+def card_range(rails):
+    """'beyond' where any DC rail voltage passes the card's Vce range, else 'within'."""
+    rails = [number(str(rail), "a DC rail") for rail in rails]
+    if not rails:
+        raise SweepError("no DC rail figure to judge")
+    return "beyond" if max(rails) > CARD_VCE_MAX_V else "within"
 
 
 def summaries(text, bench, expected):

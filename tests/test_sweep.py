@@ -151,3 +151,35 @@ def test_corner_rows_refuse_a_missing_corner(monkeypatch):
     monkeypatch.setattr(sweep, "simulate", lambda *args, **kwargs: text)
     with pytest.raises(SweepError):
         sweep.corner_rows("config", "pulse_1us_edge", ["trigger_v", "rail_peak_v"], "out")
+
+
+# card range of the DC rail
+
+def test_a_dc_rail_over_the_card_range_is_marked():
+    assert sweep.card_range([1.9, 2.4, 1.5]) == "beyond"
+    assert sweep.card_range([2.4, 1.9, 1.5]) == "beyond"
+    assert sweep.card_range([1.2, 1.99]) == "within"
+
+
+@pytest.mark.parametrize("rails", [[], ["abc"], [float("nan")]])
+def test_a_missing_or_garbled_dc_rail_is_refused(rails):
+    with pytest.raises(sweep.SweepError):
+        sweep.card_range(rails)
+
+
+# holding voltage of the TLP curve
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_holding_is_the_least_triggered_rail(order):
+    points = [(1.4e-6, 2.32), (0.0117, 2.035), (0.0644, 1.872), (0.103, 1.873), (1.03, 2.39)][::order]
+    assert tlp.holding(points) == (1.872, 0.0644)
+
+
+def test_a_pulse_that_never_triggered_is_not_the_hold():
+    assert tlp.holding([(1e-6, 1.0), (0.02, 1.6)]) == (1.6, 0.02)
+
+
+@pytest.mark.parametrize("points", [[(1e-6, 2.3)], [], [(0.02, "abc")]])
+def test_no_triggered_or_a_garbled_pulse_is_refused(points):
+    with pytest.raises(SweepError):
+        tlp.holding(points)
