@@ -25,8 +25,11 @@ def run(deck, folder, timeout=600):
     (folder / ".spiceinit").write_text(kit.spiceinit())
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=timeout)
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice had not finished in {folder} after {timeout} s, so the run was stopped") from None
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
     if done.returncode != 0 or FATAL.search(log):
