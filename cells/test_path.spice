@@ -4,7 +4,7 @@
 * Every device is thick oxide because RTOP and the rail reach 4 V during a
 * pulse, well above what the thin-oxide devices take.
 *
-* P1 and P2 share one n-well tied to VDD. RTOP stays within millivolts of VDD
+* P1, P2 and the inverter PMOS share one n-well tied to VDD. RTOP stays within millivolts of VDD
 * in both modes, so the drains on RTOP sit at zero bias and RTOP carries almost
 * no junction current. The well's own leakage to the substrate is drawn from
 * VDD and never passes through R or the tester. With TEST low the TPAD drain
@@ -17,7 +17,7 @@
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-xp1 RTOP TEST   VDD VDD sg13_hv_pmos w=2u l=1u ng=1   $ 29 kOhm at ss, -40 C, 1.08 V drive, 0.3% of 10 MOhm
+xp1 RTOP TEST   VDD VDD sg13_hv_pmos w=2u l=1u ng=1   $ 29 kOhm at ss, -40 C, 1.08 V drive, 0.2% of R (15 MOhm)
 xp2 RTOP TEST_B TPAD VDD sg13_hv_pmos w=2u l=1u ng=1  $ same as P1 so both modes drop alike; 51 pA off at ff, 125 C
 
 * ------------------------------------------------------------------------------
