@@ -17,7 +17,4 @@
 xup   VDD RFPAD VSS diodevdd_2kv     $ smallest ESD cell; a 4 kV pair misses 100 fF and the leakage share
 xdown VDD RFPAD VSS diodevss_2kv     $ smallest ESD cell; 27 fF at VDD/2
 
-* wire load
-xwire RFPAD VSS cparasitic c=15f     $ estimate: 6 fF TopMetal1 strap, 10 by 40 um, and 9 fF of cell metal
-
 .ends rf_diodes
