@@ -8,8 +8,9 @@ TYPICAL := typ_1p20V_27C
 VENV    := build/venv
 OUT     ?= .
 JOBS    ?= 2
+PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup netlists tables map ramp-segments layout layout-plot typical test signoff clean
+.PHONY: setup netlists tables map ramp-segments layout layout-plot extracted typical test signoff clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -62,22 +63,44 @@ ramp-segments:
 layout: setup
 	mkdir -p $(OUT)/cells
 	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells $(OUT)/cells
+	$(VENV)/bin/python scripts/draw_test_path.py --out build/layout/test_path.gds
+	$(VENV)/bin/python scripts/draw_rf_diodes.py --out build/layout/rf_diodes.gds
 
 layout-plot: setup
 	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells cells --plot doc/layout.png
+	$(VENV)/bin/python scripts/draw_test_path.py --out build/layout/test_path.gds --plot doc/test_path.png
+	$(VENV)/bin/python scripts/draw_rf_diodes.py --out build/layout/rf_diodes.gds --plot doc/rf_diodes.png
+
+# ------------------------------------------------------------------------------
+# Completed extraction
+# ------------------------------------------------------------------------------
+# Magic extracts no kit ESD cell, so rf_diodes is signed off on Magic's wiring
+# with the cells added back (railclamp.extraction). signoff extract refuses a
+# cell that holds ESD devices, so Magic runs here on its own, with the kit's
+# magicrc and the settings that signoff uses.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+extracted: layout
+	mkdir -p build/extracted
+	cd build/extracted && GDS=../layout/rf_diodes.gds CELL=rf_diodes OUT=rf_diodes.magic.spice \
+		magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/extract_magic.tcl > rf_diodes.magic.log 2>&1
+	grep -q '^SCRIPT FINISHED' build/extracted/rf_diodes.magic.log
+	$(VENV)/bin/python -m railclamp.extraction build/layout/rf_diodes.gds rf_diodes \
+		build/extracted/rf_diodes.magic.spice build/extracted/rf_diodes.completed.spice
 
 # ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 
-typical: setup netlists layout
+typical: setup netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) pulse --corner $(TYPICAL)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) leakage --corner $(TYPICAL)
 
 test: setup
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: setup netlists layout
+signoff: setup netlists extracted
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
 # The array units' current share on the schematic core, 16 mismatch samples at
