@@ -200,7 +200,8 @@ def wells(nets, esd_boxes):
     for well in layers["NWell"]:
         if boxes and not solid(gdstk.boolean([well], boxes, "not")):
             continue
-        inside = {index for index, tap in enumerate(taps) if gdstk.inside([tap.points.mean(axis=0)], [well])[0]}
+        # a guard ring's centre lies outside it, so a tap is matched by overlap
+        inside = {index for index, tap in enumerate(taps) if solid(gdstk.boolean([tap], [well], "and"))}
         names = {nets.net_of_metal1(metal) for taps_hit, metals in zip(tap_of_contact, metal_of_contact)
                  if inside.intersection(taps_hit) for metal in metals}
         if not names:

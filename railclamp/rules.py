@@ -278,7 +278,7 @@ def well_tap_faults(layout, net="VDD"):
     for well in wells:
         tied = False
         for index, tap in enumerate(taps):
-            if gdstk.inside([tap.points.mean(axis=0)], [well])[0] and root(tap_base + index) in supply:
+            if solid(gdstk.boolean([tap], [well], "and")) and root(tap_base + index) in supply:
                 tied = True
                 break
         missing += not tied

@@ -11,6 +11,7 @@ a time in a child run of $PYTHON_EXE (--device)."""
 import argparse
 import datetime
 import json
+import math
 import os
 import subprocess
 import sys
@@ -24,6 +25,8 @@ from scripts.draw_clamp_core import LAYER, Drawing, snap  # noqa: E402
 KIT_PCELLS = Path("ihp-sg13g2/libs.tech/klayout/python")
 DEVICE_DIR = ROOT / "build" / "layout" / "devices"
 SCHEMATIC = ROOT / "cells" / "test_path.spice"
+TOP_LEVEL = ROOT / "cells" / "railclamp.spice"
+WELL_INSTANCE = "xtpwell"
 CELL = "test_path"
 
 # ------------------------------------------------------------------------------
@@ -106,6 +109,21 @@ def well_size():
     """Area (um2) and perimeter (um) of the drawn n-well."""
     x0, y0, x1, y1 = WELL
     return (x1 - x0) * (y1 - y0), 2 * ((x1 - x0) + (y1 - y0))
+
+
+def check_well_junction(path=TOP_LEVEL):
+    """The well junction that the top level writes for this block must be the drawn well's."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == WELL_INSTANCE:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            area, perimeter = well_size()
+            found = (float(values.get("ab", "nan")) * 1e12, float(values.get("pb", "nan")) * 1e6)
+            if not all(math.isclose(a, b, rel_tol=1e-3) for a, b in zip(found, (area, perimeter))):
+                raise ValueError(f"{Path(path).name}: {WELL_INSTANCE} has {found[0]:.3f} um2 and {found[1]:.3f} um,"
+                                 f" the drawn well {area:.3f} um2 and {perimeter:.3f} um")
+            return
+    raise ValueError(f"{Path(path).name} has no {WELL_INSTANCE}")
 
 
 # ------------------------------------------------------------------------------
@@ -221,6 +239,7 @@ def draw(out):
     import gdstk
 
     check_schematic()
+    check_well_junction()
     library = gdstk.Library("railclamp")
     top = Drawing(gdstk, CELL)
     cells = {name: load_device(gdstk, name) for name in DEVICES}

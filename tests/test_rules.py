@@ -186,6 +186,29 @@ def test_tap_reached_through_a_via_passes():
     assert rules.well_tap_faults(well(via=True)) == 0
 
 
+def ring_well(net="VDD"):
+    """A well ring with a tap ring along it, as in a guard ring; the centre is outside both."""
+    cell = gdstk.Cell("ring")
+    for layer_name, inset in (("NWell", 0.0), ("Activ", 0.5), ("Metal1", 0.5)):
+        outer = gdstk.rectangle((inset, inset), (20 - inset, 20 - inset))
+        inner = gdstk.rectangle((4 - inset, 4 - inset), (16 + inset, 16 + inset))
+        cell.add(*gdstk.boolean(outer, inner, "not", **layer(layer_name)))
+    box(cell, "Cont", 1.0, 1.0, 1.16, 1.16)
+    cell.add(text("Metal1", (1.5, 1.5), net))
+    if net != "VDD":
+        box(cell, "Metal1", 30, 0, 32, 2)
+        cell.add(text("Metal1", (31, 1), "VDD"))
+    return layout_of(cell)
+
+
+def test_ring_tap_passes():
+    assert rules.well_tap_faults(ring_well()) == 0
+
+
+def test_ring_tap_on_another_net_fails():
+    assert rules.well_tap_faults(ring_well(net="VSS")) == 1
+
+
 def test_uncontacted_tap_fails():
     assert rules.well_tap_faults(well(contact=False)) == 1
 

@@ -1,0 +1,44 @@
+# ==============================================================================
+# test_draw_test_path.py : drawn sizes against the schematic and top level
+# ==============================================================================
+
+import pytest
+
+from scripts import draw_test_path
+
+
+def test_committed_schematic_matches_the_drawing():
+    draw_test_path.check_schematic()
+
+
+def test_committed_well_junction_matches_the_drawing():
+    draw_test_path.check_well_junction()
+
+
+def test_drawn_well_size():
+    area, perimeter = draw_test_path.well_size()
+    assert area == pytest.approx(9.7 * 5.6)
+    assert perimeter == pytest.approx(2 * (9.7 + 5.6))
+
+
+def test_changed_width_fails(tmp_path):
+    text = draw_test_path.SCHEMATIC.read_text().replace("xp2 RTOP TEST_B TPAD VDD sg13_hv_pmos w=2u", "xp2 RTOP TEST_B TPAD VDD sg13_hv_pmos w=4u")
+    changed = tmp_path / "test_path.spice"
+    changed.write_text(text)
+    with pytest.raises(ValueError, match="xp2: drawn w=2u"):
+        draw_test_path.check_schematic(changed)
+
+
+@pytest.mark.parametrize("old, new", [("ab=5.432e-11", "ab=1.0864e-10"), ("pb=3.06e-05", "pb=1.53e-05")])
+def test_well_junction_off_by_two_fails(tmp_path, old, new):
+    changed = tmp_path / "railclamp.spice"
+    changed.write_text(draw_test_path.TOP_LEVEL.read_text().replace(old, new))
+    with pytest.raises(ValueError, match="xtpwell"):
+        draw_test_path.check_well_junction(changed)
+
+
+def test_missing_well_junction_fails(tmp_path):
+    changed = tmp_path / "railclamp.spice"
+    changed.write_text("\n".join(line for line in draw_test_path.TOP_LEVEL.read_text().splitlines() if "xtpwell" not in line))
+    with pytest.raises(ValueError, match="no xtpwell"):
+        draw_test_path.check_well_junction(changed)
