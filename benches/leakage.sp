@@ -30,9 +30,9 @@ xdut vdd vss test tpad rfpad railclamp
 .tran 100n 50u
 
 .control
-* The probes name the extracted core's devices (xstring_xq1 for the schematic's
-* xstring.xq1), so this bench needs the drawn core.
-save i(vvdd) i(vrfp) i(vtpad) v(xdut.xcore.base) v(xdut.xcore.well) @n.xdut.xtest.xp1.nsg13_hv_pmos[ids]
+* The probes name the extracted devices (xstring_xq1 for the schematic's
+* xstring.xq1, x3 for the test path's P1), so this bench needs the drawn blocks.
+save i(vvdd) i(vrfp) i(vtpad) v(xdut.xcore.base) v(xdut.xcore.well) @n.xdut.xtest.x3.nsg13_hv_pmos[ids]
 + @q.xdut.xcore.xstring_xq1.qnpn13g2[ib] @q.xdut.xcore.xstring_xq1.qnpn13g2[is]
 run
 let top_ib = @q.xdut.xcore.xstring_xq1.qnpn13g2[ib]
@@ -49,7 +49,7 @@ meas tran raw_vdd_rf_t1  find irf at=40u
 meas tran raw_vdd_rf_t2  find irf at=50u
 
 * paths with RFPAD at VSS: R is fed through P1 alone, less what P2 leaks to TPAD
-let i_r = @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] - i(vtpad)
+let i_r = @n.xdut.xtest.x3.nsg13_hv_pmos[ids] - i(vtpad)
 meas tran raw_path_r      find i_r at=15u
 meas tran raw_path_anode  find top_ib at=15u
 meas tran raw_path_topsub find top_is at=15u

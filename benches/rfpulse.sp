@@ -49,9 +49,10 @@ xneg       vddm_neg vssm_neg test_neg tpad_neg pad_neg railclamp
 .tran 0.1n 300n
 
 .control
+* the pad diodes as named in the completed extraction of rf_diodes
 save v(pad_pos) v(vdd_pos) v(vddm_pos) v(vssm_pos) i(vpad_pos)
 + v(pad_neg) v(vssm_neg) i(vpad_neg)
-+ @d.xpos.xrf.xup.diodevdd_2kv[id] @d.xneg.xrf.xdown.diodevss_2kv[id]
++ @d.xpos.xrf.xdiodevdd_2kv_1.diodevdd_2kv[id] @d.xneg.xrf.xdiodevss_2kv_2.diodevss_2kv[id]
 run
 
 * pad and rail voltages
@@ -68,8 +69,8 @@ meas tran pad_vss_peak_v max pad_vss
 * Returned shares as charge over the whole run, so displacement currents cancel.
 * The VDD pin carries nothing, so the share through VDD is the charge that
 * crosses the pad's VDD diode onto the rail and down the clamp.
-let up   = @d.xpos.xrf.xup.diodevdd_2kv[id]
-let down = @d.xneg.xrf.xdown.diodevss_2kv[id]
+let up   = @d.xpos.xrf.xdiodevdd_2kv_1.diodevdd_2kv[id]
+let down = @d.xneg.xrf.xdiodevss_2kv_2.diodevss_2kv[id]
 meas tran raw_pad_pos integ i(vpad_pos) from=0 to=300n
 meas tran raw_up      integ up          from=0 to=300n
 meas tran raw_pad_neg integ i(vpad_neg) from=0 to=300n

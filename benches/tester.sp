@@ -25,11 +25,12 @@ xdut vdd vss test tpad rfpad railclamp
 .tran 100n 50u
 
 .control
-save i(vvdd) i(vtpad) @n.xdut.xtest.xp1.nsg13_hv_pmos[ids]
+save i(vvdd) i(vtpad) @n.xdut.xtest.x3.nsg13_hv_pmos[ids]
 
-* string as drawn; P2 leaks out of TPAD while TEST is low, so it is added back
+* string as drawn; P2 leaks out of TPAD while TEST is low, so it is added back.
+* P1 is x3 in the extracted test path.
 run
-let well = @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] + i(vtpad)
+let well = @n.xdut.xtest.x3.nsg13_hv_pmos[ids] + i(vtpad)
 meas tran raw_cold_well_t1  find well at=5u
 meas tran raw_cold_well_t2  find well at=15u
 meas tran raw_cold_total_t1 find i(vvdd) at=5u
@@ -43,7 +44,7 @@ foreach device 1 2 3 4 5 6
   alter @q.xdut.xcore.xstring_xq{$device}.qnpn13g2[dtemp] = 10
 end
 run
-let well = @n.xdut.xtest.xp1.nsg13_hv_pmos[ids] + i(vtpad)
+let well = @n.xdut.xtest.x3.nsg13_hv_pmos[ids] + i(vtpad)
 meas tran raw_hot_well_t1  find well at=5u
 meas tran raw_hot_well_t2  find well at=15u
 meas tran raw_hot_total_t1 find i(vvdd) at=5u
