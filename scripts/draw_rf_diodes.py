@@ -151,12 +151,12 @@ def draw(out):
 # Figure
 # ------------------------------------------------------------------------------
 PLOT_LAYERS = [
-    ("NWell", "#c8e6c9"), ("Activ", "#66bb6a"), ("GatPoly", "#e53935"), ("Metal1", "#1e88e5"),
+    ("NWell", "#c8e6c9"), ("Activ", "#66bb6a"), ("GatPoly", "#e53935"), ("PolyRes", "#c62828"), ("Metal1", "#1e88e5"),
     ("Metal2", "#8e24aa"), ("Metal3", "#fb8c00"), ("TopMetal2", "#546e7a"),
 ]
 
 
-def plot_cell(gds, name, png, figure_size=(6, 5.5)):
+def plot_cell(gds, name, png, figure_size=(6, 5.5), columns=4):
     """A PNG of one drawn block, flattened, a few layers deep."""
     import gdstk
     import matplotlib
@@ -180,7 +180,7 @@ def plot_cell(gds, name, png, figure_size=(6, 5.5)):
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
     axes.set_title(f"{name} as drawn by make layout-plot ({gds.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um)", fontsize=9)
-    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), fontsize=7, ncol=4, frameon=False)
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.18), fontsize=7, ncol=columns, frameon=False)
     figure.tight_layout()
     png.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, metadata={"Software": None})

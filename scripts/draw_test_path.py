@@ -335,8 +335,8 @@ def draw(out):
 # Figure
 # ------------------------------------------------------------------------------
 def plot(gds, png):
-    from scripts.draw_rf_diodes import plot_cell
-    plot_cell(gds, CELL, png, figure_size=(8, 3.2))
+    from scripts.draw_rf_diodes import PLOT_LAYERS, plot_cell
+    plot_cell(gds, CELL, png, figure_size=(8, 3.6), columns=len(PLOT_LAYERS))
 
 
 # ------------------------------------------------------------------------------
