@@ -286,10 +286,11 @@ def well_tap_faults(layout, net="VDD"):
 
 
 # ------------------------------------------------------------------------------
-# Resistor bodies in the extracted netlist
+# Device bodies in the extracted netlist
 # ------------------------------------------------------------------------------
 # The drawn tap proves a contact to the well, the extraction proves that it
-# reaches VDD: every rhigh body of the cell must be on VDD.
+# reaches VDD: every rhigh body of the cell must be on VDD. Other blocks name
+# their own device and net (test_path's Rpd lies on the substrate, VSS).
 
 def body_faults(text, cell, model="rhigh", body="VDD"):
     inside = False
@@ -331,7 +332,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Count LU.b, wide-line spacing and well-tap faults on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--cell")
-    parser.add_argument("--netlist", help="the cell's extracted netlist, whose rhigh bodies must be on VDD")
+    parser.add_argument("--netlist", help="the cell's extracted netlist, whose device bodies are checked")
+    parser.add_argument("--model", default="rhigh", help="device whose third node is the body (default rhigh)")
+    parser.add_argument("--body", default="VDD", help="net that every such body must be on (default VDD)")
     arguments = parser.parse_args(argv)
     try:
         layout = read(arguments.gds, arguments.cell)
@@ -342,7 +345,7 @@ def main(argv=None):
                 raise LayoutError("a netlist is read only for a named cell")
             if not path.is_file():
                 raise LayoutError(f"no netlist at {path}")
-            taps += body_faults(path.read_text(errors="replace"), arguments.cell)
+            taps += body_faults(path.read_text(errors="replace"), arguments.cell, arguments.model, arguments.body)
         figures = {
             "lu_b_faults": latchup_faults(layout),
             "wide_space_faults": wide_line_faults(layout),

@@ -316,3 +316,21 @@ def test_command_adds_body_faults_to_the_tap_count(tmp_path, capsys):
     assert rules.main([str(tmp_path / "core.gds"), "--cell", "clamp_core", "--netlist", str(tmp_path / "core.spice")]) == 0
     assert "well_tap_faults = 1" in capsys.readouterr().out.split("\n")
     assert rules.main([str(tmp_path / "core.gds"), "--cell", "clamp_core", "--netlist", str(tmp_path / "none.spice")]) == 1
+
+
+def test_command_takes_another_device_and_body(tmp_path, capsys):
+    library = gdstk.Library()
+    cell = gdstk.Cell("test_path")
+    box(cell, "Metal1", 0, 0, 0.5, 2)
+    cell.add(text("Metal1", (0.25, 1), "VDD"))
+    library.add(cell)
+    library.write_gds(str(tmp_path / "test_path.gds"))
+    netlist = ".subckt test_path VDD VSS TEST\nX4 TEST VSS {body} rhigh l=34u w=0.5u\n.ends test_path\n"
+    for body, faults in (("VSS", 0), ("VDD", 1)):
+        (tmp_path / "test_path.spice").write_text(netlist.format(body=body))
+        arguments = [str(tmp_path / "test_path.gds"), "--cell", "test_path", "--netlist", str(tmp_path / "test_path.spice"),
+                     "--body", "VSS"]
+        assert rules.main(arguments) == 0
+        assert f"well_tap_faults = {faults}" in capsys.readouterr().out.split("\n")
+    (tmp_path / "test_path.spice").write_text(netlist.format(body="VSS"))
+    assert rules.main(arguments[:-2] + ["--model", "diodevss_2kv", "--body", "VSS"]) == 1
