@@ -34,7 +34,12 @@ rails.
 clamp_core holds the string, the array, R, RA and Ro, and is drawn by
 `scripts/draw_clamp_core.py`. The n-well junction under R and RA (clamp_well) and the drawn
 rail resistance (clamp_rails, used by the pulse benches) are includes that the same script
-writes, because the core's extraction holds neither. The pins are listed below.
+writes, because the core's extraction holds neither. test_path is drawn by
+`scripts/draw_test_path.py` from the kit's thick-oxide PCells, and its PMOS well junction
+(`xtpwell`) sits in railclamp for the same reason. rf_diodes is drawn by
+`scripts/draw_rf_diodes.py` from the kit's diodevdd_2kv and diodevss_2kv cells. Magic extracts
+no ESD cell, so `make extracted` adds them to Magic's netlist of the block
+(`railclamp/extraction.py`). The pins are listed below.
 
 | pin   | function                                                         |
 |-------|------------------------------------------------------------------|
@@ -195,8 +200,10 @@ On a fresh machine two commands do all the set-up and the work:
 | `make test`    | Python set-up, then the project's own tests (pytest)                          |
 
 Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
-(generated netlists and device tables), `make layout` (the core's GDS in `build/layout` and
-its two includes), `make layout-plot` (`doc/layout.png`), and, outside CI, `make map`,
+(generated netlists and device tables), `make layout` (the GDS of clamp_core, test_path and
+rf_diodes in `build/layout`, and the core's two includes), `make extracted` (the completed
+extraction of rf_diodes in `build/extracted`), `make layout-plot` (`doc/layout.png`,
+`doc/test_path.png` and `doc/rf_diodes.png`), and, outside CI, `make map`,
 `make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
 shortest bench of each block at the crossings of the ranges). The datasheet's sweeps run
 through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
@@ -205,7 +212,8 @@ to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in D
 `make ramp-plot` (ramp waveform) and `make kit-clamp` (the kit's own rail clamp).
 `make model-curves` plots the leakage model against the design map and against temperature
 (`doc/model_curves.png`). CI runs `.ci/run`, which
-installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`,
+installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`
+and the completed extraction into `build/extracted`,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
 rebuilt files with the committed ones) and prints `signoff/pending`.
 
