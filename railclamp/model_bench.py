@@ -261,6 +261,36 @@ meas tran macro_base_v find v(xdut.xcore.base) at={second}u
 
 
 # ------------------------------------------------------------------------------
+# Top-level well junctions
+# ------------------------------------------------------------------------------
+TOP_LEVEL = ROOT / "cells" / "railclamp.spice"
+
+
+def top_level_wells(path=TOP_LEVEL, cell="railclamp"):
+    """(area um2, perimeter um) of every ddnwpsub that the top level itself places."""
+    inside, wells = False, []
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and "ddnwpsub" in (word.lower() for word in words):
+            values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+            try:
+                area, perimeter = float(values["ab"]) * 1e12, float(values["pb"]) * 1e6
+            except (KeyError, ValueError):
+                raise BenchError(f"{Path(path).name}: {words[0]} gives no numeric ab and pb") from None
+            if area <= 0 or perimeter <= 0:
+                raise BenchError(f"{Path(path).name}: {words[0]} has a size of zero or below")
+            wells.append((area, perimeter))
+    return wells
+
+
+# ------------------------------------------------------------------------------
 # Fits
 # ------------------------------------------------------------------------------
 def need(values, *names):
@@ -305,6 +335,9 @@ def fit_macro(folder, logs, vdd, temp_c, n):
     if conductance <= 0:
         raise BenchError("P1 does not feed RTOP with TEST low")
     test_path = float(np.mean(test["pin"] - test["into_r"]))
+
+    # the test path's PMOS well sits in the top level, so its junction is added here
+    test_path += sum(per_um2 * area + per_um * perimeter for area, perimeter in top_level_wells())
     (rf,) = need(values, "rf_diodes_a")
     return model.Macro(vdd, device, array, rhigh, rppd, 1 / conductance, per_um2, per_um, test_path, rf, n,
                        DESIGN["ro_ohm"])
@@ -331,14 +364,14 @@ class Result:
     base_v:      float
 
 
-def run_clean(deck, folder):
+def run_clean(deck, folder, recovered=False):
     """Run a deck with the first operating-point options that give a clean log."""
     title, rest = deck.split("\n", 1)
     failures = []
     for options in OPERATING_OPTIONS:
         text = f"{title}\n.option {options}\n{rest}" if options else deck
         try:
-            return ngspice.run(text, folder, TIMEOUT)
+            return ngspice.run(text, folder, TIMEOUT, recovered)
         except ngspice.SimulationError as error:
             failures.append(f"[{options or 'defaults'}] {error}")
     raise ngspice.SimulationError("; ".join(failures))
@@ -356,7 +389,11 @@ def simulate(header, netlist, folder, macro=True):
     decks["array"] = array_deck(header, array_card()[0])
     decks["side"] = side_deck(header, netlist)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {name: pool.submit(run_clean, deck, folder / name) for name, deck in decks.items()}
+        # The macro's operating point with the extracted blocks meets a singular
+        # matrix under every option and recovers by gmin stepping. Its figure is
+        # taken after 20 us of transient and must agree with the one 10 us
+        # earlier, so a recovered start is accepted there and nowhere else.
+        runs = {name: pool.submit(run_clean, deck, folder / name, name == "macro") for name, deck in decks.items()}
         return {name: run.result() for name, run in runs.items()}
 
 

@@ -12,13 +12,29 @@ from . import kit
 
 VALUE = re.compile(r"^\s*([@A-Za-z_][\w()\[\].#:]*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)=.*)?\s*$")
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
+SINGULAR = re.compile(r"singular matrix")
+STEPPING = re.compile(r"^\s*(Warning|Note): .*stepping (completed|failed)", re.M | re.I)
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, folder, timeout=600):
+def failed(log, recovered=False):
+    """Whether a log shows a failed run. With recovered, a singular matrix met while
+    stepping to the operating point is allowed when the last stepping completed."""
+    if not recovered:
+        return bool(FATAL.search(log))
+    if FATAL.search(SINGULAR.sub("", log)):
+        return True
+    singular = [match.start() for match in SINGULAR.finditer(log)]
+    if not singular:
+        return False
+    outcomes = [(match.start(), match[2].lower()) for match in STEPPING.finditer(log)]
+    return not outcomes or outcomes[-1][1] != "completed" or outcomes[-1][0] < singular[-1]
+
+
+def run(deck, folder, timeout=600, recovered=False):
     """Write deck into folder, run ngspice there and return its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -29,7 +45,7 @@ def run(deck, folder, timeout=600):
                           text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
-    if done.returncode != 0 or FATAL.search(log):
+    if done.returncode != 0 or failed(log, recovered):
         raise SimulationError(f"ngspice failed in {folder}: see run.log")
     return log
 

@@ -271,3 +271,37 @@ def test_operating_point_adds_every_path():
     point = model.Operating(np.zeros(3), 1e-9, 2e-9, 4e-9, 8e-9, 0.5e-9, 16e-9)
     assert point.total_a == near(31e-9, 1e-9)
     assert replace(point, side_a=0.0).total_a == near(15e-9, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Top-level well junctions
+# ------------------------------------------------------------------------------
+
+TOP = """.subckt railclamp VDD VSS TEST TPAD RFPAD
+xwell VDD VSS clamp_well
+xtpwell VDD VSS ddnwpsub ab=5.432e-11 pb=3.06e-05
+.ends railclamp
+.subckt other VDD VSS
+xw VDD VSS ddnwpsub ab=1e-9 pb=1e-4
+.ends other
+"""
+
+
+def test_top_level_wells_read_from_the_top_cell_only(tmp_path):
+    path = tmp_path / "railclamp.spice"
+    path.write_text(TOP)
+    (area, perimeter), = model_bench.top_level_wells(path)
+    assert area == pytest.approx(54.32)
+    assert perimeter == pytest.approx(30.6)
+
+
+def test_committed_top_level_holds_the_test_path_well():
+    assert model_bench.top_level_wells() == [pytest.approx((54.32, 30.6))]
+
+
+@pytest.mark.parametrize("broken", ["ab=5.432e-11 pb=", "ab=-5.432e-11 pb=3.06e-05", "pb=3.06e-05"])
+def test_garbled_top_level_well_fails(tmp_path, broken):
+    path = tmp_path / "railclamp.spice"
+    path.write_text(TOP.replace("ab=5.432e-11 pb=3.06e-05", broken))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.top_level_wells(path)

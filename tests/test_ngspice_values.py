@@ -69,3 +69,36 @@ def test_values_ignore_lines_without_number(text):
 def test_values_read_trig_targ_measure():
     log = "tdelay              =  7.500000e-08 targ=  2.008333e-05 trig=  2.000833e-05\n"
     assert ngspice.values(log) == {"tdelay": 7.5e-08}
+
+
+# ------------------------------------------------------------------------------
+# Failed runs
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_recovered_operating_point_passes_only_when_asked():
+    log = (CASES / "ngspice_op_recovered.log").read_text()
+    assert ngspice.failed(log)
+    assert not ngspice.failed(log, recovered=True)
+
+
+def test_failed_operating_point_fails_either_way():
+    log = (CASES / "ngspice_op_failed.log").read_text()
+    assert ngspice.failed(log)
+    assert ngspice.failed(log, recovered=True)
+
+
+def test_singular_matrix_after_the_last_stepping_fails():
+    log = (CASES / "ngspice_op_unrecovered.log").read_text()
+    assert ngspice.failed(log, recovered=True)
+
+
+def test_clean_log_passes():
+    assert not ngspice.failed("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nx = 1\n")
+    assert not ngspice.failed("x = 1\n", recovered=True)
+
+
+def test_error_without_singular_matrix_fails_when_recovered():
+    assert ngspice.failed("Error: no such vector\n", recovered=True)
