@@ -160,7 +160,7 @@ def rows(point, found):
     for label, device in (("upper", "diodevdd_2kv"), ("lower", "diodevss_2kv"), ("pair", "rf_diodes")):
         current = complex(found[f"{label}_current_real"], found[f"{label}_current_imag"])
         voltage = complex(found[f"{label}_voltage_real"], found[f"{label}_voltage_imag"])
-        extra = ", wire estimate included" if device == "rf_diodes" else ""
+        extra = ", schematic without wiring" if device == "rf_diodes" else ""
         add(device, "pad_capacitance", f"pad at {half:.2f} V, VDD at {point.vdd:.2f} V{extra}",
             capacitance_ff(current, voltage, FREQUENCY), "fF")
 
