@@ -237,24 +237,23 @@ wrdata test_path.txt into_r pin
 
 
 def off_design_cells(r_ohm, tag):
-    """railclamp_TAG: the macro with a generated core at R, RA and n as designed.
+    """railclamp_TAG: the top level with a generated core at R, RA and n as designed.
 
     The core's own subcircuits are renamed, so they never meet the cells of the
     netlist under test, which keeps test_path and rf_diodes."""
     string, array = f"diode_string_{tag}", f"main_array_{tag}"
     core = netlist.core(string_card()[1], r_ohm, DESIGN["ra_ohm"], DESIGN["ro_ohm"], DESIGN["body"], wire_loads=False,
                         name=f"clamp_core_{tag}", string=string, array=array)
+    top = netlist.renamed(TOP_LEVEL.read_text(), "railclamp", f"railclamp_{tag}")
+    top, count = re.subn(r"(?mi)^(x\S+\s[^$\n]*?\s)(clamp_core|clamp_well)\b", lambda match: f"{match[1]}{match[2]}_{tag}", top)
+    if count != 2:
+        raise BenchError(f"{TOP_LEVEL.name}: {count} instances of clamp_core and clamp_well, not one of each")
     return "\n".join([
         netlist.renamed(STRING_CELL.read_text(), "diode_string", string),
         netlist.renamed(ARRAY_CELL.read_text(), "main_array", array),
         core,
         netlist.well(r_ohm, DESIGN["ra_ohm"], name=f"clamp_well_{tag}"),
-        f".subckt railclamp_{tag} VDD VSS TEST TPAD RFPAD",
-        f"xcore VDD RTOP VSS clamp_core_{tag}",
-        f"xwell VDD VSS clamp_well_{tag}",
-        "xtest VDD VSS TEST TPAD RTOP test_path",
-        "xrf   RFPAD VDD VSS rf_diodes",
-        f".ends railclamp_{tag}",
+        top,
     ]) + "\n"
 
 
@@ -450,8 +449,9 @@ def simulate(header, netlist, folder, macro=True):
         # The macro's operating point with the extracted blocks meets a singular
         # matrix under every option and recovers by gmin stepping. Its figure is
         # taken after 20 us of transient and must agree with the one 10 us
-        # earlier, so a recovered start is accepted there and nowhere else.
-        runs = {name: pool.submit(run_clean, deck, folder / name, name == "macro") for name, deck in decks.items()}
+        # earlier, so a recovered start is accepted in the macro runs and
+        # nowhere else.
+        runs = {name: pool.submit(run_clean, deck, folder / name, name.startswith("macro")) for name, deck in decks.items()}
         return {name: run.result() for name, run in runs.items()}
 
 

@@ -60,8 +60,27 @@ COLUMNS = (["n", "ra_kohm", "leak_hot_na", "leak_typ_na"]
            + ["pulse_1us_slow_peak_v", "status"])
 
 
+# Each run is tried under these options in turn. The uic start of the ramp can
+# meet a timestep too small at its first point, and the pulse a singular
+# matrix at a resistor node, under one integration and not another.
+RETRY_OPTIONS = ("", "rshunt=1e20", "method=trap")
+
+
 class TriggerMapError(RuntimeError):
     pass
+
+
+def run(deck, folder):
+    """Log of the first of RETRY_OPTIONS under which the deck runs cleanly."""
+    title, rest = deck.split("\n", 1)
+    failures = []
+    for index, options in enumerate(RETRY_OPTIONS):
+        text = f"{title}\n.options {options}\n{rest}" if options else deck
+        try:
+            return ngspice.run(text, Path(folder) / f"try{index}")
+        except ngspice.SimulationError as error:
+            failures.append(f"[{options or 'defaults'}] {error}")
+    raise ngspice.SimulationError("; ".join(failures))
 
 
 # ------------------------------------------------------------------------------
@@ -134,13 +153,11 @@ meas tran rail_peak_v max v(pin) from=0 to=1.1u
 # Figures
 # ------------------------------------------------------------------------------
 def best_triggers(rows, count=PULSE_BEST):
-    """The points with the lowest DC rail at 1 mA at the slow corner, the
-    typical corner standing in where the slow one has no figure."""
+    """The points with the lowest DC rail at 100 uA at the slow corner, where
+    the string's trigger sets in; a point without that figure is not ranked."""
     ranked = []
     for row in rows:
-        value = row.get("dc_slow_1ma_v")
-        if not isinstance(value, float):
-            value = row.get("dc_typ_1ma_v")
+        value = row.get("dc_slow_100ua_v")
         if isinstance(value, float) and math.isfinite(value):
             ranked.append((value, row["n"], row["ra_kohm"]))
     if len(ranked) < count:
@@ -158,13 +175,13 @@ def run_point(arguments):
     cold = macro(n, ra_ohm, selft=DC_SELFT)
     try:
         for column, corner in (("leak_hot_na", HOT), ("leak_typ_na", TYPICAL)):
-            log = ngspice.run(design_map.typical_deck(text, kit.corner(corner)), folder / corner)
+            log = run(design_map.typical_deck(text, kit.corner(corner)), folder / corner)
             row[column] = design_map.typical_figures(design_map.checked(log, corner))["leak_typ_na"]
     except (ngspice.SimulationError, design_map.MapError) as error:
         notes.append(f"leakage: {error}")
     for short, corner in DC_CORNERS.items():
         try:
-            log = ngspice.run(dc_deck(cold, kit.corner(corner)), folder / f"dc_{short}")
+            log = run(dc_deck(cold, kit.corner(corner)), folder / f"dc_{short}")
             found = design_map.readings(log, [f"rail_{name}_v" for name in DC_POINTS])
             for name in DC_POINTS:
                 row[f"dc_{short}_{name}_v"] = found[f"rail_{name}_v"]
@@ -178,7 +195,7 @@ def run_point(arguments):
 def run_pulse(arguments):
     n, ra_ohm, folder = arguments
     try:
-        log = ngspice.run(pulse_deck(macro(n, ra_ohm), kit.corner(SLOW)), Path(folder) / "pulse_1us")
+        log = run(pulse_deck(macro(n, ra_ohm), kit.corner(SLOW)), Path(folder) / "pulse_1us")
         return design_map.readings(log, ["rail_peak_v"])["rail_peak_v"], None
     except (ngspice.SimulationError, design_map.MapError) as error:
         return None, f"pulse: {error}"

@@ -15,9 +15,9 @@ from scripts import trigger_map  # noqa: E402
 def row(n, ra_kohm, slow=None, typical=None):
     found = {"n": n, "ra_kohm": ra_kohm}
     if slow is not None:
-        found["dc_slow_1ma_v"] = slow
+        found["dc_slow_100ua_v"] = slow
     if typical is not None:
-        found["dc_typ_1ma_v"] = typical
+        found["dc_typ_100ua_v"] = typical
     return found
 
 
@@ -29,9 +29,9 @@ def test_lowest_slow_triggers_are_chosen(order):
     assert trigger_map.best_triggers(rows) == [(3, 0.0), (4, 0.0)]
 
 
-def test_typical_stands_in_where_slow_has_no_figure():
+def test_a_point_without_a_slow_figure_is_not_ranked():
     rows = [row(6, 15000.0, 9.5), row(4, 0.0, typical=2.0), row(3, 0.0, 2.9)]
-    assert trigger_map.best_triggers(rows) == [(4, 0.0), (3, 0.0)]
+    assert trigger_map.best_triggers(rows) == [(3, 0.0), (6, 15000.0)]
 
 
 def test_too_few_trigger_figures_are_refused():
