@@ -1,0 +1,267 @@
+# ==============================================================================
+# test_draw_railclamp.py : placement, pins and top-level rail arithmetic
+# ==============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+gdstk = pytest.importorskip("gdstk")
+
+from scripts import draw_railclamp as draw  # noqa: E402
+from scripts.draw_clamp_core import LAYER  # noqa: E402
+
+
+# ------------------------------------------------------------------------------
+# Stand-in blocks
+# ------------------------------------------------------------------------------
+# Small GDS files with the blocks' names, outlines and pins, each pin on its
+# own metal, so the placement and the straps run without the kit.
+
+def rectangle(cell, layer, x0, y0, x1, y1):
+    number, datatype = LAYER[layer]
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=datatype))
+
+
+def label(cell, layer, text, x, y):
+    cell.add(gdstk.Label(text, (x, y), layer=LAYER[layer][0], texttype=25))
+
+
+def write(folder, cell):
+    library = gdstk.Library("standin")
+    library.add(cell)
+    library.write_gds(str(folder / f"{cell.name}.gds"))
+
+
+def core_standin():
+    cell = gdstk.Cell("clamp_core")
+    rectangle(cell, "Metal1", 0, 0, 100, 60)         # the outline, under everything
+    for layer in ("TopMetal1", "TopMetal2"):
+        rectangle(cell, layer, 0, 0, 15, 60)          # VSS bus
+        rectangle(cell, layer, 70, 10, 85, 55)        # VDD bus
+    label(cell, "TopMetal2", "VSS", 7.5, 2.0)
+    label(cell, "TopMetal2", "VDD", 77.5, 53.0)
+    rectangle(cell, "Metal2", 95, 2, 96, 3)           # RTOP pad and its lead
+    rectangle(cell, "Metal2", 95.35, 3, 95.65, 20)
+    label(cell, "Metal2", "RTOP", 95.5, 2.5)
+    return cell
+
+
+def path_standin():
+    cell = gdstk.Cell("test_path")
+    rectangle(cell, "Metal1", 0, 0, 20, 8)
+    rectangle(cell, "Metal2", 0, 6, 20, 6.3)          # a track over the whole block
+    pads = {"VDD": (1, 4, 2, 4.5), "VSS": (15, 4, 16, 4.5), "TEST": (3, 0, 3.3, 3),
+            "TPAD": (6, 0, 6.3, 2), "RTOP": (9, 0, 9.3, 2)}
+    for net, (x0, y0, x1, y1) in pads.items():
+        rectangle(cell, "Metal2", x0, y0, x1, y1)
+        label(cell, "Metal2", net, (x0 + x1) / 2, y0 + 0.2)
+    return cell
+
+
+def rf_standin():
+    cell = gdstk.Cell("rf_diodes")
+    rectangle(cell, "Metal1", 0, 0, 30, 40)
+    for layer in ("TopMetal1", "TopMetal2"):
+        rectangle(cell, layer, 2, 30, 28, 38)
+        rectangle(cell, layer, 2, 2, 28, 10)
+        rectangle(cell, layer, 2, 14, 30, 26)
+    label(cell, "TopMetal2", "VDD", 15, 34)
+    label(cell, "TopMetal2", "VSS", 15, 6)
+    label(cell, "TopMetal2", "RFPAD", 15, 20)
+    return cell
+
+
+@pytest.fixture
+def blocks(tmp_path):
+    for cell in (core_standin(), path_standin(), rf_standin()):
+        write(tmp_path, cell)
+    return tmp_path
+
+
+# ------------------------------------------------------------------------------
+# Placement and pins
+# ------------------------------------------------------------------------------
+
+def test_blocks_do_not_overlap_and_rtop_lines_up(blocks):
+    assembly = draw.assemble(blocks)
+    placed = [block.placed for block in assembly.blocks.values()]
+    for index, first in enumerate(placed):
+        for second in placed[index + 1:]:
+            assert not first.grown(draw.GAP / 2).overlaps(second)
+    core, test = assembly.blocks["clamp_core"], assembly.blocks["test_path"]
+    assert core.pin("RTOP").x == pytest.approx(test.pin("RTOP").x)
+    # the core at its own origin, test_path below the VDD rail, 6 um clear
+    assert (core.x, core.y) == (0.0, 0.0)
+    assert test.placed.y1 == pytest.approx(0.0 - draw.GAP - draw.RAIL_WIDTH - draw.GAP)
+    assert assembly.vdd_rail.y1 == pytest.approx(-draw.GAP)
+
+
+def test_every_pin_labelled_once_on_top_cell_metal(blocks, tmp_path):
+    out = tmp_path / "out" / "railclamp.gds"
+    assert draw.main(["--blocks", str(blocks), "--out", str(out), "--cells", str(tmp_path / "cells")]) == 0
+    library = gdstk.read_gds(str(out))
+    top = next(cell for cell in library.top_level() if cell.name == "railclamp")
+    texts = [label.text for label in top.labels]
+    assert sorted(texts) == sorted(draw.MACRO_PINS)
+    for label in top.labels:
+        own = [polygon for polygon in top.polygons if polygon.layer == label.layer and polygon.contain(label.origin)]
+        assert own, f"{label.text} is not on a metal shape of the top cell"
+        assert draw.metal_name(label.layer) is not None
+
+
+def test_supply_pins_sit_on_the_core_buses_at_the_edges(blocks):
+    assembly = draw.assemble(blocks)
+    outline = assembly.outline
+    layer, x, y = assembly.pins["VDD"]
+    assert (layer, x) == ("TopMetal2", pytest.approx(77.5)) and y == pytest.approx(outline.y1 - draw.PIN_INSET)
+    layer, x, y = assembly.pins["VSS"]
+    assert (layer, x) == ("TopMetal2", pytest.approx(7.5)) and y == pytest.approx(outline.y0 + draw.PIN_INSET)
+    # TEST and TPAD leave downwards on their own Metal2, VDD upwards on Metal3
+    # over the stand-in's Metal2 track
+    assert assembly.pins["TEST"][0] == "Metal2" and assembly.pins["TPAD"][0] == "Metal2"
+    assert any(shape.net == "VDD" and shape.layer == "Metal3" for shape in assembly.canvas.shapes)
+    assert not any(shape.net == "VDD" and shape.layer == "Metal2" for shape in assembly.canvas.shapes)
+    assert assembly.pins["RFPAD"][1] == pytest.approx(outline.x1 - draw.PIN_INSET)
+
+
+def test_no_two_nets_share_a_metal_shape(blocks):
+    assembly = draw.assemble(blocks)
+    shapes = assembly.canvas.shapes
+    for index, first in enumerate(shapes):
+        for second in shapes[index + 1:]:
+            if first.layer == second.layer and first.net != second.net:
+                assert not first.box.overlaps(second.box), (first, second)
+
+
+def test_rail_density_under_the_pulse_limit(blocks):
+    assembly = draw.assemble(blocks)
+    # 15 um of TopMetal1 and TopMetal2, 5 um thick together, at 1 A
+    assert assembly.density["rails"] == pytest.approx(1.0 / 75.0)
+    assert max(assembly.density.values()) <= draw.PULSE_DENSITY_A_PER_UM2
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_missing_block_gds_fails(blocks, tmp_path, capsys):
+    (blocks / "rf_diodes.gds").unlink()
+    with pytest.raises(draw.AssemblyError, match="no GDS of rf_diodes"):
+        draw.assemble(blocks)
+    assert draw.main(["--blocks", str(blocks), "--out", str(tmp_path / "x.gds"), "--cells", str(tmp_path / "c")]) == 1
+    assert not (tmp_path / "x.gds").exists() and not (tmp_path / "c" / "clamp_rails.spice").exists()
+
+
+def test_garbled_block_gds_fails(blocks):
+    (blocks / "test_path.gds").write_bytes(b"not a stream file")
+    with pytest.raises(draw.AssemblyError):
+        draw.assemble(blocks)
+
+
+def test_missing_pin_label_fails(blocks):
+    cell = path_standin()
+    cell.remove(*[item for item in cell.labels if item.text == "TPAD"])
+    write(blocks, cell)
+    with pytest.raises(draw.AssemblyError, match="TPAD"):
+        draw.assemble(blocks)
+
+
+def test_pin_off_metal_fails(blocks):
+    cell = path_standin()
+    label(cell, "Metal3", "VDD", 1.5, 4.2)
+    write(blocks, cell)
+    with pytest.raises(draw.AssemblyError, match="off Metal3"):
+        draw.assemble(blocks)
+
+
+def test_blocked_pin_fails(blocks):
+    # Metal2 to TopMetal2 over test_path's VDD pad: no metal is clear upwards
+    cell = path_standin()
+    for layer in draw.METALS[2:]:
+        rectangle(cell, layer, 0, 4.8, 20, 5.5)
+    write(blocks, cell)
+    with pytest.raises(draw.AssemblyError, match="no clear metal"):
+        draw.assemble(blocks)
+
+
+def test_narrow_pulse_strap_fails(blocks, tmp_path, capsys):
+    cell = rf_standin()
+    for layer in ("TopMetal1", "TopMetal2"):
+        rectangle(cell, layer, 2, 2, 28, 10)
+    cell.remove(*[polygon for polygon in cell.polygons if polygon.layer in (LAYER["TopMetal1"][0], LAYER["TopMetal2"][0])
+                  and polygon.bounding_box()[0][1] == 14])
+    for layer in ("TopMetal1", "TopMetal2"):
+        rectangle(cell, layer, 2, 19, 30, 21)
+    write(blocks, cell)
+    assert draw.main(["--blocks", str(blocks), "--out", str(tmp_path / "x.gds"), "--cells", str(tmp_path / "c")]) == 1
+    # 2 um of TopMetal1 and TopMetal2 carry 1 A at 0.1 A/um2
+    assert "pulse density 0.100 A/um2 in rf_diodes RFPAD" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# Rail resistance
+# ------------------------------------------------------------------------------
+
+def test_strap_ohms_known_answer():
+    # 100 um by 10 um: TopMetal2 0.11 Ohm, TopMetal1 0.18 Ohm, 49 cuts 0.02245 Ohm
+    upper, lower = 0.11, 0.18 + 1.1 / 49
+    assert draw.strap_ohms(100.0, 10.0, 49) == pytest.approx(upper * lower / (upper + lower), rel=1e-9)
+    assert draw.strap_ohms(100.0, 10.0, 49) == pytest.approx(0.071273, rel=1e-4)
+
+
+def test_strap_ohms_without_cuts_is_topmetal2_alone():
+    assert draw.strap_ohms(30.0, 15.0, 0) == pytest.approx(0.011 * 2)
+
+
+def test_strap_ohms_grows_with_length_and_falls_with_width():
+    assert draw.strap_ohms(20.0, 15.0, 20) > draw.strap_ohms(10.0, 15.0, 20)
+    assert draw.strap_ohms(10.0, 30.0, 20) < draw.strap_ohms(10.0, 15.0, 20)
+
+
+def test_strap_ohms_refuses_garbled_input():
+    with pytest.raises(ValueError):
+        draw.strap_ohms(-1.0, 15.0, 4)
+    with pytest.raises(ValueError):
+        draw.strap_ohms(10.0, 0.0, 4)
+
+
+def test_top_rails_from_the_stand_in(blocks):
+    assembly = draw.assemble(blocks)
+    # VDD: pin 1 um under the core's top at 60 um, the core's pin at 53 um
+    assert assembly.top_vdd.length_um == pytest.approx(60.0 - 1.0 - 53.0)
+    assert assembly.top_vdd.width_um == pytest.approx(15.0)
+    # VSS: the core's pin at 2 um, the macro's 1 um over the macro's bottom
+    assert assembly.top_vss.length_um == pytest.approx(2.0 - (assembly.outline.y0 + 1.0))
+    assert assembly.top_vss.cuts > 0
+
+
+def test_rails_include_adds_top_and_core_in_series(blocks):
+    assembly = draw.assemble(blocks)
+    plan = draw.Plan()
+    text = draw.rails_netlist(assembly, plan)
+    values = dict(re.findall(r"^(xr\w+) .* R=(\S+)$", text, re.M))
+    core = draw.rail_resistance(plan)
+    assert float(values["xrvdd_top"]) == pytest.approx(assembly.top_vdd.ohms, abs=1e-4)
+    assert float(values["xrvss_top"]) == pytest.approx(assembly.top_vss.ohms, abs=1e-4)
+    assert float(values["xrvdd_core"]) == pytest.approx(core.vdd_ohm, abs=1e-4)
+    assert float(values["xrvss_core"]) == pytest.approx(core.vss_ohm, abs=1e-4)
+    assert ".subckt clamp_rails VDDPIN VDD VSSPIN VSS" in text
+    assert re.search(r"^xrvdd_top\s+VDDPIN\s+vdd_core\s", text, re.M)
+    assert re.search(r"^xrvdd_core\s+vdd_core\s+VDD\s", text, re.M)
+    assert re.search(r"^xrvss_core\s+VSS\s+vss_core\s", text, re.M)
+    assert re.search(r"^xrvss_top\s+vss_core\s+VSSPIN\s", text, re.M)
+
+
+def test_gds_and_include_repeat(blocks, tmp_path):
+    outputs = []
+    for name in ("first", "second"):
+        out, cells = tmp_path / name / "railclamp.gds", tmp_path / name / "cells"
+        assert draw.main(["--blocks", str(blocks), "--out", str(out), "--cells", str(cells)]) == 0
+        outputs.append((out.read_bytes(), (cells / "clamp_rails.spice").read_text()))
+    assert outputs[0] == outputs[1]
