@@ -65,17 +65,19 @@ layout: setup
 	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells $(OUT)/cells
 	$(VENV)/bin/python scripts/draw_test_path.py --out build/layout/test_path.gds
 	$(VENV)/bin/python scripts/draw_rf_diodes.py --out build/layout/rf_diodes.gds
+	$(VENV)/bin/python scripts/draw_railclamp.py --blocks build/layout --out build/layout/railclamp.gds --cells $(OUT)/cells
 
 layout-plot: setup
-	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells cells --plot doc/layout.png
+	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells cells --plot doc/clamp_core.png
 	$(VENV)/bin/python scripts/draw_test_path.py --out build/layout/test_path.gds --plot doc/test_path.png
 	$(VENV)/bin/python scripts/draw_rf_diodes.py --out build/layout/rf_diodes.gds --plot doc/rf_diodes.png
+	$(VENV)/bin/python scripts/draw_railclamp.py --blocks build/layout --out build/layout/railclamp.gds --cells cells --plot doc/layout.png
 
 # ------------------------------------------------------------------------------
 # Completed extraction
 # ------------------------------------------------------------------------------
-# Magic extracts no kit ESD cell, so rf_diodes is signed off on Magic's wiring
-# with the cells added back (railclamp.extraction). signoff extract refuses a
+# Magic extracts no kit ESD cell, so rf_diodes and the assembled macro are
+# signed off on Magic's wiring with the cells added back (railclamp.extraction). signoff extract refuses a
 # cell that holds ESD devices, so Magic runs here on its own, with the kit's
 # magicrc and the settings that signoff uses.
 
@@ -83,11 +85,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 extracted: layout
 	mkdir -p build/extracted
-	cd build/extracted && GDS=../layout/rf_diodes.gds CELL=rf_diodes OUT=rf_diodes.magic.spice \
-		magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/extract_magic.tcl > rf_diodes.magic.log 2>&1
-	grep -q '^SCRIPT FINISHED' build/extracted/rf_diodes.magic.log
-	$(VENV)/bin/python -m railclamp.extraction build/layout/rf_diodes.gds rf_diodes \
-		build/extracted/rf_diodes.magic.spice build/extracted/rf_diodes.completed.spice
+	for cell in rf_diodes railclamp; do \
+		(cd build/extracted && GDS=../layout/$$cell.gds CELL=$$cell OUT=$$cell.magic.spice \
+			magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/extract_magic.tcl > $$cell.magic.log 2>&1) && \
+		grep -q '^SCRIPT FINISHED' build/extracted/$$cell.magic.log && \
+		$(VENV)/bin/python -m railclamp.extraction build/layout/$$cell.gds $$cell \
+			build/extracted/$$cell.magic.spice build/extracted/$$cell.completed.spice || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Main job and tests

@@ -6,8 +6,8 @@ run the top-level VDD and VSS rails and the RTOP strap between them, label the
 macro's five pins, and write build/layout/railclamp.gds and the rail include
 (cells/clamp_rails.spice).
 
-Every block is read as it was drawn: its outline, and the place, layer and
-metal of each pin label. A strap leaves a pin straight towards its rail or the
+Every block is read as it was drawn: its outline, and the place and metal of
+each pin label. A strap leaves a pin straight towards its rail or the
 macro's edge, on the pin's own metal or on the first metal above it that is
 clear of the block's shapes, and the script stops where no metal is clear."""
 
@@ -50,6 +50,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 RAIL_WIDTH = 15.0
 GAP = 6.0
 PIN_INSET = 1.0                     # macro pin labels, in from the macro's edge
+WIDE_SPACE = 5.0                    # TopMetal2 beside a line over 5 um wide, over a 50 um run
 
 # least distance from a new shape to another net's shape on the same layer:
 # the wide-line space below TopMetal1, TM1.b and TM2.b above
@@ -124,6 +125,7 @@ class Block:
     outline: Box
     pins: dict
     shapes: dict                        # layer: merged polygons, block frame
+    mirrored: bool = False              # turned about the y axis, after reading
     x: float = 0.0
     y: float = 0.0
 
@@ -146,8 +148,11 @@ def metal_name(number):
     return None
 
 
-def read_block(folder, name):
-    """The block's top cell from folder/NAME.gds, with its outline, pins and merged shapes."""
+def read_block(folder, name, mirror=False):
+    """The block's top cell from folder/NAME.gds, with its outline, pins and merged shapes.
+
+    With mirror, everything read is turned about the y axis, as the block will
+    be placed."""
     import gdstk
 
     path = Path(folder) / f"{name}.gds"
@@ -165,11 +170,16 @@ def read_block(folder, name):
         raise AssemblyError(f"{name} in {path} is empty")
     (x0, y0), (x1, y1) = box
 
+    sign = -1.0 if mirror else 1.0
+    if mirror:
+        x0, x1 = -x1, -x0
     flat = cell.copy(name + "_flat").flatten()
     shapes = {}
     for layer in METALS + VIAS:
         number, datatype = LAYER[layer]
         found = flat.get_polygons(layer=number, datatype=datatype)
+        if mirror:
+            found = [polygon.mirror((0, -1), (0, 1)) for polygon in found]
         shapes[layer] = gdstk.boolean(found, [], "or") if found else []
 
     pins = {}
@@ -177,7 +187,7 @@ def read_block(folder, name):
         layer = metal_name(label.layer)
         if layer is None or label.text not in PORTS[name]:
             continue
-        x, y = label.origin
+        x, y = sign * label.origin[0], label.origin[1]
         if not any(polygon.contain((x, y)) for polygon in shapes[layer]):
             raise AssemblyError(f"pin {label.text} of {name} is labelled off {layer}")
         if label.text in pins:
@@ -186,7 +196,7 @@ def read_block(folder, name):
     missing = [net for net in PORTS[name] if net not in pins]
     if missing:
         raise AssemblyError(f"{name} has no label on metal for {', '.join(missing)}")
-    return Block(name, cell, library, Box(x0, y0, x1, y1), pins, shapes)
+    return Block(name, cell, library, Box(x0, y0, x1, y1), pins, shapes, mirror)
 
 
 def span(polygons, x, y, along_x):
@@ -283,8 +293,10 @@ class Strap:
         return self.layers[0]
 
 
-def across(block, pin, vertical, limit):
-    """The strap's extent across its run at the pin: the pin's metal, at most limit wide, centred on the label."""
+def across(block, pin, vertical, limit, beside=()):
+    """The strap's extent across its run at the pin: the pin's metal, at most limit wide, centred on the label.
+
+    beside names the block's other pins whose straps run the same way."""
     local = block.pins[pin.net]
     found = span(block.shapes[local.layer], local.x, local.y, along_x=vertical)
     if found is None:
@@ -293,7 +305,22 @@ def across(block, pin, vertical, limit):
     offset = block.x if vertical else block.y
     low, high = low + offset, high + offset
     middle = pin.x if vertical else pin.y
-    return snap(max(low, middle - limit / 2)), snap(min(high, middle + limit / 2))
+    low, high = max(low, middle - limit / 2), min(high, middle + limit / 2)
+
+    # on TopMetal2 the strap keeps the wide-line space from a neighbour whose
+    # strap runs beside it, since the two lengthen their common run past 50 um
+    if local.layer == "TopMetal2":
+        points = [(block.pin(net).x, block.pin(net).y) for net in beside]
+        for polygon in block.polygons("TopMetal2"):
+            if not any(polygon.contain(point) for point in points):
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            near, far = (x0, x1) if vertical else (y0, y1)
+            if far <= low and low - far < WIDE_SPACE:
+                low = far + WIDE_SPACE
+            if near >= high and near - high < WIDE_SPACE:
+                high = near - WIDE_SPACE
+    return snap(low), snap(high)
 
 
 def stack_box(block, pin, vertical, width):
@@ -323,7 +350,7 @@ def choose(canvas, ends, box, top_pair=True):
             below = METALS[METALS.index(pin.layer):METALS.index(layer)]
             if any(cut_count(stack, VIAS[METALS.index(metal)], ENCLOSURE[VIAS[METALS.index(metal)]]) == 0 for metal in below):
                 found = found or f"no room for a via on {block.name}'s pin"
-            for metal in below[1:]:
+            for metal in below[1:] + ([layer] if below else []):
                 found = found or canvas.conflict(metal, stack, pin.net, points)
         if found:
             reasons.append(f"{layer}: {found}")
@@ -346,6 +373,8 @@ def draw_stack(canvas, strap, pin, stack):
         if index > low:
             canvas.add(metal, stack, strap.net, strap.allowed)
         canvas.cuts(via, stack, strap.net, ENCLOSURE[via])
+    if high > low:
+        canvas.add(strap.layer, stack, strap.net, strap.allowed)
 
 
 def draw_strap(canvas, strap, via_box=None):
@@ -440,7 +469,7 @@ class Assembly:
 
 
 def place(blocks):
-    """Core at its own origin; test_path under it with RTOP below the core's RTOP, rf_diodes to its right."""
+    """Core at its own origin, test_path under it with RTOP below the core's RTOP, rf_diodes to its right."""
     core, test, rf = blocks["clamp_core"], blocks["test_path"], blocks["rf_diodes"]
     vdd_rail_top = snap(core.placed.y0 - GAP)
     row_top = snap(vdd_rail_top - RAIL_WIDTH - GAP)
@@ -457,28 +486,44 @@ def place(blocks):
 
 def assemble(folder):
     blocks = {name: read_block(folder, name) for name in BLOCKS}
+
+    # rf_diodes is turned so that its VSS faces the VSS rail that comes from
+    # the left, and RFPAD leaves downwards past the rail's end
+    rf = blocks["rf_diodes"]
+    if rf.pins["VSS"].x > rf.pins["RFPAD"].x:
+        blocks["rf_diodes"] = read_block(folder, "rf_diodes", mirror=True)
     core, test, rf = blocks["clamp_core"], blocks["test_path"], blocks["rf_diodes"]
     canvas = Canvas(list(blocks.values()))
     vdd_rail_top, vss_rail_top = place(blocks)
     vdd_rail_bottom = snap(vdd_rail_top - RAIL_WIDTH)
     vss_rail_bottom = snap(vss_rail_top - RAIL_WIDTH)
-    right = snap(max(block.placed.x1 for block in blocks.values()) + GAP)
+    right = snap(max(block.placed.x1 for block in blocks.values()))
     straps = {}
 
     # one strap from a pin to its rail or the macro's edge, drawn at once so
     # that every later strap keeps clear of it
-    def lead(block, net, towards, end, top_pair=True):
+    def lead(block, net, towards, end, top_pair=True, beside=()):
         pin = block.pin(net)
         vertical = towards in ("up", "down")
-        width = across(block, pin, vertical, RAIL_WIDTH)
+        width = across(block, pin, vertical, RAIL_WIDTH, beside)
         start = pin.y if vertical else pin.x
         box = span_box(width[0], start, width[1], end) if vertical else span_box(start, width[0], end, width[1])
         stack = stack_box(block, pin, vertical, width)
         strap = choose(canvas, [(block, pin, stack)], box, top_pair)
         draw_stack(canvas, strap, pin, stack)
-        draw_strap(canvas, strap, via_region(block, pin, strap, towards))
+        draw_strap(canvas, strap, clear_of_rails(via_region(block, pin, strap, towards), towards))
         straps[block.name, net, towards] = strap
         return strap
+
+    # a strap's TopVia2 array stops short of the rail that it joins, which
+    # has its own
+    bands = ((vdd_rail_bottom, vdd_rail_top), (vss_rail_bottom, vss_rail_top))
+
+    def clear_of_rails(box, towards):
+        for low, high in bands:
+            if box.y0 < high and low < box.y1:
+                box = Box(box.x0, high + 0.1, box.x1, box.y1) if towards == "down" else Box(box.x0, box.y0, box.x1, low - 0.1)
+        return box
 
     # core: VDD up to the macro's pin and down to the VDD rail, VSS down
     core_up = lead(core, "VDD", "up", core.placed.y1)
@@ -510,15 +555,18 @@ def assemble(folder):
         (test, "TPAD", "down", vss_rail_bottom),
         (rf, "VDD", "up", vdd_rail_top - 0.5),
         (rf, "VSS", "down", vss_rail_bottom + 0.5),
-        (rf, "RFPAD", "right", right),
+        (rf, "RFPAD", "down", vss_rail_bottom),
     ]:
-        lead(block, net, towards, end, top_pair=net not in ("TEST", "TPAD"))
+        beside = [other for other in ("VSS", "RFPAD") if block is rf and towards == "down" and other != net]
+        lead(block, net, towards, end, top_pair=net not in ("TEST", "TPAD"), beside=beside)
 
-    # rails, then the landings of lower straps under them
-    feeds = [strap for (_, net, _), strap in straps.items() if net in ("VDD", "VSS")]
-    rail_right = snap(max([right - GAP] + [strap.box.x1 + 1.0 for strap in feeds]))
-    rails = {"VDD": span_box(straps["clamp_core", "VDD", "down"].box.x0, vdd_rail_bottom, rail_right, vdd_rail_top),
-             "VSS": span_box(core_vss.box.x0, vss_rail_bottom, rail_right, vss_rail_top)}
+    # rails, each as far as its last feed, then the landings of lower straps
+    # under them
+    def reach(net):
+        return snap(max(strap.box.x1 for (_, found, _), strap in straps.items() if found == net))
+
+    rails = {"VDD": span_box(straps["clamp_core", "VDD", "down"].box.x0, vdd_rail_bottom, reach("VDD"), vdd_rail_top),
+             "VSS": span_box(core_vss.box.x0, vss_rail_bottom, reach("VSS"), vss_rail_top)}
     for net, rail in rails.items():
         for layer in TOP_METALS:
             canvas.add(layer, rail, net)
@@ -527,19 +575,17 @@ def assemble(folder):
         if name != "clamp_core" and net in rails and strap.layer not in TOP_METALS:
             landing(canvas, strap, rails[net])
 
-    # macro pins: VDD at the top over the core's bus, VSS at the bottom under
-    # its bus, TEST and TPAD at the bottom, RFPAD at the right
-    outline = Box(min(core.placed.x0, rails["VSS"].x0), vss_rail_bottom, max(right, rail_right), core.placed.y1)
+    # macro pins: VDD at the top over the core's bus, the others at the bottom
+    outline = Box(min(core.placed.x0, rails["VSS"].x0), vss_rail_bottom,
+                  max([right] + [rail.x1 for rail in rails.values()]), core.placed.y1)
     middle = lambda box: snap((box.x0 + box.x1) / 2)  # noqa: E731
     pins = {
         "VDD": ("TopMetal2", middle(core_up.box), snap(outline.y1 - PIN_INSET)),
         "VSS": ("TopMetal2", middle(core_vss.box), snap(outline.y0 + PIN_INSET)),
     }
-    for net in ("TEST", "TPAD"):
-        strap = straps["test_path", net, "down"]
+    for block, net in (("test_path", "TEST"), ("test_path", "TPAD"), ("rf_diodes", "RFPAD")):
+        strap = straps[block, net, "down"]
         pins[net] = (strap.layers[-1], middle(strap.box), snap(outline.y0 + PIN_INSET))
-    strap = straps["rf_diodes", "RFPAD", "right"]
-    pins["RFPAD"] = (strap.layers[-1], snap(outline.x1 - PIN_INSET), snap((strap.box.y0 + strap.box.y1) / 2))
     for net, (layer, x, y) in pins.items():
         canvas.label(layer, net, x, y)
 
@@ -579,7 +625,9 @@ def write_gds(assembly, out):
                 cell.name = f"{block.name}_{cell.name}"
             names.add(cell.name)
             library.add(cell)
-        top.add(gdstk.Reference(block.cell, (block.x, block.y)))
+        # a turn of 180 degrees after the x reflection mirrors about the y axis
+        turn = math.pi if block.mirrored else 0.0
+        top.add(gdstk.Reference(block.cell, (block.x, block.y), rotation=turn, x_reflection=block.mirrored))
     for shape in assembly.canvas.shapes:
         number, datatype = LAYER[shape.layer]
         box = shape.box

@@ -4,7 +4,7 @@
 """Write cells/clamp_core.spice.
 
 The core is drawn, so its rails and the n-well junction under R and RA come from
-the layout script (cells/clamp_rails.spice, cells/clamp_well.spice) and the
+the layout scripts (cells/clamp_rails.spice, cells/clamp_well.spice) and the
 netlist leaves out the estimated wire loads unless --wire-loads asks for them."""
 
 import argparse

@@ -64,16 +64,20 @@ def path_standin():
     return cell
 
 
-def rf_standin():
+def rf_standin(rfpad_width=10.4, gap=5.0):
+    # three straps across the block, VDD, RFPAD and VSS from the left, as the
+    # drawn block has them
     cell = gdstk.Cell("rf_diodes")
-    rectangle(cell, "Metal1", 0, 0, 30, 40)
+    pad = 10.4 + gap
+    vss = pad + rfpad_width + gap
+    rectangle(cell, "Metal1", 0, 0, vss + 10.4, 40)
     for layer in ("TopMetal1", "TopMetal2"):
-        rectangle(cell, layer, 2, 30, 28, 38)
-        rectangle(cell, layer, 2, 2, 28, 10)
-        rectangle(cell, layer, 2, 14, 30, 26)
-    label(cell, "TopMetal2", "VDD", 15, 34)
-    label(cell, "TopMetal2", "VSS", 15, 6)
-    label(cell, "TopMetal2", "RFPAD", 15, 20)
+        rectangle(cell, layer, 0, 0, 10.4, 40)
+        rectangle(cell, layer, pad, 0, pad + rfpad_width, 40)
+        rectangle(cell, layer, vss, 0, vss + 10.4, 40)
+    label(cell, "TopMetal2", "VDD", 5.2, 20)
+    label(cell, "TopMetal2", "RFPAD", pad + rfpad_width / 2, 20)
+    label(cell, "TopMetal2", "VSS", vss + 5.2, 20)
     return cell
 
 
@@ -127,7 +131,13 @@ def test_supply_pins_sit_on_the_core_buses_at_the_edges(blocks):
     assert assembly.pins["TEST"][0] == "Metal2" and assembly.pins["TPAD"][0] == "Metal2"
     assert any(shape.net == "VDD" and shape.layer == "Metal3" for shape in assembly.canvas.shapes)
     assert not any(shape.net == "VDD" and shape.layer == "Metal2" for shape in assembly.canvas.shapes)
-    assert assembly.pins["RFPAD"][1] == pytest.approx(outline.x1 - draw.PIN_INSET)
+    # rf_diodes is mirrored so that VSS meets its rail first, and RFPAD leaves
+    # downwards past the rail's end
+    rf = assembly.blocks["rf_diodes"]
+    assert rf.mirrored and rf.pin("VSS").x < rf.pin("RFPAD").x < rf.pin("VDD").x
+    layer, x, y = assembly.pins["RFPAD"]
+    assert (layer, x, y) == ("TopMetal2", pytest.approx(rf.pin("RFPAD").x), pytest.approx(outline.y0 + draw.PIN_INSET))
+    assert assembly.vss_rail.x1 < x - 5.2 - 2.0
 
 
 def test_no_two_nets_share_a_metal_shape(blocks):
@@ -190,18 +200,25 @@ def test_blocked_pin_fails(blocks):
         draw.assemble(blocks)
 
 
+def test_straps_keep_the_wide_line_space_beside_each_other(blocks):
+    # 4.76 um apart inside the block, as drawn: the two downward straps step
+    # back to 5 um, so their common run past 50 um keeps the TopMetal2 space
+    write(blocks, rf_standin(gap=4.76))
+    assembly = draw.assemble(blocks)
+    boxes = {shape.net: shape.box for shape in assembly.canvas.shapes
+             if shape.layer == "TopMetal2" and shape.net in ("RFPAD", "VSS") and shape.box.y1 <= assembly.blocks["rf_diodes"].placed.y1
+             and shape.box.height > 20}
+    rf = assembly.blocks["rf_diodes"]
+    assert rf.pin("VSS").x < rf.pin("RFPAD").x
+    assert boxes["RFPAD"].x0 - boxes["VSS"].x1 == pytest.approx(4.76 + 2 * 0.24)
+    assert boxes["RFPAD"].width == pytest.approx(10.4 - 0.24)
+
+
 def test_narrow_pulse_strap_fails(blocks, tmp_path, capsys):
-    cell = rf_standin()
-    for layer in ("TopMetal1", "TopMetal2"):
-        rectangle(cell, layer, 2, 2, 28, 10)
-    cell.remove(*[polygon for polygon in cell.polygons if polygon.layer in (LAYER["TopMetal1"][0], LAYER["TopMetal2"][0])
-                  and polygon.bounding_box()[0][1] == 14])
-    for layer in ("TopMetal1", "TopMetal2"):
-        rectangle(cell, layer, 2, 19, 30, 21)
-    write(blocks, cell)
+    write(blocks, rf_standin(rfpad_width=2.0))
     assert draw.main(["--blocks", str(blocks), "--out", str(tmp_path / "x.gds"), "--cells", str(tmp_path / "c")]) == 1
     # 2 um of TopMetal1 and TopMetal2 carry 1 A at 0.1 A/um2
-    assert "pulse density 0.100 A/um2 in rf_diodes RFPAD" in capsys.readouterr().err
+    assert "pulse density 0.100 A/um2 in rf_diodes RFPAD down" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------
