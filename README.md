@@ -195,8 +195,9 @@ On a fresh machine two commands do all the set-up and the work:
 | `make test`    | Python set-up, then the project's own tests (pytest)                          |
 
 Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
-(generated netlists and device tables), `make layout` (the core's GDS in `build/layout` and
-its two includes), `make layout-plot` (`doc/layout.png`), and, outside CI, `make map`,
+(generated netlists and device tables), `make layout` (the three blocks' GDS and the assembled
+macro in `build/layout`, with the well and rail includes), `make layout-plot` (`doc/layout.png`
+for the macro, `doc/clamp_core.png` for the core), and, outside CI, `make map`,
 `make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
 shortest bench of each block at the crossings of the ranges). The datasheet's sweeps run
 through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
