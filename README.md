@@ -200,10 +200,11 @@ On a fresh machine two commands do all the set-up and the work:
 | `make test`    | Python set-up, then the project's own tests (pytest)                          |
 
 Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
-(generated netlists and device tables), `make layout` (the GDS of clamp_core, test_path and
-rf_diodes in `build/layout`, and the core's two includes), `make extracted` (the completed
-extraction of rf_diodes in `build/extracted`), `make layout-plot` (`doc/layout.png`,
-`doc/test_path.png` and `doc/rf_diodes.png`), and, outside CI, `make map`,
+(generated netlists and device tables), `make layout` (the three blocks' GDS and the assembled
+macro in `build/layout`, with the well and rail includes), `make extracted` (the completed
+extractions in `build/extracted`), `make layout-plot` (`doc/layout.png` for the macro,
+`doc/clamp_core.png`, `doc/test_path.png` and `doc/rf_diodes.png` for the blocks), and, outside
+CI, `make map`,
 `make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
 shortest bench of each block at the crossings of the ranges). The datasheet's sweeps run
 through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
