@@ -106,21 +106,28 @@ Every bench is run at three corners. typ_1p20V_27C takes the typical models. slo
 takes ss transistors with worst-case passives and HBT, and fast_1p32V_125C takes ff transistors
 with best-case passives and HBT.
 
-The limits that bound the use of the macro are given in Table 2.2. The npn13G2 figures are the
-range that the kit's model card states.
+The limits that bound the use of the macro are given in Table 2.2. The DC ratings of the
+npn13G2 come from the SG13G2 Process Specification (Sections 3.1 and 3.2). The kit's HBT cards
+have no collector-base breakdown, since their avalanche only multiplies current that already
+flows, so no simulation of this datasheet can show where the array breaks down in DC.
 
 .. table:: Table 2.2. Limits
 
-   ====================================================  ===============================  =========
+   ====================================================  ===============================  ===============
    Limit                                                 Value                            Source
-   ====================================================  ===============================  =========
-   npn13G2 collector to emitter                          1.6 V                            card
+   ====================================================  ===============================  ===============
+   npn13G2 BVceo, open base                              1.4 V min, 1.6 V typ             process spec.
+   npn13G2 BVcbo, open emitter                           3.8 V min, 4.8 V typ             process spec.
+   npn13G2 collector to emitter, card range              0.4 to 2.0 V (vce_max 1.6 V)     card
    npn13G2 junction temperature                          125 C                            card
    npn13G2 emitter current                               3 mA an emitter                  card
-   DC supply, below the DC trigger at 1 uA               5.49 V                           P
    TPAD above VDD at 125 C                               0.1 V                            Section 7
    Reverse breakdown of the RFPAD diodes to VSS and VDD  11.3 V and 11.8 V                card
-   ====================================================  ===============================  =========
+   ====================================================  ===============================  ===============
+
+In DC the array holds the rail with its base on Ro, so it breaks down between its BVceo and
+its BVcbo, at 1.4 to 3.8 V at the minimum figures. The supply must therefore stay within its
+operating range of Table 2.1 in DC, and the macro must never be used as a DC voltage limiter.
 
 During a pulse the array sees nearly the whole rail from collector to emitter, 2.14 to 3.37 V,
 so every pulse figure of this datasheet is an extrapolation of the card's 1.6 V. At the fast
@@ -271,21 +278,57 @@ slows to 0.1 V/ns, Miller current no longer helps, and avalanche alone catches t
    Hottest unit at the end of the flat top         104.3 C             41.6 C              196.1 C             T
    Rail at 10 mA, 1 us edges                       3.244 V             4.057 V             2.132 V             P
    Rail peak with 1 us edges                       3.673 V             4.518 V             2.461 V             P
-   DC rail at 1 uA                                 9.47 V              not simulated       5.49 V              P
-   DC rail at 1 mA                                 10.60 V             not simulated       10.41 V             P
+   DC rail at 1 uA, beyond the card's Vce range    9.47 V              not simulated       5.49 V              P
+   DC rail at 1 mA, beyond the card's Vce range    10.60 V             not simulated       10.41 V             P
    ==============================================  ==================  ==================  ==================  ===
 
 With 1 us edges the Miller current is about a hundred times smaller, and the rail climbs
 until the array avalanches. The rail reaches 10 mA at 2.13 to 4.06 V and peaks at 2.46 to
 4.52 V before the flat top settles at the 10 ns figures. At the slow corner the peak passes
 4.0 V. The specification's pulse has 10 ns edges and is met at every corner, but a slow event
-on an undecoupled rail at the slow corner is held only to 4.5 V. No change was tried for it.
+on an undecoupled rail at the slow corner is held only to 4.5 V.
 
-In DC the array never turns on. BASE stays at 21 to 34 mV, since the string cannot drive Ro
-through R and RA, and the rail rises to 9.5 V at 1 uA and 10.4 to 10.6 V at 1 mA before another
-junction breaks down. The junction that conducts there was not identified. The macro must not
-be used as a DC voltage limiter, and the DC supply must stay below 5.49 V, the lowest DC rail at
-1 uA. At the slow corner no DC operating point converged.
+In DC the array does not turn on in the simulation. BASE stays at 21 to 34 mV, since the
+string cannot drive Ro through R and RA, and the rail climbs to 9.5 V at 1 uA and 10.4 to
+10.6 V at 1 mA. Every one of these points lies beyond the card's Vce range of 2.0 V, and the
+card has no collector-base breakdown, so they show the card and not the silicon, which breaks
+down between BVceo and BVcbo (Table 2.2). ``sweeps/dc_trigger.csv`` marks each point beyond
+the card's range. At the slow corner no DC operating point converged.
+
+4.4 Limits of the trigger
+-------------------------
+
+A string trigger that acts in DC or on a slow edge cannot be had within the leakage rows.
+The trigger map (``make trigger-map``, run G) sweeps the string length n and RA at the
+design's R of 15 MOhm, and Table 4.3 gives a selection of its points. The DC figures come from
+a current raised from zero at 100 us a decade, since no DC operating point converges at the
+slow corner.
+
+.. table:: Table 4.3. Trigger against leakage at R = 15 MOhm (run G, schematic with wire loads)
+
+   ===  ========  ===========  ===========  ======================  ======================
+   n    RA        leak_hot     leak_typ     DC rail at 100 uA,      Rail peak, 1 us edges,
+                  (fast)       (typical)    slow                    slow
+   ===  ========  ===========  ===========  ======================  ======================
+   3    0         262.4 nA     13.53 nA     3.215 V                 3.180 V
+   4    0         229.6 nA     1.844 nA     3.421 V
+   6    0         231.6 nA     1.329 nA     3.421 V
+   6    30 kOhm   229.3 nA     1.328 nA     4.110 V
+   6    300 kOhm  208.8 nA     1.328 nA     10.68 V (card)
+   6    3 MOhm    153.8 nA     1.329 nA     10.68 V (card)
+   6    15 MOhm   129.3 nA     1.327 nA     10.68 V (card)          4.340 V
+   ===  ========  ===========  ===========  ======================  ======================
+
+The trigger current runs from VDD through RA into the top base, across the top device's
+forward base-collector junction into WELL and through the bottom device's collector into
+BASE, which is the path that carries the hot leakage. Every point of the map that triggers
+below 4 V at 100 uA has RA of 30 kOhm or less and leaks 227 to 2495 nA at 125 C, against the
+limit of 200 nA, and n sets only leak_typ (n of 4 or more keeps it under 2 nA). A trigger on
+dV/dt does not help either. An edge of 1 us (about 4 V/us) is slower than the specification's
+supply ramp (1.32 V in 100 ns, 13 V/us), so a trigger that fires on it fires on the ramp. The
+1 us-edge case at the slow corner is therefore out of reach within the rows, and it stands in
+the pending list as ``pulse_1us_edge_slow`` with these figures. The map's points marked
+(card) lie beyond the card's Vce range, as in Section 4.3.
 
 The benches cannot separate Miller from avalanche current, so only the string's share is
 given. The card scales a unit's heat path with its area, so under mismatch the largest unit's
