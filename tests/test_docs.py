@@ -28,5 +28,9 @@ def test_document_parses_without_warnings(path):
 
 
 def test_a_broken_table_is_reported():
-    broken = "====  ====\nA     B\n====  ====\n1     2     3\n====  ====\n"
-    assert "ERROR" in problems(broken) or "WARNING" in problems(broken)
+    broken = "Title\n=====\n\n====  ====\nA     B\n====  ====\n123456 2\n====  ====\n"
+    assert "ERROR" in problems(broken)
+
+
+def test_unclosed_markup_is_reported():
+    assert "WARNING" in problems("Title\n=====\n\nText *unclosed\n")
