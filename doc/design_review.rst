@@ -307,3 +307,110 @@ rows were met. The table below gives the cases that were not.
        attempts at a cold start (rshunt, more gmin and source steps, a ramped start) left an
        upper bound of about 2 pA at slow_1p08V_m40C, still falling.
      - Pending ``crossings_leakage_cold``.
+
+6. Review of the drawn core, the model and the datasheet
+========================================================
+
+The landings of the drawn core and of the model were run on a clean clone and read, and
+measurements were made beside them (the string's trigger against its leakage, the model off
+its fit point). The table below gives each finding with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The datasheet gave DC rail figures of 9.5 to 10.6 V "through a junction that was not
+       identified" and a DC supply bound of 5.49 V, although the kit's HBT cards have no
+       collector-base breakdown.
+     - serious
+     - The datasheet's DC ratings come from the SG13G2 Process Specification (Sections 3.1
+       and 3.2: BVceo 1.4 V min, BVcbo 3.8 V min). The DC sweep tables mark every point
+       beyond the card's Vce range of 2.0 V, and the 5.49 V bound is gone.
+     - Datasheet Table 2.2 and Section 4.3; column ``card`` of ``sweeps/dc_trigger.csv``
+       and ``dc_*_card`` of ``map/trigger_map.csv``; tests of ``railclamp.sweep.card_range``.
+   * - V2
+     - The 1 us-edge case (4.52 V at the slow corner) was listed with no change tried and no
+       reason why none could work.
+     - serious
+     - ``make trigger-map`` sweeps n (2, 3, 4, 6) and RA (0 to 15 MOhm) at R = 15 MOhm. Every
+       point that triggers in DC under 4 V leaks 227 to 2495 nA at 125 C, and a dV/dt trigger
+       that fires on a 1 us edge fires on the 13 V/us supply ramp too.
+     - ``map/trigger_map.csv`` (run G); datasheet Section 4.4; pending
+       ``pulse_1us_edge_slow`` with these figures; tests of ``scripts/trigger_map.py``.
+   * - V3
+     - The model's search for its minimum-leakage R refined between neighbours of a coarse
+       grid on a curve that the resistor block quantises into steps.
+     - minor
+     - The search evaluates every realisable resistor block (every leg count of R and RA,
+       ``railclamp.design.realisable_blocks``) at its middle, minimises within the lowest,
+       and takes the least.
+     - Test ``test_search_takes_the_lowest_step_away_from_any_grid_point``; the model bench's
+       ``r_min_mohm`` (53.44 MOhm at typical, 125 C, where the grid search gave 52.2).
+   * - V4
+     - The base shunt standing for the simulator's gmin was fitted (48 to 58 fS) instead of
+       set.
+     - minor
+     - The shunt is read from the options of the corner's header (gmin = 1e-15 S, ngspice's
+       1e-12 S where none is given) and held in the fit.
+     - Tests ``test_gmin_is_read_from_the_header_options`` and its neighbours; the model
+       bench prints ``fit_gbe_fs`` = 1.
+   * - V5
+     - The model was held to the transistors at the chosen R alone.
+     - minor
+     - The model bench simulates the macro also at R = 5 and 60 MOhm (RA and n as designed,
+       generated core with the drawn test path and RF diodes) and prints both ratios.
+     - Rows ``model_agreement_5meg`` and ``model_agreement_60meg`` (0.667 to 1.5, at 125 C).
+   * - V6
+     - The unit share was listed as a tool limit, though a bench can read the units from the
+       extraction.
+     - minor
+     - The unit_share command bench reads the units from the extracted netlist, with the
+       drawn emitter ballast, and runs 16 fixed-seed samples at the fast corner.
+     - Row ``pulse_unit_share`` on the extraction; tests of ``railclamp.unit_bench``.
+   * - V7
+     - The design numbers lived in a generator script, which the model imported.
+     - minor
+     - ``railclamp/design.py`` holds n, R, RA, Ro, the array and the resistor block, and
+       ``railclamp/netlist.py`` the core's subcircuit text. The generators, the layout script,
+       the design map and the model read them. The stale comment in test_path is corrected.
+     - The rebuilt comparison of the generated netlists; tests of ``railclamp.design``.
+   * - V8
+     - The rail peak of the pulse on the powered rail was printed but judged by no row.
+     - minor
+     - A project row on the surge bench's rail peak at every corner.
+     - Row ``pulse_rail_powered`` (at most 4.0 V).
+
+7. Review of the plan for the drawn macro
+=========================================
+
+The review of the plan for the drawn macro and the 3.3 V variant reported five faults. W1 to W4
+concern the 3.3 V variant, which is not built yet, and their rows stand in the pending list
+under ``railclamp_3v3``. The table below gives W5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W5
+     - Magic extracts neither the kit's ESD diode cells nor an n-well junction, so the drawn
+       RF diodes and the assembly cannot match the schematic in LVS, and dropping the devices
+       from the schematic would lose their leakage, ramp charge and pad diodes.
+     - serious
+     - ``railclamp/extraction.py`` adds the ESD cells and one ddnwpsub a drawn n-well, sized
+       from the GDS, to Magic's netlist, which signoff takes as ``extracted``. The n-well
+       junctions sit in the top level (clamp_well and the test path's well), because signoff
+       reads no ddnwpsub inside a cell. For the same reason signoff cannot read the assembly's
+       schematic, and an own check of the assembled netlist stands in.
+     - rf_diodes ``lvs`` (match); tests of ``railclamp.extraction``; pending
+       ``railclamp_layout:lvs`` (tool) with the assembly check.
