@@ -26,6 +26,10 @@ DESIGN = {
 UNITS = 96
 EMITTERS_PER_UNIT = 4
 
+# emitter ballast: one rsil a unit, sized at the fast corner (res_bcs, 125 C)
+BALLAST_WIDTH_UM = 5.2
+BALLAST_LENGTH_UM = 1.75
+
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
@@ -36,6 +40,14 @@ RHIGH_HEADS_OHM = 320.0
 # rppd at w = 0.5 um, typical corner and 27 C
 RPPD_OHM_PER_UM = 507.8
 RPPD_HEADS_OHM = 140.0
+
+# rsil from the kit's card: sheet by res corner, ends in Ohm um each, 0.01 um
+# of width gain, one temperature law for body and ends about 27 C
+RSIL_SHEET_OHM = {"typ": 7.0, "bcs": 6.02, "wcs": 7.98}
+RSIL_END_OHM_UM = 4.5
+RSIL_WIDTH_GAIN_UM = 0.01
+RSIL_TC1 = 3100e-6
+RSIL_TC2 = 0.3e-6
 
 # drawn geometry
 LEG_WIDTH_UM = 0.5
@@ -70,6 +82,19 @@ def rhigh_length_um(ohms):
 
 def rppd_length_um(ohms):
     return (ohms - RPPD_HEADS_OHM) / RPPD_OHM_PER_UM
+
+
+def rsil_ohms(width_um, length_um, res="typ", temp_c=27.0):
+    """rsil resistance with both ends, from the card's figures at one res corner."""
+    if width_um <= 0 or length_um <= 0:
+        raise ValueError("rsil width and length must be positive")
+    rise = temp_c - 27.0
+    body = RSIL_SHEET_OHM[res] * length_um / (width_um + RSIL_WIDTH_GAIN_UM)
+    return (body + 2 * RSIL_END_OHM_UM / width_um) * (1 + RSIL_TC1 * rise + RSIL_TC2 * rise ** 2)
+
+
+def ballast_ohms(res="typ", temp_c=27.0):
+    return rsil_ohms(BALLAST_WIDTH_UM, BALLAST_LENGTH_UM, res, temp_c)
 
 
 def outline(r_segments, ra_segments, r_leg_um, ra_leg_um):

@@ -21,8 +21,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from railclamp.design import (DESIGN, EMITTERS_PER_UNIT, HEAD_UM, LEG_PITCH_UM, LEG_WIDTH_UM, TAP_ROW_UM,  # noqa: E402
-                              UNITS, WELL_ENCLOSURE_UM, block, rppd_length_um)
+from railclamp.design import (BALLAST_LENGTH_UM, BALLAST_WIDTH_UM, DESIGN, EMITTERS_PER_UNIT, HEAD_UM,  # noqa: E402
+                              LEG_PITCH_UM, LEG_WIDTH_UM, TAP_ROW_UM, UNITS, WELL_ENCLOSURE_UM, block,
+                              rppd_length_um)
 
 DESIGN_R_OHM = DESIGN["r_ohm"]
 DESIGN_RA_OHM = DESIGN["ra_ohm"]
@@ -103,9 +104,22 @@ PULSE_AMP = 1.0
 # VDD and VSS never run side by side closer than 1 um below TopMetal1.
 UNIT_BOX = (-3.35, -3.33, 8.90, 3.78)
 
+# Emitter ballast: one rsil right of every unit, current along x, its width
+# along y between the base strap and the mirrored row's ballast. Its
+# EXTBlock must keep 0.31 um from every pSD (EXT.c), so the poly keeps
+# 0.49 um from the unit's ring and from the next unit's.
+RSIL_HEAD = 0.35                     # contact head of the kit's rsil cell
+BALLAST_SPACE = 0.49                 # poly to pSD, through the EXTBlock
+BALLAST_LOW = -0.80                  # base strap top plus the 0.22 um wide-line space
+BALLAST_HIGH = round(BALLAST_LOW + BALLAST_WIDTH_UM, 3)
+BALLAST_LEFT = UNIT_BOX[2] + BALLAST_SPACE
+BALLAST_RIGHT = BALLAST_LEFT + 2 * RSIL_HEAD + BALLAST_LENGTH_UM
+BALLAST_PAD = 1.2                    # via pad of each head, from the far edge of its contact bar
+BALLAST_TOP_LIMIT = 4.40             # keeps 0.2 um of poly space to the mirrored row's ballast
+
 ACTIVE_COLUMNS = 8
 ACTIVE_ROWS = 12
-PITCH_X = 12.25
+PITCH_X = round(BALLAST_RIGHT + BALLAST_SPACE - UNIT_BOX[0], 3)
 PITCH_Y = 9.0
 SPINE_GAP = 2.4
 RAIL_GAP = 2.0
@@ -125,16 +139,20 @@ EMITTER_VIAS_IN_CELL = 32                         # Via1 of the PCell, 8 a finge
 
 STRING_PITCH = 7.2
 STRING_Y = -9.5
-STRING_TOP_X = 106.0                 # q1, nearest the resistors; q6 is leftmost
+STRING_SPINE_GAP = 10.9              # q6, leftmost, right of the BASE spine; q1 nearest the resistors
 
 
 @dataclass(frozen=True)
 class Stack:
-    """Cut counts of one unit's connection from its device terminal to TopMetal1."""
+    """Cut counts of one unit's connection from its device terminal to TopMetal1.
+
+    A key is a cut layer, or a layer and a place ("Via1 emitter head") where
+    one connection crosses the same layer twice."""
     cuts: dict
+    metal_ohm: float = 0.0
 
     def ohms(self):
-        return sum(CUT_OHM[layer] / count for layer, count in self.cuts.items())
+        return self.metal_ohm + sum(CUT_OHM[key.split()[0]] / count for key, count in self.cuts.items())
 
 
 @dataclass(frozen=True)
@@ -177,6 +195,41 @@ def overlap(first, second):
 
 
 # ------------------------------------------------------------------------------
+# Ballast geometry
+# ------------------------------------------------------------------------------
+# Boxes in a normal row's frame. The contact bar of the kit's rsil head lies
+# 0.07 um in from the head's outer edge and is 0.16 um long, and its Metal1
+# covers it by 0.05 um.
+def ballast_body():
+    return (BALLAST_LEFT + RSIL_HEAD, BALLAST_LOW, BALLAST_RIGHT - RSIL_HEAD, BALLAST_HIGH)
+
+
+def ballast_pads():
+    """Via pads of the emitter head (left) and the ground head (right)."""
+    low, high = BALLAST_LOW + 0.02, BALLAST_HIGH - 0.15
+    left_edge = BALLAST_LEFT + 0.28
+    right_edge = BALLAST_RIGHT - 0.28
+    return (left_edge - BALLAST_PAD, low, left_edge, high), (right_edge, low, right_edge + BALLAST_PAD, high)
+
+
+def ballast_head_cuts():
+    x0, y0, x1, y1 = ballast_pads()[0]
+    return len(cut_rows(x0, x1, "Via1", 0.05)) * len(cut_rows(y0, y1, "Via1", 0.05, rows=True))
+
+
+def ballast_strap():
+    """Metal3 and Metal4 from the ground head back over the unit's VSS pad."""
+    return (VSS_PAD[2] - 1.0, BALLAST_LOW + 0.02, ballast_pads()[1][2], VSS_PAD[3])
+
+
+def ballast_strap_ohm():
+    """The strap's two metals in parallel, from the VSS pad's edge to the ground pad's middle."""
+    x0, y0, x1, y1 = ballast_strap()
+    squares = ((ballast_pads()[1][0] + x1) / 2 - VSS_PAD[2]) / (y1 - y0)
+    return squares / (1 / SHEET_OHM["Metal3"] + 1 / SHEET_OHM["Metal4"])
+
+
+# ------------------------------------------------------------------------------
 # Plan
 # ------------------------------------------------------------------------------
 class Plan:
@@ -185,6 +238,8 @@ class Plan:
     def __init__(self):
         if ACTIVE_COLUMNS * ACTIVE_ROWS != UNITS:
             raise ValueError(f"{ACTIVE_COLUMNS} by {ACTIVE_ROWS} units, but main_array has {UNITS}")
+        if BALLAST_HIGH > BALLAST_TOP_LIMIT:
+            raise ValueError(f"a ballast {BALLAST_WIDTH_UM} um wide reaches the mirrored row's")
         self.columns = ACTIVE_COLUMNS + 2
         self.rows = ACTIVE_ROWS + 2
         self.resistors = block(DESIGN_R_OHM, DESIGN_RA_OHM)
@@ -196,7 +251,8 @@ class Plan:
         self.array_left = snap(self.unit_x[0] + UNIT_BOX[0])
         self.array_right = snap(self.unit_x[-1] + UNIT_BOX[2])
         middle = self.columns // 2 - 1
-        self.spine_x = snap((self.unit_x[middle] + UNIT_BOX[2] + self.unit_x[middle + 1] + UNIT_BOX[0]) / 2)
+        slot_end = BALLAST_RIGHT + BALLAST_SPACE
+        self.spine_x = snap((self.unit_x[middle] + slot_end + self.unit_x[middle + 1] + UNIT_BOX[0]) / 2)
 
         # stripes: VDD between a normal row and the mirrored one above it,
         # VSS between a mirrored row and the normal one above it
@@ -223,7 +279,9 @@ class Plan:
         self.well_height = snap(self.resistors.height_um)
 
         # band under the array: string, a tie row, then Ro
-        self.string_x = [snap(STRING_TOP_X - index * STRING_PITCH) for index in range(DESIGN["n"])]
+        last = DESIGN["n"] - 1
+        self.string_x = [snap(self.spine_x + STRING_SPINE_GAP + (last - index) * STRING_PITCH)
+                         for index in range(DESIGN["n"])]
         self.band_tie_y = -14.5
         self.ro_y = (-18.0, -19.0)
         self.ro_right = snap(self.spine_x - 1.6)
@@ -263,19 +321,24 @@ class Plan:
         })
 
     def vss_stack(self):
-        x0, y0, x1, y1 = EMITTER_STRAP
-        across = len(cut_rows(x0, x1, "Via2", 0.05))
-        down = len(cut_rows(y0, VSS_PAD[3], "Via2", 0.05, rows=True))
+        """Emitter to the VSS stripe, less the ballast itself: the emitter
+        strap, both ballast heads, the strap on Metal3 and Metal4 back to the
+        unit's VSS pad, and that pad's stack."""
+        x0, _, x1, _ = EMITTER_STRAP
+        across = len(cut_rows(x0, x1, "Via3", 0.05))
         low_down = len(cut_rows(VSS_PAD[1], VSS_PAD[3], "Via3", 0.05, rows=True))
+        head = ballast_head_cuts()
         top = overlap(VSS_PAD_TOP, (-1e3, -PITCH_Y + STRIPE_INSET, 1e3, -STRIPE_INSET))
         return Stack({
             "Via1": EMITTER_VIAS_IN_CELL,
-            "Via2": across * down,
-            "Via3": across * low_down,
+            "Via1 emitter head": head,
+            "Via1 ground head": head,
+            "Via2 ground head": head,
+            "Via3": across * low_down + head,
             "Via4": across * low_down,
             "TopVia1": len(self.top_via1_columns()) * len(self.top_via1_rows(top)),
             "TopVia2": self.top_via2_share(self.vss_stripes),
-        })
+        }, metal_ohm=ballast_strap_ohm())
 
     def top_via1_columns(self):
         """Left edges of TopVia1 columns over one unit's Metal5 pad, in the unit's frame."""
@@ -286,7 +349,7 @@ class Plan:
         return cut_rows(box[1] + 0.42, box[3] - 0.42, "TopVia1", 0.0, rows=True)
 
     def top_via2_columns(self):
-        return cut_rows(UNIT_BOX[0] + 0.53, UNIT_BOX[0] + PITCH_X - 0.53, "TopVia2", 0.0)
+        return cut_rows(UNIT_BOX[0] + 0.53, UNIT_BOX[2] - 0.53, "TopVia2", 0.0)
 
     def top_via2_share(self, stripes):
         """TopVia2 cuts of one unit column in a stripe, shared by the most rows a stripe serves."""
@@ -395,7 +458,7 @@ def density_checks(plan):
     }
     for name, stack in (("VDD", plan.vdd_stack()), ("VSS", plan.vss_stack())):
         for layer, count in stack.cuts.items():
-            found[f"{name} {layer}"] = per_unit / (count * CUT_AREA_UM2[layer])
+            found[f"{name} {layer}"] = per_unit / (count * CUT_AREA_UM2[layer.split()[0]])
     return found
 
 
@@ -512,14 +575,15 @@ class Drawing:
             self.cuts(vias[index], x0, y0, x1, y1, 0.5 if vias[index] == "TopVia2" else 0.42 if vias[index] == "TopVia1" else 0.05)
 
 
-def stretched_resistor(gdstk, kit, kind, length, name):
-    """The kit's fixed rhigh or rppd cell with its body stretched to length.
+def stretched_resistor(gdstk, kit, kind, length, name, width=0.5):
+    """The kit's fixed rhigh, rppd or rsil cell with its body stretched to
+    length and width.
 
     Implant, salicide-block and EXTBlock layers are left out here and drawn
     once over a whole group of legs, so neighbours at 1 um pitch do not leave
     slivers between their implants."""
     source = kit[kind]
-    body = {"rhigh": 0.96, "rppd": 0.5}[kind]
+    body = {"rhigh": 0.96, "rppd": 0.5, "rsil": 0.5}[kind]
     shared = {LAYER[layer] for layer in ("nSD", "pSD", "SalBlock", "EXTBlock")}
     cell = gdstk.Cell(name)
     for polygon in source.get_polygons():
@@ -530,6 +594,8 @@ def stretched_resistor(gdstk, kit, kind, length, name):
         shift = length - body
         y0 = y0 + shift if y0 > body / 2 else y0
         y1 = y1 + shift if y1 > body / 2 else y1
+        x0 = x0 + width - 0.5 if x0 > 0.25 else x0
+        x1 = x1 + width - 0.5 if x1 > 0.25 else x1
         cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=polygon.layer, datatype=polygon.datatype))
     return cell
 
@@ -552,15 +618,16 @@ def draw(plan, out):
     leg = resistors.r_leg_um
     rhigh_cell = stretched_resistor(gdstk, kit, "rhigh", snap(leg), "rhigh_leg")
     rppd_cell = stretched_resistor(gdstk, kit, "rppd", RO_LEG_UM, "rppd_leg")
+    rsil_cell = stretched_resistor(gdstk, kit, "rsil", BALLAST_LENGTH_UM, "rsil_ballast", width=BALLAST_WIDTH_UM)
     top = Drawing(gdstk, "clamp_core")
 
-    draw_array(top, plan, unit_cell)
+    draw_array(top, plan, unit_cell, rsil_cell)
     draw_buses(top, plan)
     draw_resistor_block(top, plan, rhigh_cell)
     draw_string(top, plan, string_cell)
     draw_ro(top, plan, rppd_cell)
 
-    for cell in [top.cell, unit_cell, rhigh_cell, rppd_cell, string_cell] + string_cell.dependencies(True):
+    for cell in [top.cell, unit_cell, rhigh_cell, rppd_cell, rsil_cell, string_cell] + string_cell.dependencies(True):
         if cell not in library.cells:
             library.add(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -580,21 +647,23 @@ def local(x, y, mirrored, box):
     return x + x0, y + y0, x + x1, y + y1
 
 
-def draw_array(top, plan, unit_cell):
+def draw_array(top, plan, unit_cell, rsil_cell):
     for x, y, mirrored, active in plan.units():
         top.place(unit_cell, x, y, mirrored=mirrored)
 
-        # emitters up to the VSS stripe
+        # VSS pad up to the stripe, over the emitter strap
         top.box_all(("Metal3", "Metal4"), *local(x, y, mirrored, VSS_PAD))
         top.box("Metal5", *local(x, y, mirrored, VSS_PAD_TOP))
-        top.cuts("Via2", *local(x, y, mirrored, (EMITTER_STRAP[0], EMITTER_STRAP[1], EMITTER_STRAP[2], VSS_PAD[3])), 0.05)
         for via in ("Via3", "Via4"):
             top.cuts(via, *local(x, y, mirrored, VSS_PAD), 0.05)
         stripe = (-1e3, -PITCH_Y + STRIPE_INSET, 1e3, -STRIPE_INSET)
         draw_top_via1(top, plan, x, y, mirrored, overlap(VSS_PAD_TOP, stripe))
 
         if not active:
-            # dummy: collector, base and emitter tied to VSS beside the last finger
+            # dummy: emitter straight to the VSS pad, and collector, base and
+            # emitter tied together beside the last finger
+            emitter = (EMITTER_STRAP[0], EMITTER_STRAP[1], EMITTER_STRAP[2], VSS_PAD[3])
+            top.cuts("Via2", *local(x, y, mirrored, emitter), 0.05)
             top.box("Metal1", *local(x, y, mirrored, (6.40, -1.26, 6.90, 1.46)))
             top.box("Metal2", *local(x, y, mirrored, (6.40, EMITTER_STRAP[1], 6.90, EMITTER_STRAP[3])))
             top.cuts("Via1", *local(x, y, mirrored, (6.40, -0.70, 6.90, 0.70)), 0.05)
@@ -609,6 +678,8 @@ def draw_array(top, plan, unit_cell):
             top.cuts(via, *local(x, y, mirrored, COLLECTOR_METAL2), 0.05)
         stripe = (-1e3, STRIPE_INSET, 1e3, PITCH_Y - STRIPE_INSET)
         draw_top_via1(top, plan, x, y, mirrored, overlap(VDD_PAD_TOP, stripe))
+
+        draw_ballast(top, x, y, mirrored, rsil_cell)
 
     # TopMetal stripes, VSS from the left bus and VDD to the right bus, each
     # TopMetal1 and TopMetal2 pair tied by its own TopVia2 array
@@ -640,6 +711,26 @@ def draw_array(top, plan, unit_cell):
                 top.cuts("Via1", x + offset - 0.4, y - 0.25, x + offset + 0.4, y + 0.25, 0.05)
                 top.cuts("Via2", x + offset - 0.4, y - 0.25, x + offset + 0.4, y + 0.25, 0.05)
                 top.box("Metal2", x + offset - 0.4, y - 0.25, x + offset + 0.4, y + 0.25)
+
+
+def draw_ballast(top, x, y, mirrored, rsil_cell):
+    """The unit's rsil from its emitter strap to its VSS pad."""
+    body = local(x, y, mirrored, ballast_body())
+    top.place(rsil_cell, body[2], body[1], rotation=math.pi / 2)
+    poly = local(x, y, mirrored, (BALLAST_LEFT, BALLAST_LOW, BALLAST_RIGHT, BALLAST_HIGH))
+    top.box("EXTBlock", poly[0] - 0.18, poly[1] - 0.18, poly[2] + 0.18, poly[3] + 0.18)
+
+    # emitter strap on Metal2 out to the left head
+    emitter_pad, ground_pad = ballast_pads()
+    top.box("Metal2", *local(x, y, mirrored, (EMITTER_STRAP[2] - 0.5, EMITTER_STRAP[1], emitter_pad[2], EMITTER_STRAP[3])))
+    top.box_all(("Metal1", "Metal2"), *local(x, y, mirrored, emitter_pad))
+    top.cuts("Via1", *local(x, y, mirrored, emitter_pad), 0.05)
+
+    # right head up to Metal4, then back to the VSS pad
+    top.box_all(("Metal1", "Metal2", "Metal3", "Metal4"), *local(x, y, mirrored, ground_pad))
+    for via in ("Via1", "Via2", "Via3"):
+        top.cuts(via, *local(x, y, mirrored, ground_pad), 0.05)
+    top.box_all(("Metal3", "Metal4"), *local(x, y, mirrored, ballast_strap()))
 
 
 def draw_top_via1(top, plan, x, y, mirrored, box):

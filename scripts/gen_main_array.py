@@ -9,7 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from railclamp.design import EMITTERS_PER_UNIT, UNITS  # noqa: E402
+from railclamp.design import (BALLAST_LENGTH_UM, BALLAST_WIDTH_UM, EMITTERS_PER_UNIT, UNITS,  # noqa: E402
+                              ballast_ohms)
 
 HEADER = """\
 * ==============================================================================
@@ -19,15 +20,27 @@ HEADER = """\
 * {units} units of Nx = {nx} give {emitters} emitters, so 1 A is {per_emitter:.2f} mA an
 * emitter against the card's 3 mA. Nx = 4 units share one collector, which
 * leaks less to the substrate than four Nx = 1 units.
+*
+* Every unit has its own emitter node and an rsil ballast to VSS of
+* {typical:.2f} Ohm at 27 C and {fast:.2f} Ohm at res_bcs and 125 C, so a unit that
+* draws more area in a mismatch sample takes less than its area's share of
+* the pulse. In silicon the via stack from each ballast to the VSS stripe
+* adds about {stack:.1f} Ohm a unit, which the netlist carries only as the
+* lumped rail of clamp_rails.
 
 .subckt main_array VDD BASE VSS
 """
 
+# VSS path of one unit beyond its ballast, from scripts/draw_clamp_core.py
+STACK_OHM = 1.2
 
-def netlist(units=UNITS, nx=EMITTERS_PER_UNIT):
-    text = HEADER.format(units=units, nx=nx, emitters=units * nx, per_emitter=1000 / (units * nx))
+
+def netlist(units=UNITS, nx=EMITTERS_PER_UNIT, width=BALLAST_WIDTH_UM, length=BALLAST_LENGTH_UM):
+    text = HEADER.format(units=units, nx=nx, emitters=units * nx, per_emitter=1000 / (units * nx),
+                         typical=ballast_ohms(), fast=ballast_ohms("bcs", 125.0), stack=STACK_OHM)
     for index in range(1, units + 1):
-        text += f"xu{index:03d} VDD BASE VSS VSS npn13G2 Nx={nx} le=0.96u we=0.12u\n"
+        text += f"xu{index:03d} VDD BASE E{index:03d} VSS npn13G2 Nx={nx} le=0.96u we=0.12u\n"
+        text += f"xb{index:03d} E{index:03d} VSS VSS rsil w={width:g}u l={length:g}u   $ ballast, {width:g} um wide for the pulse current\n"
     return text + ".ends main_array\n"
 
 

@@ -24,10 +24,36 @@ def test_rppd_length_known_answer():
 
 def test_main_array_is_separate_instances():
     text = gen_main_array.netlist(units=96)
-    units = re.findall(r"(?m)^xu(\d+) VDD BASE VSS VSS npn13G2 Nx=4 ", text)
+    units = re.findall(r"(?m)^xu(\d+) VDD BASE E(\d+) VSS npn13G2 Nx=4 ", text)
     assert len(units) == 96
-    assert len(set(units)) == 96
+    assert len({unit for unit, _ in units}) == 96
+    assert all(unit == emitter for unit, emitter in units)
     assert not re.search(r"(?i)\bm\s*=", text)
+
+
+def test_every_unit_has_one_ballast_of_the_design_size():
+    text = gen_main_array.netlist(units=96)
+    ballasts = re.findall(r"(?m)^xb(\d+) E(\d+) VSS VSS rsil w=([\d.]+)u l=([\d.]+)u", text)
+    assert [(index, emitter) for index, emitter, _, _ in ballasts] == [(f"{n:03d}", f"{n:03d}") for n in range(1, 97)]
+    assert {(float(w), float(l)) for _, _, w, l in ballasts} == {(design.BALLAST_WIDTH_UM, design.BALLAST_LENGTH_UM)}
+    emitters = re.findall(r"(?m)^\S+ .*\bE(\d+)\b", text)
+    assert all(emitters.count(emitter) == 2 for emitter in set(emitters))
+
+
+def test_rsil_known_answer():
+    # 5 by 2 um: 7 * 2 / 5.01 in the body and 4.5 / 5 at each end, typical at 27 C
+    assert design.rsil_ohms(5.0, 2.0) == pytest.approx(7.0 * 2 / 5.01 + 1.8, rel=1e-9)
+    # res_bcs at 125 C: 6.02 Ohm/sq, both parts up by 1 + 3.1e-3 * 98 + 0.3e-6 * 98^2
+    assert design.rsil_ohms(5.0, 2.0, "bcs", 125.0) == pytest.approx((6.02 * 2 / 5.01 + 1.8) * 1.3066812, rel=1e-6)
+    with pytest.raises(ValueError):
+        design.rsil_ohms(0.0, 2.0)
+
+
+def test_ballast_is_about_five_ohms_at_the_fast_corner():
+    # ngspice gave 4.522 Ohm for 5.2 by 1.5 um at res_bcs and 125 C
+    assert design.rsil_ohms(5.2, 1.5, "bcs", 125.0) == pytest.approx(4.522, rel=2e-3)
+    assert 4.5 < design.ballast_ohms("bcs", 125.0) < 5.5
+    assert design.ballast_ohms("wcs", -40.0) < design.ballast_ohms() < design.ballast_ohms("bcs", 125.0)
 
 
 # clamp core

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from scripts import draw_clamp_core as draw  # noqa: E402
+from railclamp import design  # noqa: E402
 from railclamp.design import block  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / draw.KIT_CELLS
@@ -192,3 +193,56 @@ def test_drawn_well_matches_the_include_and_gds_repeats(tmp_path):
     assert rules.latchup_faults(layout) == 0
     assert rules.wide_line_faults(layout) == 0
     assert rules.well_tap_faults(layout) == 0
+
+
+# ------------------------------------------------------------------------------
+# Emitter ballast
+# ------------------------------------------------------------------------------
+
+def test_ballast_body_has_the_designed_size():
+    x0, y0, x1, y1 = draw.ballast_body()
+    assert x1 - x0 == pytest.approx(design.BALLAST_LENGTH_UM)
+    assert y1 - y0 == pytest.approx(design.BALLAST_WIDTH_UM)
+
+
+def test_ballast_keeps_its_spaces():
+    # EXTBlock 0.18 um round the poly and 0.31 um from either unit's pSD
+    assert draw.BALLAST_LEFT - draw.UNIT_BOX[2] >= 0.49 - 1e-9
+    assert draw.PITCH_X + draw.UNIT_BOX[0] - draw.BALLAST_RIGHT >= 0.49 - 1e-9
+    # Metal1 heads 0.22 um over the base strap and from the mirrored row's heads
+    assert draw.BALLAST_LOW + 0.02 - draw.BASE_STRAP[3] >= 0.22 - 1e-9
+    assert 2 * (draw.PITCH_Y / 2 - (draw.BALLAST_HIGH - 0.02)) >= 0.22 - 1e-9
+    # the ground pad stays 0.24 um off the BASE spine beside the middle column
+    plan = draw.Plan()
+    middle = plan.columns // 2 - 1
+    assert plan.spine_x - 0.5 - (plan.unit_x[middle] + draw.ballast_pads()[1][2]) >= 0.24 - 1e-9
+
+
+def test_vss_stack_crosses_both_ballast_heads():
+    stack = draw.Plan().vss_stack()
+    head = draw.ballast_head_cuts()
+    assert head >= 20
+    for key in ("Via1 emitter head", "Via1 ground head", "Via2 ground head"):
+        assert stack.cuts[key] == head
+    assert stack.metal_ohm == pytest.approx(draw.ballast_strap_ohm())
+    assert 0.0 < stack.metal_ohm < 0.5
+
+
+@pytest.mark.skipif(not HAS_KIT, reason="needs the IHP kit and $PYTHON_EXE")
+def test_drawn_ballasts_give_the_designed_ohms(tmp_path):
+    gdstk = pytest.importorskip("gdstk")
+    path = tmp_path / "core.gds"
+    assert draw.main(["--out", str(path), "--cells", str(tmp_path)]) == 0
+    library = gdstk.read_gds(str(path))
+    top = next(cell for cell in library.top_level() if cell.name == "clamp_core")
+
+    # the RES marker lies over the rsil bodies alone, one a unit
+    bodies = [polygon.bounding_box() for polygon in top.get_polygons(layer=24, datatype=0)]
+    assert len(bodies) == design.UNITS
+    for (x0, y0), (x1, y1) in bodies:
+        length, width = x1 - x0, y1 - y0
+        assert length == pytest.approx(design.BALLAST_LENGTH_UM, abs=1e-3)
+        assert width == pytest.approx(design.BALLAST_WIDTH_UM, abs=1e-3)
+        assert design.rsil_ohms(width, length, "bcs", 125.0) == pytest.approx(design.ballast_ohms("bcs", 125.0),
+                                                                               rel=1e-3)
+    assert len({(round(x0, 3), round(y0, 3)) for (x0, y0), _ in bodies}) == design.UNITS
