@@ -80,11 +80,11 @@ test: setup
 signoff: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(CONFIG)
 
-# The array units' current share on the schematic core, 16 mismatch samples at
-# the fast corner, outside CI.
+# The array units' current share on the extracted core, the 16 mismatch samples
+# of its row at the fast corner, alone.
 .PHONY: unit-share
 unit-share: setup netlists layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim benches/unit_share.toml pulse_units --schematic --corner fast_1p32V_125C --out build/unit_share
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(CONFIG) unit_share --corner fast_1p32V_125C -j $(JOBS) --out build/unit_share
 
 # The leakage model against the design map and against temperature, outside CI.
 .PHONY: model-curves
@@ -123,6 +123,5 @@ slow-edge: setup netlists layout
 ramp-plot: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/ramp_plot.py --work build/sweeps/ramp --jobs $(JOBS)
 
-# The schematic core, because the extraction renumbers the array units.
 unit-heat: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/unit_heat.py --work build/sweeps/unit_heat --jobs $(JOBS)

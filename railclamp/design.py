@@ -26,7 +26,12 @@ DESIGN = {
 UNITS = 96
 EMITTERS_PER_UNIT = 4
 
-# emitter ballast: one rsil a unit, sized at the fast corner (res_bcs, 125 C)
+# Emitter ballast: one rsil a unit, sized at the fast corner (res_bcs, 125 C),
+# where the unit share is held. rsil is chosen over rppd because 5 Ohm of rppd
+# would take about 20 um of width a unit, and because rsil's +3100 ppm/K lifts
+# a hotter unit's ballast. 5.2 um of width carries the mean pulse current at
+# the kit's 2 mA/um rating, and the kit's thermal model heats it by 8 K over
+# the pulse.
 BALLAST_WIDTH_UM = 5.2
 BALLAST_LENGTH_UM = 1.75
 

@@ -456,6 +456,7 @@ def density_checks(plan):
         "bus TopMetal1+2": PULSE_AMP / (BUS_WIDTH * thickness),
         "stripe TopMetal1+2": 2 * per_unit * len(plan.active_columns()) / (narrowest * thickness),
     }
+    found["ballast ContBar"] = per_unit / ((BALLAST_WIDTH_UM - 0.14) * 0.16)
     for name, stack in (("VDD", plan.vdd_stack()), ("VSS", plan.vss_stack())):
         for layer, count in stack.cuts.items():
             found[f"{name} {layer}"] = per_unit / (count * CUT_AREA_UM2[layer.split()[0]])

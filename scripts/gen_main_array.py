@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp.design import (BALLAST_LENGTH_UM, BALLAST_WIDTH_UM, EMITTERS_PER_UNIT, UNITS,  # noqa: E402
                               ballast_ohms)
+from scripts.draw_clamp_core import Plan  # noqa: E402
 
 HEADER = """\
 * ==============================================================================
@@ -24,23 +25,21 @@ HEADER = """\
 * Every unit has its own emitter node and an rsil ballast to VSS of
 * {typical:.2f} Ohm at 27 C and {fast:.2f} Ohm at res_bcs and 125 C, so a unit that
 * draws more area in a mismatch sample takes less than its area's share of
-* the pulse. In silicon the via stack from each ballast to the VSS stripe
-* adds about {stack:.1f} Ohm a unit, which the netlist carries only as the
-* lumped rail of clamp_rails.
+* the pulse. In silicon the via stack from the emitter through both ballast
+* heads to the VSS stripe adds {stack:.2f} Ohm a unit, which the netlist carries
+* only lumped, as 1/{units} of it in the VSS rail of clamp_rails.
 
 .subckt main_array VDD BASE VSS
 """
 
-# VSS path of one unit beyond its ballast, from scripts/draw_clamp_core.py
-STACK_OHM = 1.2
-
 
 def netlist(units=UNITS, nx=EMITTERS_PER_UNIT, width=BALLAST_WIDTH_UM, length=BALLAST_LENGTH_UM):
     text = HEADER.format(units=units, nx=nx, emitters=units * nx, per_emitter=1000 / (units * nx),
-                         typical=ballast_ohms(), fast=ballast_ohms("bcs", 125.0), stack=STACK_OHM)
+                         typical=ballast_ohms(), fast=ballast_ohms("bcs", 125.0), stack=Plan().vss_stack().ohms())
     for index in range(1, units + 1):
         text += f"xu{index:03d} VDD BASE E{index:03d} VSS npn13G2 Nx={nx} le=0.96u we=0.12u\n"
-        text += f"xb{index:03d} E{index:03d} VSS VSS rsil w={width:g}u l={length:g}u   $ ballast, {width:g} um wide for the pulse current\n"
+        text += (f"xb{index:03d} E{index:03d} VSS VSS rsil w={width:g}u l={length:g}u"
+                 f"   $ unit share within 1.2 at the fast corner, wide for {1000 / units:.1f} mA\n")
     return text + ".ends main_array\n"
 
 
