@@ -34,14 +34,6 @@ RPPD_LENGTHS_UM  = (40.0, 120.0)
 RESISTOR_DROP_V  = 0.05
 WELL_SIZES_UM    = ((100.0, 100.0), (10.0, 1000.0))
 
-# With gmin at 1e-15 the internal nodes of an npn13G2 at femtoamperes are
-# close to floating, so an operating point can meet a singular matrix under
-# one stepping scheme and not under another, and the runner counts any
-# singular matrix as a failure. Each deck is tried under these options in
-# turn. The last adds 1e-20 S from every node to ground, which moves no
-# current that the model reads by more than 1e-19 A.
-OPERATING_OPTIONS = ("", "noopiter gminsteps=20", "noopiter", "rshunt=1e20")
-
 # whole macro readings, 10 us apart, that must agree within 1%
 MACRO_READINGS_US = (10.0, 20.0)
 SETTLING          = 0.01
@@ -332,16 +324,7 @@ class Result:
 
 
 def run_clean(deck, folder):
-    """Run a deck with the first operating-point options that give a clean log."""
-    title, rest = deck.split("\n", 1)
-    failures = []
-    for options in OPERATING_OPTIONS:
-        text = f"{title}\n.option {options}\n{rest}" if options else deck
-        try:
-            return ngspice.run(text, folder, TIMEOUT)
-        except ngspice.SimulationError as error:
-            failures.append(f"[{options or 'defaults'}] {error}")
-    raise ngspice.SimulationError("; ".join(failures))
+    return ngspice.run_clean(deck, folder, TIMEOUT)
 
 
 def simulate(header, netlist, folder, macro=True):

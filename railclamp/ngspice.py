@@ -14,6 +14,15 @@ VALUE = re.compile(r"^\s*([@A-Za-z_][\w()\[\].#:]*)\s*=\s*(\S+)(?:\s+(?:at|from|
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|singular matrix", re.M)
 
 
+# With gmin at 1e-15 the internal nodes of an npn13G2 at femtoamperes are
+# close to floating, so an operating point can meet a singular matrix under
+# one stepping scheme and not under another, and the runner counts any
+# singular matrix as a failure. run_clean tries a deck under these options in
+# turn. The last adds 1e-20 S from every node to ground, which moves no
+# current that the benches read by more than 1e-19 A.
+OPERATING_OPTIONS = ("", "noopiter gminsteps=20", "noopiter", "rshunt=1e20")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -45,3 +54,16 @@ def values(log):
             except ValueError:
                 continue
     return found
+
+
+def run_clean(deck, folder, timeout=600):
+    """Run a deck with the first operating-point options that give a clean log."""
+    title, rest = deck.split("\n", 1)
+    failures = []
+    for options in OPERATING_OPTIONS:
+        text = f"{title}\n.option {options}\n{rest}" if options else deck
+        try:
+            return run(text, folder, timeout)
+        except SimulationError as error:
+            failures.append(f"[{options or 'defaults'}] {error}")
+    raise SimulationError("; ".join(failures))

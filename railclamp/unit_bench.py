@@ -6,7 +6,13 @@ array unit probed, and print the unit share and the hottest junction.
 
 The extraction numbers its devices afresh, so the units are found in
 $SIGNOFF_NETLIST as the npn13G2 instances of clamp_core whose collector is
-VDD. The string's collectors are on WELL and the dummies' on VSS."""
+VDD. The string's collectors are on WELL and the dummies' on VSS. The
+string's bottom device is the npn13G2 whose emitter is the units' base.
+
+The bench also prints the string's and Ro's shares of the base drive at the
+array's turn-on and on the flat top. What Ro carries beyond the string's
+current comes from inside the array, as Miller current on the edge and
+avalanche, which the bench cannot separate."""
 
 import os
 import re
@@ -71,16 +77,23 @@ def subcircuit(text, name):
     return ports, body
 
 
+def transistors(text):
+    """(name, collector, base, emitter) of every npn13G2 in clamp_core, and its ports."""
+    ports, body = subcircuit(text, "clamp_core")
+    found = []
+    for line in body:
+        fields = line.lower().split()
+        if len(fields) >= 6 and fields[5] == "npn13g2":
+            found.append(tuple(fields[:4]))
+    return [port.lower() for port in ports], found
+
+
 def array_units(text, supply="VDD"):
     """Instance names of the array units in clamp_core: npn13G2 with the collector on VDD."""
-    ports, body = subcircuit(text, "clamp_core")
-    if supply.lower() not in (port.lower() for port in ports):
+    ports, devices = transistors(text)
+    if supply.lower() not in ports:
         raise BenchError(f"clamp_core has no port {supply}")
-    units = []
-    for line in body:
-        fields = line.split()
-        if len(fields) >= 6 and fields[5].lower() == "npn13g2" and fields[1].lower() == supply.lower():
-            units.append(fields[0].lower())
+    units = [name for name, collector, _, _ in devices if collector == supply.lower()]
     if not units:
         raise BenchError("clamp_core holds no npn13G2 with its collector on VDD")
     if len(set(units)) != len(units):
@@ -89,6 +102,18 @@ def array_units(text, supply="VDD"):
     if unnumbered:
         raise BenchError(f"unit names that the table cannot number: {', '.join(unnumbered[:3])}")
     return units
+
+
+def string_bottom(text, supply="VDD"):
+    """Name of the string device whose emitter drives the units' base."""
+    _, devices = transistors(text)
+    bases = {base for _, collector, base, _ in devices if collector == supply.lower()}
+    if len(bases) != 1:
+        raise BenchError(f"the array units sit on {len(bases)} base nets, not one")
+    found = [name for name, collector, _, emitter in devices if emitter in bases and collector != supply.lower()]
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} string devices drive the units' base, not one")
+    return found[0]
 
 
 # ------------------------------------------------------------------------------
@@ -112,17 +137,30 @@ def stimulus(text):
     return "\n".join(circuit).strip("\n")
 
 
-def deck(header, netlist, units, pulse_text):
+def deck(header, netlist, units, bottom, pulse_text):
     includes = [f".include {header}", f".include {netlist}"] + [f".include {path}" for path in PROJECT_CELLS]
-    probes = [f"@q.xdut.xcore.{unit}.qnpn13g2[ic] xdut.xcore.{unit}.t" for unit in units]
+    device = "@q.xdut.xcore.{}.qnpn13g2[{}]".format
+    probes = [f"{device(unit, 'ic')} xdut.xcore.{unit}.t" for unit in units]
     lines = ["railclamp unit share: the 1 A pulse with every array unit probed, extracted core"]
     lines += includes + ["", stimulus(pulse_text), "", "* ambient temperature for the table",
-                         "bambient ambient 0 v = temper", "", ".control", "save v(pin) v(ambient)"]
-    lines += [f"save {probe}" for probe in probes]
-    lines += ["run", "meas tran rail_peak_v max v(pin) from=0 to=130n", "set wr_singlescale", "set wr_vecnames",
-              "set units = ( v(ambient) )"]
+                         "bambient ambient 0 v = temper", "", ".control",
+                         f"save v(pin) v(ambient) {device(bottom, 'ie')}"]
+    lines += [f"save {probe} {device(unit, 'ib')}" for unit, probe in zip(units, probes)]
+    lines += ["run", "meas tran rail_peak_v max v(pin) from=0 to=130n", "",
+              "* one table for the unit figures",
+              "set wr_singlescale", "set wr_vecnames", "set units = ( v(ambient) )"]
     lines += [f"set units = ( $units {probe} )" for probe in probes]
-    lines += [f"wrdata {TABLE} $units", ".endc", ".end", ""]
+    lines += [f"wrdata {TABLE} $units", "", "* base drive of the units",
+              f"let i_string = -{device(bottom, 'ie')}", "let i_array = 0 * v(pin)", "let i_base = 0 * v(pin)"]
+    for unit in units:
+        lines += [f"let i_array = i_array + {device(unit, 'ic')}", f"let i_base = i_base + {device(unit, 'ib')}"]
+    lines += ["let i_ro = i_string - i_base",
+              "meas tran t_on when i_array=0.1 rise=1",
+              "meas tran raw_on_string find i_string at=t_on",
+              "meas tran raw_on_ro find i_ro at=t_on",
+              "meas tran raw_flat_string avg i_string from=60n to=100n",
+              "meas tran raw_flat_ro avg i_ro from=60n to=100n",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -131,10 +169,20 @@ def deck(header, netlist, units, pulse_text):
 # ------------------------------------------------------------------------------
 def figures(log, table_text, units):
     values = ngspice.values(log)
-    if "rail_peak_v" not in values:
-        raise BenchError("the run printed no rail_peak_v")
+    names = ["rail_peak_v", "raw_on_string", "raw_on_ro", "raw_flat_string", "raw_flat_ro"]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError("the run printed no " + ", ".join(missing))
+    if values["raw_on_ro"] <= 0 or values["raw_flat_ro"] <= 0:
+        raise BenchError("Ro carries no current into VSS during the pulse")
     found = measure.pulse(measure.wrdata_table(table_text), units)
     found["rail_peak_v"] = values["rail_peak_v"]
+    found["on_string_ua"] = values["raw_on_string"] * 1e6
+    found["on_ro_ua"] = values["raw_on_ro"] * 1e6
+    found["on_string_share"] = values["raw_on_string"] / values["raw_on_ro"]
+    found["flat_string_ua"] = values["raw_flat_string"] * 1e6
+    found["flat_ro_ua"] = values["raw_flat_ro"] * 1e6
+    found["flat_string_share"] = values["raw_flat_string"] / values["raw_flat_ro"]
     return found
 
 
@@ -156,10 +204,11 @@ def main():
         units = array_units(text)
         if len(units) != UNITS:
             raise BenchError(f"{len(units)} array units in the extraction, not {UNITS}")
+        bottom = string_bottom(text)
         if not header.is_file():
             raise BenchError(f"{header} does not exist")
         run_folder = folder / "units"
-        log = ngspice.run(deck(header, netlist, units, PULSE_DECK.read_text()), run_folder, TIMEOUT)
+        log = ngspice.run_clean(deck(header, netlist, units, bottom, PULSE_DECK.read_text()), run_folder, TIMEOUT)
         found = figures(log, (run_folder / TABLE).read_text(), len(units))
     except (BenchError, measure.MeasureError, ngspice.SimulationError, OSError, UnicodeDecodeError) as error:
         print(f"unit bench: {error}", file=sys.stderr)

@@ -69,3 +69,33 @@ def test_values_ignore_lines_without_number(text):
 def test_values_read_trig_targ_measure():
     log = "tdelay              =  7.500000e-08 targ=  2.008333e-05 trig=  2.000833e-05\n"
     assert ngspice.values(log) == {"tdelay": 7.5e-08}
+
+
+# ------------------------------------------------------------------------------
+# Operating-point fallbacks
+# ------------------------------------------------------------------------------
+
+def test_run_clean_takes_the_first_clean_option(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(deck, folder, timeout):
+        tried.append(deck)
+        if len(tried) < 3:
+            raise ngspice.SimulationError("singular matrix")
+        return "done"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    assert ngspice.run_clean("title\n.tran 1n 10n\n.end\n", tmp_path) == "done"
+    assert tried[0] == "title\n.tran 1n 10n\n.end\n"
+    assert tried[1] == "title\n.option noopiter gminsteps=20\n.tran 1n 10n\n.end\n"
+    assert tried[2].splitlines()[1] == ".option noopiter"
+
+
+def test_run_clean_fails_when_every_option_fails(monkeypatch, tmp_path):
+    def fake_run(deck, folder, timeout):
+        raise ngspice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    with pytest.raises(ngspice.SimulationError) as failed:
+        ngspice.run_clean("title\n.end\n", tmp_path)
+    assert str(failed.value).count("singular matrix") == len(ngspice.OPERATING_OPTIONS)

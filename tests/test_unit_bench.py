@@ -31,6 +31,19 @@ def test_a_unit_moved_off_vdd_is_not_counted():
     assert unit_bench.array_units(text) == ["x12", "x40"]
 
 
+def test_string_bottom_drives_the_units_base():
+    assert unit_bench.string_bottom((CASES / "unit_bench_extracted.spice").read_text()) == "x7"
+
+
+@pytest.mark.parametrize("old, new", [("X7 WELL mid1 base", "X7 WELL mid1 mid2"),
+                                      ("X12 VDD base", "X12 VDD base2"),
+                                      ("X41 VSS VSS VSS", "X41 WELL VSS base")])
+def test_string_bottom_must_be_one_device_on_one_base(old, new):
+    text = (CASES / "unit_bench_extracted.spice").read_text().replace(old, new)
+    with pytest.raises(BenchError):
+        unit_bench.string_bottom(text)
+
+
 @pytest.mark.parametrize("name", ["unit_bench_open.spice", "unit_bench_twice.spice"])
 def test_broken_netlist_fails(name):
     with pytest.raises(BenchError):
@@ -72,15 +85,18 @@ def test_stimulus_needs_the_pulse_and_the_macro(text):
 
 
 def test_deck_probes_every_unit_and_includes_the_extraction():
-    text = unit_bench.deck(Path("/h/header.spice"), Path("/n/netlist.spice"), ["x12", "x9"],
+    text = unit_bench.deck(Path("/h/header.spice"), Path("/n/netlist.spice"), ["x12", "x9"], "x7",
                            (ROOT / "benches" / "pulse.sp").read_text())
     lines = text.splitlines()
     assert lines[1:3] == [".include /h/header.spice", ".include /n/netlist.spice"]
     for unit in ("x12", "x9"):
         probe = f"@q.xdut.xcore.{unit}.qnpn13g2[ic] xdut.xcore.{unit}.t"
-        assert f"save {probe}" in lines
+        assert f"save {probe} @q.xdut.xcore.{unit}.qnpn13g2[ib]" in lines
         assert f"set units = ( $units {probe} )" in lines
+        assert f"let i_base = i_base + @q.xdut.xcore.{unit}.qnpn13g2[ib]" in lines
     assert "wrdata pulse_units.txt $units" in lines
+    assert "let i_string = -@q.xdut.xcore.x7.qnpn13g2[ie]" in lines
+    assert "let i_ro = i_string - i_base" in lines
     assert not any(line.startswith(".include ../") for line in lines)
 
 
@@ -102,28 +118,45 @@ def table(currents, rise=50.0, ambient=125.0):
     return "\n".join(lines) + "\n"
 
 
+LOG = """rail_peak_v = 2.150
+raw_on_string = 1.5e-07
+raw_on_ro = 4.8e-05
+raw_flat_string = 2.0e-07
+raw_flat_ro = 4.0e-05
+"""
+
+
 @pytest.mark.parametrize("currents, hog", [
     ({"x12": 0.010, "x40": 0.016, "x9": 0.010}, 40),
     ({"x12": 0.016, "x40": 0.010, "x9": 0.010}, 12),
 ])
 def test_figures_known_answer_in_both_orders(currents, hog):
-    found = unit_bench.figures("rail_peak_v = 2.150\n", table(currents), 3)
+    found = unit_bench.figures(LOG, table(currents), 3)
     assert found["unit_share"] == near(0.016 / 0.012)
     assert found["unit_share_low"] == near(0.010 / 0.012)
     assert found["unit_hog"] == hog
     assert found["unit_mean_ma"] == near(12.0)
     assert found["rail_peak_v"] == near(2.15)
     assert found["unit_tj_hot_c"] == near(175.0)
+    assert found["on_string_ua"] == near(0.15)
+    assert found["on_string_share"] == near(1.5e-7 / 4.8e-5)
+    assert found["flat_ro_ua"] == near(40.0)
+    assert found["flat_string_share"] == near(0.005)
 
 
-def test_figures_need_the_rail_peak():
+@pytest.mark.parametrize("log", [
+    LOG.replace("rail_peak_v = 2.150", "rail_peak_v = failed"),
+    LOG.replace("raw_flat_ro = 4.0e-05\n", ""),
+    LOG.replace("raw_on_ro = 4.8e-05", "raw_on_ro = -4.8e-05"),
+])
+def test_figures_need_every_reading(log):
     with pytest.raises(BenchError):
-        unit_bench.figures("rail_peak_v = failed\n", table({"x1": 0.01, "x2": 0.01}), 2)
+        unit_bench.figures(log, table({"x1": 0.01, "x2": 0.01}), 2)
 
 
 def test_figures_need_every_unit():
     with pytest.raises(MeasureError):
-        unit_bench.figures("rail_peak_v = 2.1\n", table({"x1": 0.01, "x2": 0.01}), 3)
+        unit_bench.figures(LOG, table({"x1": 0.01, "x2": 0.01}), 3)
 
 
 # ------------------------------------------------------------------------------
