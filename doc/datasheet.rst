@@ -73,7 +73,8 @@ from their schematics and the drawn rail resistance in series in the pulse bench
    C    ``.ci/run`` on a clean clone at commit a9c79fb                           extracted
    S    ``signoff sim ... --schematic`` on the sources of run C                  schematic
    M    design map, ``make map``                                                 schematic with wire loads
-   U    ``make unit-share``, 16 mismatch samples at fast_1p32V_125C              schematic
+   U    16 mismatch samples of pulse_units at fast_1p32V_125C, before ballast    schematic
+   B    ``signoff sim`` of unit_share (16 samples, fast) and pulse at 544d185   extracted
    X    ``make crossings`` at commit 06e9124                                     extracted
    R    ``signoff sim`` of rfpulse and rfpulse_powered at commit 06e9124         extracted
    D    ``signoff sim`` of leakage, tester, passgate, core_leakage at 2b77af1    extracted
@@ -125,8 +126,9 @@ range that the kit's model card states.
 During a pulse the array sees nearly the whole rail from collector to emitter, 2.14 to 3.37 V,
 so every pulse figure of this datasheet is an extrapolation of the card's 1.6 V. At the fast
 corner the hottest unit reaches 196.1 C (run T) and 194.5 to 197.2 C under mismatch (run U), so
-the fast-corner pulse figures are extrapolated in temperature as well. The largest unit under
-mismatch carries 1.33 times the mean of 2.69 mA an emitter (runs T and U), beyond the card's 3 mA.
+the fast-corner pulse figures are extrapolated in temperature as well. With the emitter ballast the
+largest unit under mismatch carries at most 1.138 times the mean of 2.69 mA an emitter (run B),
+3.06 mA, beyond the card's 3 mA.
 
 3. Electrical characteristics
 =============================
@@ -190,20 +192,21 @@ samples is given in Table 3.3.
    leak_hot_mismatch        fast_1p32V_125C  127.2 nA  130.2 nA  max 200 nA  C    met
    tester_reading_mismatch  fast, at 125 C   1.0002    1.0002    0.8 to 1.2  C    met
    pulse_rail_mismatch      fast_1p32V_125C  2.132 V   2.153 V   max 4.0 V   C    met
-   pulse_unit_share         fast_1p32V_125C  1.194     1.327     max 1.2     U    pending
+   pulse_unit_share         fast_1p32V_125C  1.088     1.138     max 1.2     B    met
    =======================  ===============  ========  ========  ==========  ===  =======
 
-pulse_unit_share is pending because the emitter ballast that would mend it is not drawn
-(Section 11). It runs outside CI, since the extraction renumbers the array units and a probe of
-one unit works only on the schematic. The drawn core is judged on its own by the rows of Table
-3.4.
+pulse_unit_share is met with the rsil emitter ballast of every array unit. Without it the
+largest unit carried 1.194 to 1.327 times the mean (run U). The other rows of this table come
+from run C, before the ballast, which raises the nominal pulse peak by 48 to 72 mV (run B:
+2.358, 2.457 and 2.213 V at typical, slow and fast). The drawn core is judged on its own by the
+rows of Table 3.4.
 
 .. table:: Table 3.4. Rows of the drawn core
 
    ===============  =======================================  ==========  ==============  ===  ======
    Row              Condition                                Figure      Limit           Run  Status
    ===============  =======================================  ==========  ==============  ===  ======
-   core_area        drawn core                               38,524 um2  max 45,000 um2  C    met
+   core_area        drawn core                               42,876 um2  max 45,000 um2  B    met
    core_leak_hot    core and well, RTOP on VDD, fast         122.5 nA    max 200 nA      D    met
    drc              the kit's KLayout deck                   0 errors    0               C    met
    lvs              netgen against the schematic             match       match           C    met
@@ -491,29 +494,30 @@ drawn figures are given in Table 9.1.
    ======================================  =================================================
    Figure                                  Value
    ======================================  =================================================
-   Outline                                 262.2 by 146.9 um
-   Area                                    38,524 um2
+   Outline                                 291.8 by 146.9 um
+   Area                                    42,876 um2
+   Emitter ballast                         one rsil a unit, 5.2 by 1.75 um, 4.08 Ohm at 27 C
    R and RA                                48 plus 48 interleaved rhigh legs at 1.0 um pitch
    n-well under R and RA                   98.0 by 101.81 um
-   Rail resistance in VDD                  0.0346 Ohm
-   Rail resistance in VSS                  0.0480 Ohm
-   Spread of the units' rail drops at 1 A  26.1 mV
+   Rail resistance in VDD                  0.0369 Ohm
+   Rail resistance in VSS                  0.0601 Ohm
+   Spread of the units' rail drops at 1 A  29.1 mV
    Densest pulse current in a bus          0.0133 A/um2 (TopMetal1 and TopMetal2)
    ======================================  =================================================
 
 The layout script computes the rail resistance from the drawn widths and via cuts and writes it
 to ``cells/clamp_rails.spice``, because the extraction holds capacitance only. The pins of the
 core are given in Table 9.2, in the coordinates of ``doc/layout.png``, where the outline runs
-from (-21.61, -23.0) to (240.55, 123.95) um.
+from (-20.35, -23.0) to (271.42, 123.95) um.
 
 .. table:: Table 9.2. Pins of clamp_core
 
    ====  =========  ==============  ==================================================
    Pin   Layer      Label (um)      Place
    ====  =========  ==============  ==================================================
-   VDD   TopMetal2  131.05, 112.95  top end of the VDD bus, right of the array
+   VDD   TopMetal2  161.92, 112.95  top end of the VDD bus, right of the array
    VSS   TopMetal2  -12.85, -21.5   bottom end of the VSS bus, left of the array
-   RTOP  Metal2     239.05, -3.1    under the lower right corner of the resistor block
+   RTOP  Metal2     269.92, -3.1    under the lower right corner of the resistor block
    ====  =========  ==============  ==================================================
 
 TEST, TPAD and RFPAD belong to test_path and rf_diodes, which are not drawn yet.
@@ -560,8 +564,6 @@ The cases below are not measured or not met.
   crossings_leakage_cold.
 - At slow_1p08V_m40C the surge benches start only by ngspice's transient fallback, in a
   different state in each bench. Pending as surge_start_slow.
-- The largest array unit carries 1.194 to 1.327 times the mean under mismatch (run U). Emitter
-  ballast of about 3.2 Ohm a unit would mend it and is not drawn. Pending as pulse_unit_share.
 - The tester tracks the total at 0.473 to 0.493 at 1.32 V against an aim of 0.5, and no point
   of the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total
   of a slow part, 0.424 to 0.478, also lies under the aim of 0.5.

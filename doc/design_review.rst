@@ -51,9 +51,9 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - The string cannot carry the trigger current by itself. The rail is held by Miller
        turn-on on the edge and by avalanche of the array.
      - serious
-     - No trigger duty on the string's bottom device; at least 384 emitters; the pulse_units
+     - No trigger duty on the string's bottom device; at least 384 emitters; the unit_share
        bench prints the string's and Ro's shares of the base drive at array turn-on and on the
-       flat top (schematic core, ``make unit-share``).
+       flat top (extracted core, ``make unit-share``).
      - ``pulse_rail``, ``function_typical`` and the printed ``on_string_share``,
        ``flat_string_share``; the layout fault ``base_strap_over_dummies``, which ties BASE to
        VSS through the dummy units and is caught by the core's LVS.
@@ -86,7 +86,7 @@ schematic come from ``signoff sim`` runs of the schematic with estimated wire lo
      - The thermal pole is 5 ns, so the units reach their steady temperature within the
        pulse, beyond the card's 125 C range at the fast corner.
      - correction
-     - The pulse_units bench prints the hottest unit's junction temperature at the end of the
+     - The unit_share bench prints the hottest unit's junction temperature at the end of the
        flat top (``unit_tj_hot_c``).
      - ``make unit-share``; the datasheet's operating conditions flag the fast-corner pulse
        figures as extrapolated beyond the card's 125 C.
@@ -205,13 +205,13 @@ the extracted clamp_core and the schematics of test_path and rf_diodes, at the c
      - The pulse bench watched one array unit, so a unit that hogs the current under
        mismatch went unseen.
      - serious
-     - The pulse_units bench saves every unit's collector current and thermal node, and its
-       post script prints the largest unit current over the mean and the hottest junction. The
-       extraction renumbers the units, so it runs on the schematic core. With 16 samples at
-       fast_1p32V_125C the largest unit carries 1.19 to 1.33 times the mean, over the 1.2 that
-       the rails are drawn for, so the array needs emitter ballast, which is not drawn yet.
-     - ``pulse_rail_mismatch`` (extracted, 2.132 to 2.153 V in 16 samples); ``make
-       unit-share``; pending ``pulse_unit_share``.
+     - The unit_share bench finds the units in the extracted netlist, saves every unit's
+       collector current and thermal node, and prints the largest unit current over the mean
+       and the hottest junction. Without ballast the largest unit carried 1.19 to 1.33 times the
+       mean (16 samples at fast_1p32V_125C, schematic), so every unit now has a drawn rsil
+       emitter ballast of 4.90 Ohm at that corner.
+     - ``pulse_rail_mismatch``; ``pulse_unit_share`` (extracted, 16 samples); tests of
+       ``railclamp.unit_bench``.
    * - R3
      - The device table read a gain of -205.5 at 1 nA, 125 C, Nx = 4, from the VBIC outputs
        rather than terminal currents.

@@ -9,7 +9,8 @@ units (Nx = 4, 384 emitters). The collector of every string device is its isolat
 all of them share one node, WELL, biased from VDD through a 15 MOhm rhigh resistor R, so the
 parasitic current of the string flows down the string rather than into the substrate. A
 15 MOhm anode resistor RA keeps the top junction out of deep saturation at 125 C, and Ro
-(20 kOhm) holds the array off. R and RA are interleaved in one near-square block over an
+(20 kOhm) holds the array off. Every array unit has its own rsil emitter ballast (4.08 Ohm,
+4.90 Ohm at the fast corner), so no unit takes much more than its share of the pulse. R and RA are interleaved in one near-square block over an
 n-well tied to VDD, so their body capacitance charges from the supply during a ramp. A TEST
 pin steers the supply end of R from VDD to a test pad, so a production tester reads the
 well-bias current at a hot insertion. Dual ESD diodes return the current of one RF pad to the
@@ -100,21 +101,30 @@ table below gives them from run C.
 | rfpad_return_vss_powered | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
 | rfpad_pulse_rail_powered | at most 4.0 V | 3.15 V | 3.37 V | 2.87 V | met |
 | latchup_ties, wide_line_space, well_tap | 0 | 0 | | | met, drawn core |
-| pulse_unit_share | at most 1.2 | | | 1.19 to 1.33, 16 samples (`make unit-share`, schematic) | pending |
+| pulse_unit_share | at most 1.2 | | | 1.088 to 1.138, 16 samples (run B2) | met, extracted |
 
-The drawn core (`doc/layout.png`) is 262 by 147 um (38,524 um2). It passes the kit's KLayout
-DRC, netgen LVS and extraction in run C. Its rails add 0.035 Ohm in VDD and 0.048 Ohm in VSS,
-and its wiring adds about 9 uA to the ramp peak over the schematic without wire loads (37.34 against 28.43 uA),
+The figures above come from run C, before the emitter ballast was drawn, except
+pulse_unit_share. Run B2 is `signoff sim signoff/railclamp.toml unit_share --corner
+fast_1p32V_125C --samples 16` at 544d185 on the ballasted, extracted core. With the ballast the
+nominal pulse peaks at 2.358, 2.457 and 2.213 V (typical, slow and fast, extracted, run B3:
+`signoff sim signoff/railclamp.toml pulse` at the same commit), 48 to 72 mV above run C.
+
+The drawn core (`doc/layout.png`) is 292 by 147 um (42,876 um2) with the ballast. It passes the
+kit's KLayout DRC and netgen LVS (`signoff run signoff/clamp_core.toml`). Its rails add
+0.037 Ohm in VDD and 0.060 Ohm in VSS, where each unit's VSS via stack now runs through both
+heads of its ballast. In run C, without the ballast, the core
+wiring added about 9 uA to the ramp peak over the schematic without wire loads (37.34 against 28.43 uA),
 most of it from the capacitance between the rails and from the resistor block to its well.
 The tail after the ramp is lower on the extraction (97.5 against 125.4 nA at 1 us).
 
 The benches also print figures that no row judges. At 125 C the tester reads 0.52, 0.42 and
 0.59 of the total leakage (typical, slow and fast, extracted), against an aim of 0.5. When the
 string runs 10 K hotter the reading moves 0.52, 0.67 and 0.47 times as much as the total, so
-the aim of 0.5 is missed at the fast corner (pending as `tester_tracking`). The array units
-carry 1.19 to 1.33 times their mean current in the worst unit under mismatch, which needs
-emitter ballast that is not drawn yet (`doc/notes/pulse-unit-share.md`). The hottest unit
-reaches about 195 C at the fast corner (schematic, `make unit-share`), so the fast-corner pulse figure lies beyond the card's
+the aim of 0.5 is missed at the fast corner (pending as `tester_tracking`). Without ballast
+the array units carried 1.19 to 1.33 times their mean current in the worst unit under
+mismatch, and the drawn ballast brings that to 1.088 to 1.138 (`doc/notes/pulse-unit-share.md`).
+The hottest unit reaches about 213 C at the fast corner (extracted, run B2), so the
+fast-corner pulse figure lies beyond the card's
 125 C range and is an extrapolation. With 1 us edges instead of 10 ns the rail peaks at 4.52 V
 at the slow corner (`make slow-edge`, extracted), a case that no row judges, listed as
 `pulse_1us_edge_slow`. The datasheet (`doc/datasheet.rst`) gives every figure by corner,
@@ -201,7 +211,7 @@ its two includes), `make layout-plot` (`doc/layout.png`), and, outside CI, `make
 shortest bench of each block at the crossings of the ranges). The datasheet's sweeps run
 through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
 to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in DC),
-`make slow-edge` (the pulse with 1 us edges), `make unit-heat` (hottest array unit),
+`make slow-edge` (the pulse with 1 us edges), `make unit-heat` (hottest array unit), `make unit-share` (the unit share's 16 samples alone),
 `make ramp-plot` (ramp waveform) and `make kit-clamp` (the kit's own rail clamp).
 `make model-curves` plots the leakage model against the design map and against temperature
 (`doc/model_curves.png`). CI runs `.ci/run`, which

@@ -1,14 +1,44 @@
 # Pulse: current share of the array units
 
-## 1. Figures
+## 1. Design
 
-The main array is 96 separate npn13G2 instances (Nx = 4), so every mismatch sample
-draws each unit's own area factor (sigma 10% in the kit's mismatch library). The
-pulse_units testbench drives the pulse of the pulse testbench, saves the collector
-current and thermal node of every unit, and writes them to one table in the run
-folder, from which the post script (railclamp.measure pulse) prints the figures
-below. Its probes name devices of the schematic, which the extraction renumbers, so
-it runs with --schematic only, and the rail row stays on the pulse testbench.
+Each of the 96 npn13G2 units (Nx = 4) of the main array has its own emitter node and an rsil
+ballast from that node to VSS. The ballast is 5.2 um wide and 1.75 um long. It is drawn in a
+slot right of every unit, with its current along the row and its width between the row's base
+strap and the mirrored row's ballast. The emitter strap reaches the left head on Metal2, and
+the right head climbs to Metal4 and returns on Metal3 and Metal4 to the unit's own VSS pad,
+whose stack to the VSS stripe is unchanged. The slot widens the unit pitch from 12.25 to
+15.68 um, and the core grows from 262.2 by 146.9 um to 291.8 by 146.9 um (42,876 um2).
+
+The ballast's resistance from the kit's rsil card is given below (railclamp.design, checked
+against ngspice within 0.2%).
+
+| corner | ballast |
+|---|---|
+| res_typ, 27 C | 4.08 Ohm |
+| res_bcs, 125 C (fast corner) | 4.90 Ohm |
+| res_wcs, -40 C (slow corner) | 3.50 Ohm |
+
+rsil is used because 5 Ohm of rppd would need about 20 um of width a unit, and because rsil's
+temperature coefficient (+3100 ppm/K) raises the ballast of a hotter unit. Its spread over the
+res corners (6.02 to 7.98 Ohm/sq) is wider than rppd's, but the fast corner, where the share is
+held, has both the lowest sheet and the highest temperature, and the two leave the ballast
+above its typical value. At 5.2 um the width carries the mean pulse current of 10.8 mA at
+about the kit's DC rating of 2 mA/um, and the card's thermal model heats the ballast by 8 K
+with 13 mA over 100 ns (ngspice with sw_et=1, res_bcs, 125 C).
+
+The extraction carries capacitance only, so the ballast was sized for the row by itself. In
+silicon the via stack from the emitter through both heads and the return strap to the VSS
+stripe adds 1.73 Ohm a unit (0.81 Ohm before the ballast), which the benches see only lumped,
+as 1/96 of it in the VSS rail of cells/clamp_rails.spice (0.060 Ohm, up from 0.048 Ohm).
+
+## 2. Bench
+
+The unit_share bench (railclamp.unit_bench) runs on the extracted core. It finds the units in
+$SIGNOFF_NETLIST as the npn13G2 instances of clamp_core whose collector is VDD, writes a deck
+that includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the drawn rails, runs the stimulus of the
+pulse testbench, and probes each unit's collector current and thermal node. The figures are
+computed by railclamp.measure and are given in the table below.
 
 | figure | meaning |
 |---|---|
@@ -16,83 +46,67 @@ it runs with --schematic only, and the rail row stays on the pulse testbench.
 | unit_share_low | smallest unit current over the mean |
 | unit_tj_hot_c | hottest junction at 110 ns, the end of the flat top, in C |
 | unit_rise_share | hottest unit's temperature rise over the mean rise at 110 ns |
-| unit_hog, unit_hot | unit numbers of the largest current and of the hottest junction |
+| unit_hog, unit_hot | the extraction's instance numbers of the largest current and of the hottest junction |
+| rail_peak_v | peak of the rail during the pulse |
+| on_string_share, flat_string_share | string current over Ro current as the array reaches 0.1 A, and on the flat top |
 
-## 2. Limit
+The row pulse_unit_share holds unit_share to at most 1.2 over 16 mismatch samples at
+fast_1p32V_125C. This is the current-sharing target that the rails are drawn for, and it bounds
+the largest unit's emitter current at 1.2 times the mean of 2.7 mA an emitter.
 
-The unit share is held to at most 1.2. This is the current-sharing target that the
-rails are drawn for (equal metal to every unit), and it bounds the largest unit's
-emitter current at 1.2 times the mean of 2.7 mA an emitter (1.035 A over 384
-emitters), 3.2 mA against the card's stated range of 3 mA.
+## 3. Runs
 
-The card scales a unit's thermal resistance down and its heat capacity up with the
-same area factor that scales its currents. A unit that draws more area in the model
-therefore carries more current at the same density and is no hotter, and
-unit_rise_share stays at 1.000 in every sample. On silicon the units share one drawn
-geometry and heat path, and a unit that carries 1.3 times its share dissipates 1.3
-times the power in the same area. The model's junction temperature does not show
-that, so the current share itself is the row.
+Run B1 was `signoff sim benches/unit_share.toml pulse_units --schematic --corner
+fast_1p32V_125C -j 2` with the ballasted netlist, before the layout was drawn (schematic,
+the configuration and bench that the extraction bench replaced). Run B2 was `signoff sim
+signoff/railclamp.toml unit_share --corner fast_1p32V_125C --samples 16 -j 2` at 544d185
+(extracted). Run B0 was the same command at 71855c8, whose bench refused any singular-matrix
+warning in the operating point, and two of its 16 samples (8 and 14) ended that way although
+their transients finished. The bench now retries the operating point with the fallbacks that
+the model bench uses. Run B3 was `signoff sim signoff/railclamp.toml pulse --corner` at the
+three corners, at 544d185 (extracted, nominal).
 
-## 3. Result without ballast
+| figure | B1, 16 samples | B0, 14 samples | B2, 16 samples |
+|---|---|---|---|
+| unit_share | 1.088 to 1.158 | 1.088 to 1.138 | 1.088 to 1.138 |
+| unit_share_low | 0.823 to 0.910 | 0.823 to 0.902 | 0.823 to 0.902 |
+| unit_tj_hot_c | 202.2 to 208.1 C | 203.0 to 213.4 C | 203.0 to 213.4 C |
+| rail_peak_v | | 2.209 to 2.233 V | 2.209 to 2.233 V |
 
-The pulse_units testbench was run at fast_1p32V_125C with 16 fixed-seed mismatch
-samples (`signoff sim` with --schematic and a temporary row of 16 samples) on the
-schematic core with the drawn rail resistance of clamp_rails (0.035 Ohm in VDD,
-0.048 Ohm in VSS).
+The ballast adds to the rail peak of the 1 A pulse as given below (extracted, nominal, the
+figures before from the README's run C).
 
-| figure | least of 16 | greatest of 16 |
-|---|---|---|
-| rail_peak_v | 2.132 V | 2.146 V |
-| unit_share | 1.194 | 1.327 |
-| unit_tj_hot_c | 194.5 C | 197.2 C |
-| unit_rise_share | 1.000 | 1.000 |
+| corner | before | run B3 | rise |
+|---|---|---|---|
+| typ_1p20V_27C | 2.300 V | 2.358 V | 58 mV |
+| slow_1p08V_m40C | 2.409 V | 2.457 V | 48 mV |
+| fast_1p32V_125C | 2.141 V | 2.213 V | 72 mV |
 
-The rail holds in every sample. The unit share exceeds 1.2 in 15 of 16 samples,
-because the largest area factor of 96 draws lies 2 to 3 sigma above the mean.
+About 51 mV of the rise at the fast corner is the ballast (4.90 Ohm over 96 units at 1.04 A),
+and about 14 mV is the larger rail resistance. The rail keeps more than 1.5 V of margin to the
+4.0 V limit at every corner.
 
-## 4. Fix
+## 4. Attempts
 
-A ballast resistor in each unit's emitter divides the area draw's effect on the
-current by roughly 1 + gm Re, where gm is a unit's transconductance at about 11 mA.
-The same 16 samples were run again with plain ngspice, outside the project's
-netlists, with an ideal resistor in each of the 96 emitter leads. These runs used
-the earlier estimate of 0.075 Ohm in each rail, so their rail voltages are compared
-with the run without ballast on the same rails.
+The table lists every attempt on this row, with its change and the share over 16 samples at
+fast_1p32V_125C before and after it.
 
-The table gives the range over the 16 samples for each ballast value.
+| attempt | change | before | after |
+|---|---|---|---|
+| 1 | none (drawn rails in clamp_rails, `make unit-share` on the schematic) | | 1.194 to 1.327 |
+| 2 | ideal 3 Ohm in each emitter, plain ngspice outside the product | 1.194 to 1.327 | 1.119 to 1.193 |
+| 3 | ideal 4 Ohm in each emitter, plain ngspice outside the product | 1.194 to 1.327 | 1.106 to 1.170 |
+| 4 | drawn rsil of 4.90 Ohm at the fast corner in each emitter (run B2, extracted) | 1.194 to 1.327 | 1.088 to 1.138 |
 
-| ballast a unit | unit_share | rail_peak_v | unit_tj_hot_c | unit_rise_share |
-|---|---|---|---|---|
-| none | 1.194 to 1.327 | 2.225 to 2.239 V | 194.3 to 197.0 C | 1.000 |
-| 3 Ohm | 1.119 to 1.193 | 2.258 to 2.272 V | 199.4 to 207.5 C | 1.07 to 1.15 |
-| 4 Ohm | 1.106 to 1.170 | 2.269 to 2.282 V | 200.4 to 210.0 C | 1.08 to 1.19 |
+The row is met on the extraction and has left the pending list.
 
-Ballast of 3 Ohm a unit brings every sample within 1.2, with little margin in the
-worst sample (1.193). 4 Ohm leaves 0.03 of margin and is the proposed value. The
-array then sees 42 mOhm in series, which adds about 44 mV to the rail, against
-1.76 V of margin at this corner. In the model the hottest junction rises by 6 to
-13 K with ballast, because the units of small area now carry more than
-their area's share through a heat path that the card has scaled down. That rise is
-an artefact of the card's area scaling, in the same way as the flat temperature
-without ballast.
+## 5. Heating
 
-The drawing gives each unit a VSS via stack of 0.81 Ohm, which acts as emitter
-ballast in silicon. The netlist lumps the rails into clamp_rails, so none of the
-runs above carries it per unit, and an added ballast of about 3.2 Ohm would make up
-the 4 Ohm. The drawn rails also leave the units' VDD plus VSS drops up to 26.1 mV
-apart at 1 A, which ballast divides in the same way.
-
-## 5. Status
-
-The ballast is not drawn, so the row stays unmet. The three attempts so far are listed
-below. The second and third were runs outside the product's netlists and change nothing in it.
-
-| attempt | change | unit_share over 16 samples |
-|---|---|---|
-| 1 | none (drawn rails in clamp_rails, R = RA = 15 MOhm, `make unit-share`) | 1.194 to 1.327 |
-| 2 | ideal 3 Ohm in each emitter, plain ngspice | 1.119 to 1.193 |
-| 3 | ideal 4 Ohm in each emitter, plain ngspice | 1.106 to 1.170 |
-
-Drawn ballast needs a kit resistor in each unit's emitter lead that the extraction and LVS
-see (a short rsil or rppd segment), or a per-unit metal resistance that the extraction, which
-holds capacitance only, would not carry.
+The card scales a unit's thermal resistance down and its heat capacity up with the same area
+factor that scales its currents. Without ballast a unit that draws more area carries more
+current at the same density and is no hotter. With ballast the units of small area carry more
+than their area's share through a heat path that the card has scaled down, so the hottest
+junction rises by a few kelvin and unit_rise_share moves from 1.000 to about 1.1. That rise is
+an artefact of the card's area scaling, as the flat temperature without ballast was. On
+silicon the units share one drawn geometry and heat path, and the current share itself is the
+row.
