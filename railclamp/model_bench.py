@@ -34,14 +34,6 @@ RPPD_LENGTHS_UM  = (40.0, 120.0)
 RESISTOR_DROP_V  = 0.05
 WELL_SIZES_UM    = ((100.0, 100.0), (10.0, 1000.0))
 
-# With gmin at 1e-15 the internal nodes of an npn13G2 at femtoamperes are
-# close to floating, so an operating point can meet a singular matrix under
-# one stepping scheme and not under another, and the runner counts any
-# singular matrix as a failure. Each deck is tried under these options in
-# turn. The last adds 1e-20 S from every node to ground, which moves no
-# current that the model reads by more than 1e-19 A.
-OPERATING_OPTIONS = ("", "noopiter gminsteps=20", "noopiter", "rshunt=1e20")
-
 # ngspice's gmin where the options leave it out
 DEFAULT_GMIN = 1e-12
 SPICE_SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -420,16 +412,7 @@ class Result:
 
 
 def run_clean(deck, folder, recovered=False):
-    """Run a deck with the first operating-point options that give a clean log."""
-    title, rest = deck.split("\n", 1)
-    failures = []
-    for options in OPERATING_OPTIONS:
-        text = f"{title}\n.option {options}\n{rest}" if options else deck
-        try:
-            return ngspice.run(text, folder, TIMEOUT, recovered)
-        except ngspice.SimulationError as error:
-            failures.append(f"[{options or 'defaults'}] {error}")
-    raise ngspice.SimulationError("; ".join(failures))
+    return ngspice.run_clean(deck, folder, TIMEOUT, recovered)
 
 
 def simulate(header, netlist, folder, macro=True):

@@ -102,3 +102,33 @@ def test_clean_log_passes():
 
 def test_error_without_singular_matrix_fails_when_recovered():
     assert ngspice.failed("Error: no such vector\n", recovered=True)
+
+
+# ------------------------------------------------------------------------------
+# Operating-point fallbacks
+# ------------------------------------------------------------------------------
+
+def test_run_clean_takes_the_first_clean_option(monkeypatch, tmp_path):
+    tried = []
+
+    def fake_run(deck, folder, timeout, recovered=False):
+        tried.append(deck)
+        if len(tried) < 3:
+            raise ngspice.SimulationError("singular matrix")
+        return "done"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    assert ngspice.run_clean("title\n.tran 1n 10n\n.end\n", tmp_path) == "done"
+    assert tried[0] == "title\n.tran 1n 10n\n.end\n"
+    assert tried[1] == "title\n.option noopiter gminsteps=20\n.tran 1n 10n\n.end\n"
+    assert tried[2].splitlines()[1] == ".option noopiter"
+
+
+def test_run_clean_fails_when_every_option_fails(monkeypatch, tmp_path):
+    def fake_run(deck, folder, timeout, recovered=False):
+        raise ngspice.SimulationError("singular matrix")
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    with pytest.raises(ngspice.SimulationError) as failed:
+        ngspice.run_clean("title\n.end\n", tmp_path)
+    assert str(failed.value).count("singular matrix") == len(ngspice.OPERATING_OPTIONS)
