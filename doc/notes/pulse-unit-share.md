@@ -50,6 +50,11 @@ computed by railclamp.measure and are given in the table below.
 | rail_peak_v | peak of the rail during the pulse |
 | on_string_share, flat_string_share | string current over Ro current as the array reaches 0.1 A, and on the flat top |
 
+`make unit-share` runs the row's 16 samples alone, and `make unit-heat` runs the same bench
+without mismatch at the three corners (sweeps/unit_heat.csv). Neither needs the schematic any
+more. Without mismatch the hottest unit reaches 104.2, 41.5 and 196.0 C at the typical, slow
+and fast corners (extracted, `make unit-heat` at 544d185's sources).
+
 The row pulse_unit_share holds unit_share to at most 1.2 over 16 mismatch samples at
 fast_1p32V_125C. This is the current-sharing target that the rails are drawn for, and it bounds
 the largest unit's emitter current at 1.2 times the mean of 2.7 mA an emitter.
