@@ -84,18 +84,23 @@ layout-plot: setup
 # Magic extracts no kit ESD cell, so rf_diodes and the assembled macro are
 # signed off on Magic's wiring with the cells added back (railclamp.extraction). signoff extract refuses a
 # cell that holds ESD devices, so Magic runs here on its own, with the kit's
-# magicrc and the settings that signoff uses.
+# magicrc and the settings that signoff uses. Magic reads the cell flat
+# (railclamp.magic_input), and the npn13G2 emitters are joined to their metal.
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 extracted: layout
 	mkdir -p build/extracted
 	for cell in rf_diodes railclamp; do \
-		(cd build/extracted && GDS=../layout/$$cell.gds CELL=$$cell OUT=$$cell.magic.spice \
+		$(VENV)/bin/python -m railclamp.magic_input build/layout/$$cell.gds $$cell \
+			build/extracted/$$cell.flat.gds build/extracted/$$cell.windows && \
+		(cd build/extracted && GDS=$$cell.flat.gds CELL=$$cell OUT=$$cell.magic.spice \
+			WINDOWS=$$cell.windows EMITTERS=$$cell.emitters \
 			magic -dnull -noconsole -rcfile $(MAGICRC) ../../scripts/extract_magic.tcl > $$cell.magic.log 2>&1) && \
 		grep -q '^SCRIPT FINISHED' build/extracted/$$cell.magic.log && \
 		$(VENV)/bin/python -m railclamp.extraction build/layout/$$cell.gds $$cell \
-			build/extracted/$$cell.magic.spice build/extracted/$$cell.completed.spice || exit 1; \
+			build/extracted/$$cell.magic.spice build/extracted/$$cell.completed.spice \
+			--emitters build/extracted/$$cell.emitters || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------

@@ -245,13 +245,45 @@ def magic_elements(text):
     return lines
 
 
-def complete(gds, cell_name, magic_text, add_wells=True, substrate="VSS"):
+def emitter_nets(text):
+    """Emitter node: net of the metal over it, from extract_magic.tcl's list."""
+    joined = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        emitter, _, metal = line.partition("|")
+        names = metal.split()
+        if len(emitter.split()) != 1 or len(names) != 1:
+            raise ExtractionError(f"the emitter list has a line that names no one emitter and one net: {line[:60]!r}")
+        if joined.get(emitter.strip(), names[0]) != names[0]:
+            raise ExtractionError(f"emitter {emitter.strip()} lies under two nets")
+        joined[emitter.strip()] = names[0]
+    return joined
+
+
+def join_emitters(elements, joined):
+    """Magic's elements with every npn13G2 emitter on the net of the metal over it."""
+    for line in elements:
+        words = line.split()
+        model = next(word for word in reversed(words) if "=" not in word)
+        if model.lower() != "npn13g2":
+            continue
+        if len(words) < 6:
+            raise ExtractionError(f"Magic's npn13g2 {words[0]} has fewer than four terminals")
+        if words[3] not in joined:
+            raise ExtractionError(f"the emitter {words[3]} of {words[0]} lies under no listed window")
+    return [" ".join(joined.get(word, word) for word in line.split()) for line in elements]
+
+
+def complete(gds, cell_name, magic_text, add_wells=True, substrate="VSS", emitters=None):
     """The cell's netlist: Magic's elements, the ESD cells and the well junctions."""
     library = gdstk.read_gds(str(gds))
     cell = next((one for one in library.cells if one.name == cell_name), None)
     if cell is None:
         raise ExtractionError(f"no cell {cell_name} in {gds}")
     elements = magic_elements(magic_text)
+    if emitters is not None:
+        elements = join_emitters(elements, emitter_nets(emitters))
     nets = Nets(cell)
     placed = placements(cell)
 
@@ -281,13 +313,15 @@ def main(argv=None):
     parser.add_argument("out", type=Path)
     parser.add_argument("--no-wells", action="store_true", help="leave the n-well junctions to the schematic's level above")
     parser.add_argument("--substrate", default="VSS", help="net of the substrate (default VSS)")
+    parser.add_argument("--emitters", type=Path, help="emitter nodes and their metal nets from extract_magic.tcl")
     arguments = parser.parse_args(argv)
     try:
-        for path in (arguments.gds, arguments.magic):
+        for path in (arguments.gds, arguments.magic) + ((arguments.emitters,) if arguments.emitters else ()):
             if not path.is_file():
                 raise ExtractionError(f"no file {path}")
+        emitters = arguments.emitters.read_text(errors="replace") if arguments.emitters else None
         text = complete(arguments.gds, arguments.cell, arguments.magic.read_text(errors="replace"),
-                        add_wells=not arguments.no_wells, substrate=arguments.substrate)
+                        add_wells=not arguments.no_wells, substrate=arguments.substrate, emitters=emitters)
     except (ExtractionError, OSError) as error:
         print(f"extraction: {error}", file=sys.stderr)
         return 1
