@@ -208,3 +208,34 @@ def test_command_line_writes_the_netlist(tmp_path):
     out = tmp_path / "out.spice"
     assert extraction.main([str(gds), "block", str(CASES / "extraction_magic_complete.spice"), str(out)]) == 0
     assert out.read_text().count("ddnwpsub") == 2
+
+
+# ------------------------------------------------------------------------------
+# npn13G2 emitters
+# ------------------------------------------------------------------------------
+# Magic leaves each emitter on a node of its own; extract_magic.tcl lists the
+# node and the net of the metal over it.
+
+ELEMENTS = ["X0 VDD base a_10_20# VSS npn13g2 le=70n we=0.9u",
+            "X1 VDD base a_30_20# VSS npn13g2 le=70n we=0.9u",
+            "X2 base VSS VSS rppd l=78.5u w=0.5u",
+            "C0 a_10_20# base 0.1f"]
+
+
+def test_emitters_joined_to_their_metal():
+    joined = extraction.join_emitters(ELEMENTS, extraction.emitter_nets("a_10_20#|VSS\na_30_20#|mid\na_50_20#|VSS\n"))
+    assert joined[0] == "X0 VDD base VSS VSS npn13g2 le=70n we=0.9u"
+    assert joined[1] == "X1 VDD base mid VSS npn13g2 le=70n we=0.9u"
+    assert joined[2] == ELEMENTS[2]
+    assert joined[3] == "C0 VSS base 0.1f"
+
+
+def test_emitter_under_no_window_fails():
+    with pytest.raises(extraction.ExtractionError, match="a_30_20#"):
+        extraction.join_emitters(ELEMENTS, extraction.emitter_nets("a_10_20#|VSS\n"))
+
+
+@pytest.mark.parametrize("listing", ["a_10_20#|\n", "a_10_20#|VSS mid\n", "a_10_20#|VSS\na_10_20#|mid\n", "garbled\n"])
+def test_emitter_list_without_one_net_fails(listing):
+    with pytest.raises(extraction.ExtractionError):
+        extraction.emitter_nets(listing)
