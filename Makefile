@@ -104,6 +104,22 @@ extracted: layout
 	done
 
 # ------------------------------------------------------------------------------
+# Assembly check
+# ------------------------------------------------------------------------------
+# signoff cannot read the macro's schematic, so the assembly's devices and
+# wiring are compared by the project's own check. It reads the completed
+# extraction that make extracted leaves, and rebuilds nothing, because CI
+# builds that extraction with OUT=build/rebuilt.
+
+ASSEMBLY_SCHEMATIC := cells/railclamp.spice cells/clamp_core.spice cells/diode_string.spice cells/main_array.spice \
+                      cells/clamp_well.spice cells/test_path.spice cells/rf_diodes.spice
+
+.PHONY: assembly-check
+assembly-check: setup
+	$(VENV)/bin/python -m railclamp.assembly_check $(ASSEMBLY_SCHEMATIC) --top railclamp \
+		--extracted build/extracted/railclamp.completed.spice
+
+# ------------------------------------------------------------------------------
 # Main job and tests
 # ------------------------------------------------------------------------------
 

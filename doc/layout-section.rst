@@ -62,11 +62,36 @@ row's 90,000 um2 (``signoff run signoff/railclamp_layout.toml``,
 run B). The project's own rule count (``python3 -m railclamp.rules build/layout/railclamp.gds
 --cell railclamp``, run C) finds no LU.b fault and no wide-line fault, and one n-well without a
 VDD tap, which lies in rf_diodes and is also found in that block alone. LVS and extraction of
-the assembly are not judged, because signoff cannot read the n-well junction (ddnwpsub) of the
-macro's schematic. They stand in the pending list, and the blocks are matched in their own
+the assembly are not judged by signoff, because it cannot read the n-well junction (ddnwpsub) of
+the macro's schematic. They stand in the pending list, and the blocks are matched in their own
 configurations.
 
-.. table:: Table 8.4. Runs of this section
+In place of LVS the project's own check (``make assembly-check``, run D) compares the flattened
+schematic with the completed extraction of the assembly as a graph of devices and nets. Sizes
+are not compared, because each block's sizes are matched in its own configuration. It leaves out
+913 parasitic capacitors and the 44 dummy array units, whose terminals are all on VSS, and
+finds the two netlists alike: 209 devices on 109 nets. The device counts are given below.
+
+.. table:: Table 8.4. Devices of the assembly, schematic against completed extraction (run D)
+
+   ============  =========  =========
+   model         schematic  extracted
+   ============  =========  =========
+   npn13g2       102        102
+   rhigh         97         97
+   rppd          2          2
+   sg13_hv_pmos  3          3
+   sg13_hv_nmos  1          1
+   diodevdd_2kv  1          1
+   diodevss_2kv  1          1
+   ddnwpsub      2          2
+   ============  =========  =========
+
+The ESD cells and both n-well junctions of the extraction are placed by ``railclamp.extraction``
+from the drawing, since Magic extracts neither, and the same script joins each npn13G2 emitter
+to the metal over it, which the kit's Magic technology leaves open.
+
+.. table:: Table 8.5. Runs of this section
 
    ===  =====================================================================  =========
    run  command                                                                source
@@ -74,4 +99,5 @@ configurations.
    A    ``make layout`` (scripts/draw_railclamp.py)                            drawn GDS
    B    ``signoff run signoff/railclamp_layout.toml``                          drawn GDS
    C    ``python3 -m railclamp.rules build/layout/railclamp.gds --cell ...``   drawn GDS
+   D    ``make layout extracted assembly-check``                               extracted
    ===  =====================================================================  =========

@@ -202,7 +202,8 @@ On a fresh machine two commands do all the set-up and the work:
 Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
 (generated netlists and device tables), `make layout` (the three blocks' GDS and the assembled
 macro in `build/layout`, with the well and rail includes), `make extracted` (the completed
-extractions in `build/extracted`), `make layout-plot` (`doc/layout.png` for the macro,
+extractions in `build/extracted`), `make assembly-check` (the assembly's devices and wiring
+against its schematic, on the completed extraction, which signoff cannot judge), `make layout-plot` (`doc/layout.png` for the macro,
 `doc/clamp_core.png`, `doc/test_path.png` and `doc/rf_diodes.png` for the blocks), and, outside
 CI, `make map`,
 `make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
@@ -216,7 +217,7 @@ to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in D
 installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`
 and the completed extraction into `build/extracted`,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
-rebuilt files with the committed ones) and prints `signoff/pending`.
+rebuilt files with the committed ones), runs `make assembly-check` and prints `signoff/pending`.
 
 ## 6. Files
 

@@ -7,11 +7,12 @@ clamp_well uses".
 Cause: signoff takes a kit device from a fixed list of model names, and the
 kit's n-well junction (ddnwpsub) is not on it, so the macro's schematic, which
 holds the junction under R and RA (clamp_well) and the one under the test
-path's PMOS, cannot be read. Separately, the completed extraction of the
-assembly (make extracted) holds no rhigh or rppd of the core: Magic's run in
-scripts/extract_magic.tcl drops the core's 96 rhigh legs and two rppd legs,
-which signoff's own Magic run of clamp_core finds.
+path's PMOS, cannot be read.
 
-Fix: none within the project. lvs, pex and the bench rows of the assembly stand
+Fix: none within signoff. lvs, pex and the bench rows of the assembly stand
 in the pending list with reasons that start with 'tool:'. DRC and the area row
-are judged.
+are judged. For lvs the project's own assembly check stands in
+(railclamp.assembly_check, make assembly-check, run by CI), which compares the
+device counts and wiring of the flattened schematic with the completed
+extraction. That extraction once lacked the core's rhigh and rppd legs, which
+is described with its fix in the note on Magic's flat read.
