@@ -26,8 +26,9 @@ current of one RF pad to the rails.
 1.1 Block diagram
 -----------------
 
-The four blocks of the macro are drawn below. clamp_core is drawn and extracted, clamp_well
-is written from the drawn well, and test_path and rf_diodes are schematics.
+The blocks of the macro are drawn below. clamp_core, test_path and rf_diodes are drawn and
+extracted, and the n-well junctions under R and RA (clamp_well) and under the test path's PMOS
+are placed in the top level with the sizes of the drawn wells.
 
 ::
 
@@ -239,24 +240,42 @@ clamp is off again (function_release and release_stiff_supply).
 -----------------------
 
 The rail voltage at the end of the flat top is plotted against the pulse current in
-``doc/tlp.png``, from the points in ``sweeps/tlp.csv``. Selected points are given in Table 4.1.
-The current is the mean over the last 10 ns of the flat top, so it differs a little from the
-round figure of each row.
+``doc/tlp.png``, from the points in ``sweeps/tlp.csv`` (``make tlp`` at commit f547606, run P,
+extracted macro with the drawn ballast). Selected points are given in Table 4.1. The current
+is the mean over the last 10 ns of the flat top, so it differs a little from the round figure
+of each row.
 
 .. table:: Table 4.1. Rail voltage at the end of a 100 ns pulse (run P)
 
    =======  ==================  ==================  ==================
    Current  Typical             Slow                Fast
    =======  ==================  ==================  ==================
-   10 mA    1.981 V (6.8 mA)    2.035 V (11.7 mA)   1.649 V (13.4 mA)
-   100 mA   1.775 V (105 mA)    1.873 V (103 mA)    1.608 V (108 mA)
-   1 A      2.287 V (1.034 A)   2.393 V (1.032 A)   2.135 V (1.037 A)
-   1.5 A    2.541 V (1.551 A)   2.650 V (1.549 A)   2.387 V (1.554 A)
+   10 mA    1.861 V (15.2 mA)   2.037 V (11.7 mA)   1.622 V (20.0 mA)
+   100 mA   1.786 V (105 mA)    1.882 V (103 mA)    1.623 V (108 mA)
+   1 A      2.396 V (1.032 A)   2.480 V (1.030 A)   2.276 V (1.035 A)
+   1.5 A    2.704 V (1.548 A)   2.781 V (1.546 A)   2.597 V (1.550 A)
    =======  ==================  ==================  ==================
 
 .. figure:: tlp.png
 
-   Rail voltage against pulse current at the three corners, extracted core (run P).
+   Rail voltage against pulse current at the three corners, extracted macro (run P).
+
+Once triggered, the array holds the rail by its own avalanche. The holding voltage is the
+least rail voltage over the pulses of the curve that carried at least 5 mA, and it must lie
+above the highest supply of 1.32 V, or a powered rail would keep the clamp on after a pulse.
+The holding voltage and its margin are given in Table 4.2 (``sweeps/tlp_holding.csv``, run P).
+The margin is why the clamp releases on the powered rail (function_release and
+release_stiff_supply).
+
+.. table:: Table 4.2. Holding voltage against the 1.32 V supply (run P)
+
+   ========================  =======  =======  =======
+   Figure                    Typical  Slow     Fast
+   ========================  =======  =======  =======
+   Holding voltage           1.775 V  1.878 V  1.595 V
+   Current at that point     66 mA    64 mA    46 mA
+   Margin over 1.32 V        0.455 V  0.558 V  0.275 V
+   ========================  =======  =======  =======
 
 4.3 Trigger
 -----------
@@ -268,9 +287,9 @@ adds little to the base drive because RA starves it, since a few volts across 15
 string well under a microampere while Ro carries 45 to 99 uA. With 10 nF of decoupling the edge
 slows to 0.1 V/ns, Miller current no longer helps, and avalanche alone catches the rail at
 2.135 to 2.947 V (pulse_slow_edge). The trigger figures and the hottest unit are given in Table
-4.2.
+4.3.
 
-.. table:: Table 4.2. Trigger and heating
+.. table:: Table 4.3. Trigger and heating
 
    ==============================================  ==================  ==================  ==================  ===
    Figure                                          Typical             Slow                Fast                Run
@@ -279,17 +298,18 @@ slows to 0.1 V/ns, Miller current no longer helps, and avalanche alone catches t
    String current over Ro current at that moment   0.10%               0.003%              0.32%               T
    String current over Ro current on the flat top  0.11%               0.006%              0.45%               T
    Hottest unit at the end of the flat top         104.3 C             41.6 C              196.1 C             T
-   Rail at 10 mA, 1 us edges                       3.244 V             4.057 V             2.132 V             P
-   Rail peak with 1 us edges                       3.673 V             4.518 V             2.461 V             P
+   Rail at 10 mA, 1 us edges                       3.346 V             4.193 V             2.183 V             P
+   Rail peak with 1 us edges                       3.781 V             4.653 V             2.525 V             P
    DC rail at 1 uA, beyond the card's Vce range    9.47 V              not simulated       5.49 V              P
    DC rail at 1 mA, beyond the card's Vce range    10.60 V             not simulated       10.41 V             P
    ==============================================  ==================  ==================  ==================  ===
 
 With 1 us edges the Miller current is about a hundred times smaller, and the rail climbs
-until the array avalanches. The rail reaches 10 mA at 2.13 to 4.06 V and peaks at 2.46 to
-4.52 V before the flat top settles at the 10 ns figures. At the slow corner the peak passes
-4.0 V. The specification's pulse has 10 ns edges and is met at every corner, but a slow event
-on an undecoupled rail at the slow corner is held only to 4.5 V.
+until the array avalanches. The rail reaches 10 mA at 2.18 to 4.19 V and peaks at 2.52 to
+4.65 V before the flat top settles at the 10 ns figures (``make slow-edge``, run P). At the
+slow corner the peak passes 4.0 V. The specification's pulse has 10 ns edges and is met at
+every corner, but a slow event on an undecoupled rail at the slow corner is held only to
+4.65 V, and Section 4.4 shows why no change within the rows can mend it.
 
 In DC the array does not turn on in the simulation. BASE stays at 21 to 34 mV, since the
 string cannot drive Ro through R and RA, and the rail climbs to 9.5 V at 1 uA and 10.4 to
@@ -303,11 +323,11 @@ the card's range. At the slow corner no DC operating point converged.
 
 A string trigger that acts in DC or on a slow edge cannot be had within the leakage rows.
 The trigger map (``make trigger-map``, run G) sweeps the string length n and RA at the
-design's R of 15 MOhm, and Table 4.3 gives a selection of its points. The DC figures come from
+design's R of 15 MOhm, and Table 4.4 gives a selection of its points. The DC figures come from
 a current raised from zero at 100 us a decade, since no DC operating point converges at the
 slow corner.
 
-.. table:: Table 4.3. Trigger against leakage at R = 15 MOhm (run G, schematic with wire loads)
+.. table:: Table 4.4. Trigger against leakage at R = 15 MOhm (run G, schematic with wire loads)
 
    ===  ========  ===========  ===========  ======================  ======================
    n    RA        leak_hot     leak_typ     DC rail at 100 uA,      Rail peak, 1 us edges,
@@ -362,7 +382,7 @@ leakage of the hot part (129.3 nA). The waveform at the fast corner is plotted i
 .. figure:: ramp.png
 
    VDD and rail current during the 100 ns ramp at fast_1p32V_125C, extracted core
-   (run P).
+   (run Q).
 
 6. Leakage
 ==========
@@ -525,49 +545,101 @@ pad diodes conduct.
 9. Layout
 =========
 
-clamp_core is drawn by ``scripts/draw_clamp_core.py`` and plotted in ``doc/layout.png`` by
-``make layout-plot``. The main array of 8 by 12 units in a ring of dummy units fills the left
-side, the R and RA block with its n-well lies on the right, and the string and Ro sit in a band
-under the array. VSS enters at the bottom of a bus on the left and VDD at the top of a bus on
-the right, so every unit is reached through one bus length and one row of equal stripes. The
-drawn figures are given in Table 9.1.
+9.1 Assembled macro
+-------------------
 
-.. table:: Table 9.1. Drawn core
+The macro is one GDS cell, railclamp, placed by ``scripts/draw_railclamp.py`` from the three
+drawn blocks and plotted in ``doc/layout.png`` by ``make layout-plot``. clamp_core sits at its
+own origin. The test path is placed under the core's resistor block with its RTOP pin under
+the core's, and a straight Metal3 strap joins the two. The RF diodes are mirrored and placed to
+the right of the test path, so their VSS strap meets the VSS rail first. The VDD rail runs from
+the foot of the core's VDD bus and the VSS rail along the bottom of the macro. Both rails are
+TopMetal1 and TopMetal2 in parallel, 15 um wide, which carries the 1 A pulse at 0.013 A/um2.
+The figures of this section come from ``make layout`` at commit f547606 (run A) unless named.
+The macro is 367.2 by 235.0 um (86,271 um2), and its pins are given in Table 9.1, in um in the
+frame of the railclamp cell.
+
+.. table:: Table 9.1. Pins of the assembled macro (run A)
+
+   =====  =========  =======  =======  ==========================================
+   Pin    Layer      x        y        Place
+   =====  =========  =======  =======  ==========================================
+   VDD    TopMetal2  161.92   122.95   top edge, over the core's VDD bus
+   VSS    TopMetal2  -12.85   -110.00  bottom edge, under the core's VSS bus
+   TEST   Metal2     265.23   -110.00  bottom edge, from the test path
+   TPAD   Metal2     272.11   -110.00  bottom edge, from the test path
+   RFPAD  TopMetal2  326.60   -110.00  bottom edge, from the RF diodes
+   =====  =========  =======  =======  ==========================================
+
+The blocks are placed at the outlines of Table 9.2.
+
+.. table:: Table 9.2. Block outlines (run A)
+
+   ==========  =======  =======  =======  =======  ===========
+   Block       x0       y0       x1       y1       Orientation
+   ==========  =======  =======  =======  =======  ===========
+   clamp_core  -20.35   -23.00   271.42   123.95   as drawn
+   test_path   264.90   -59.70   300.12   -50.00   as drawn
+   rf_diodes   306.12   -90.00   346.84   -50.00   mirrored
+   ==========  =======  =======  =======  =======  ===========
+
+The series rail resistance from each pin to the array is given in Table 9.3. The core part is
+the mean drop over the 96 units with 1 A shared evenly, from the core's own pins, and the top
+part runs from the macro's pin to the core's on TopMetal1 and TopMetal2 with the TopVia2 cuts
+under the pin. Both are computed from the drawn widths, lengths and cut counts, because the
+extraction holds capacitance only, and are written to ``cells/clamp_rails.spice``, which the
+pulse benches place in series with the macro.
+
+.. table:: Table 9.3. Rail resistance, pin to array (run A)
+
+   ====  ==========  ==========  ==========
+   Rail  Top level   Core        Total
+   ====  ==========  ==========  ==========
+   VDD   0.0064 Ohm  0.0369 Ohm  0.0433 Ohm
+   VSS   0.0431 Ohm  0.0601 Ohm  0.1032 Ohm
+   ====  ==========  ==========  ==========
+
+signoff cannot read the macro's schematic, because its list of kit devices has no ddnwpsub
+(the n-well junctions under R and RA and under the test path's PMOS), so it judges the
+assembly's DRC and area but not its LVS. The project's own check (``make assembly-check``, run
+by CI after the sign-off) stands in. It flattens the schematic to kit devices and compares it
+with the completed extraction of the assembly as a graph of devices and nets. Sizes are not
+compared, since each block's sizes are matched in its own configuration, and it leaves out
+Magic's parasitic capacitors and the 44 dummy array units, whose terminals all lie on VSS. The
+ESD cells, the n-well junctions and the npn13G2 emitter connections of the extraction are
+placed by ``railclamp/extraction.py`` from the drawing, since Magic extracts none of them.
+
+9.2 Blocks
+----------
+
+The drawn figures of the three blocks are given in Table 9.4. The main array of 8 by 12 units
+in a ring of dummy units fills the left of clamp_core, the R and RA block with its n-well lies
+on the right, and the string and Ro sit in a band under the array. Every unit is reached
+through one bus length and one row of equal stripes, and carries its own rsil emitter
+ballast in a slot on its right.
+
+.. table:: Table 9.4. Drawn blocks (run A)
 
    ======================================  =================================================
    Figure                                  Value
    ======================================  =================================================
-   Outline                                 291.8 by 146.9 um
-   Area                                    42,876 um2
+   clamp_core outline                      291.8 by 146.9 um (42,876 um2)
    Emitter ballast                         one rsil a unit, 5.2 by 1.75 um, 4.08 Ohm at 27 C
    R and RA                                48 plus 48 interleaved rhigh legs at 1.0 um pitch
    n-well under R and RA                   98.0 by 101.81 um
-   Rail resistance in VDD                  0.0369 Ohm
-   Rail resistance in VSS                  0.0601 Ohm
    Spread of the units' rail drops at 1 A  29.1 mV
-   Densest pulse current in a bus          0.0133 A/um2 (TopMetal1 and TopMetal2)
+   Densest pulse current in the core       0.0133 A/um2 (TopMetal1 and TopMetal2 bus)
+   test_path outline                       35.22 by 9.70 um
+   n-well of the test path's three PMOS    9.7 by 5.6 um, tap row on VDD
+   rf_diodes outline                       40.72 by 40.00 um
+   Densest pulse current in rf_diodes      0.0192 A/um2 (TopMetal1 and TopMetal2 straps)
    ======================================  =================================================
-
-The layout script computes the rail resistance from the drawn widths and via cuts and writes it
-to ``cells/clamp_rails.spice``, because the extraction holds capacitance only. The pins of the
-core are given in Table 9.2, in the coordinates of ``doc/layout.png``, where the outline runs
-from (-20.35, -23.0) to (271.42, 123.95) um.
-
-.. table:: Table 9.2. Pins of clamp_core
-
-   ====  =========  ==============  ==================================================
-   Pin   Layer      Label (um)      Place
-   ====  =========  ==============  ==================================================
-   VDD   TopMetal2  161.92, 112.95  top end of the VDD bus, right of the array
-   VSS   TopMetal2  -12.85, -21.5   bottom end of the VSS bus, left of the array
-   RTOP  Metal2     269.92, -3.1    under the lower right corner of the resistor block
-   ====  =========  ==============  ==================================================
-
-TEST, TPAD and RFPAD belong to test_path and rf_diodes, which are not drawn yet.
 
 .. figure:: layout.png
 
-   clamp_core as drawn (``make layout-plot``).
+   The assembled macro as drawn (``make layout-plot``), with the blocks outlined.
+   ``doc/clamp_core.png``, ``doc/test_path.png`` and ``doc/rf_diodes.png`` show the blocks
+   alone.
 
 10. Comparison with the kit's clamp
 ===================================
@@ -583,8 +655,8 @@ the operating point. The two clamps are compared in Table 10.1.
    ================================  ============  ==============================
    Figure                            railclamp     sg13g2_IOPadVdd
    ================================  ============  ==============================
-   Leakage, typical, 1.2 V, 27 C     1.327 nA (C)  0.018 nA (P)
-   Leakage, fast, 1.32 V, 125 C      129.3 nA (C)  34.91 nA (P)
+   Leakage, typical, 1.2 V, 27 C     1.327 nA (C)  0.018 nA (Q)
+   Leakage, fast, 1.32 V, 125 C      129.3 nA (C)  34.91 nA (Q)
    Rail during 1 A, 100 ns, typical  2.300 V (C)   not simulated
    ================================  ============  ==============================
 
@@ -610,10 +682,10 @@ The cases below are not measured or not met.
 - The tester tracks the total at 0.473 to 0.493 at 1.32 V against an aim of 0.5, and no point
   of the design map reaches 0.5 (best 0.487). Pending as tester_tracking. The reading over total
   of a slow part, 0.424 to 0.478, also lies under the aim of 0.5.
-- With 1 us edges the rail peaks at 4.52 V at the slow corner (run P), over 4.0 V. The
-  specification's pulse has 10 ns edges and no row judges this case. Listed as
+- With 1 us edges the rail peaks at 4.65 V at the slow corner (run P), over 4.0 V. The
+  specification's pulse has 10 ns edges and no row judges this case. The trigger map (run G,
+  Section 4.4) shows it out of reach within the leakage and ramp rows. Listed as
   pulse_1us_edge_slow.
-- The DC trigger was not simulated at the slow corner, where no operating point converged.
 - The kit's clamp was not simulated on the 1 A pulse (Section 10).
 - The model's minimum-leakage R lies at 40 to 70 MOhm with RA held at 15 MOhm (run L), so the
   stretch row r_at_model_minimum (0.8 to 1.2) is missed at 0.213 to 0.375. A larger R lowers
@@ -623,6 +695,14 @@ The cases below are not measured or not met.
 - Every pulse figure extrapolates the npn13G2 card beyond 1.6 V, and at the fast corner beyond
   125 C (Section 2).
 - The benches give the string's share of the base drive only. A Miller current computed from
-  the VBIC capacitances came out negative on the rising edge, and the cause was not found.
-- test_path and rf_diodes are simulated from their schematics with estimated wire loads, and
-  the via stacks of the array units are lumped into the rail resistance.
+  the VBIC capacitances came out negative on the rising edge, and the cause was not found. On
+  the extraction the unit bench reads the string's share about 100 times lower than the
+  schematic did, and the cause was not looked into.
+- The via stacks of the array units are lumped into the rail resistance, since the extraction
+  holds capacitance only.
+- signoff does not judge LVS and extraction of the assembled macro, since it cannot read the
+  n-well junction (ddnwpsub) of the macro's schematic. The project's assembly check stands in
+  (Section 9.1), and the macro's rows are judged on the three extracted blocks. Pending as
+  railclamp_layout:lvs, railclamp_layout:pex and railclamp_layout:spec:run.
+- The DC trigger sweep (``make dc-trigger``) ends with an error at the slow corner, where no
+  operating point converges, and its table was written from that run's output with --reuse.

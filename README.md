@@ -52,89 +52,101 @@ no ESD cell, so `make extracted` adds them to Magic's netlist of the block
 
 ## 2. Results
 
-The extracted figures below come from one run of `.ci/run` on a clean clone at commit
-234eae0 (run C: `signoff run signoff/railclamp.toml` and `signoff run
-signoff/clamp_core.toml`, both SIGNOFF PASS, 496 s for the whole of CI on 8 cores). An earlier
-run at a9c79fb, before the model, gave the same figures for every other row. In run C the core is clamp_core as
-extracted from `scripts/draw_clamp_core.py`'s layout, with the drawn rail resistance of
-`cells/clamp_rails.spice` in the pulse benches, and test_path and rf_diodes are simulated from
-their schematics. The schematic figures come from `signoff sim signoff/railclamp.toml BENCH
---corner NAME --samples 0 --schematic` on the same sources (run S), except leak_hot and
-leak_typ, which the leakage bench reads only from the extraction and are taken from the design
-map (`make map`, schematic with estimated wire loads, run M). The model's figures come from
-the model bench in run C (also run alone as run L, `signoff sim signoff/railclamp.toml model
---corner NAME --at temp=125` at b18341d, with the same figures), which fits the model from
-block simulations and compares it with the extracted macro in the same run.
-Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast (fast_1p32V_125C).
+Every row below is judged on the whole extracted macro. The figures come from one run of
+`.ci/run` on a clean clone at commit f547606 with an empty HOME (run C: 2037 s for the whole of
+CI on 8 cores). In run C clamp_core, test_path and rf_diodes are simulated from their
+extractions, the rf_diodes extraction completed with the kit's ESD cells by
+`railclamp/extraction.py`, the two n-well junctions sit in the top level with the drawn sizes,
+and the drawn rail resistance of `cells/clamp_rails.spice` is in series in the pulse benches.
+signoff/railclamp.toml, clamp_core.toml, test_path.toml and rf_diodes.toml end in SIGNOFF
+PASS, and railclamp_layout.toml in SIGNOFF OPEN with only its pending rows open. The
+schematic column comes from `signoff sim signoff/railclamp.toml pulse rfpad passgate
+--schematic --samples 0` and, for leak_hot, from the whole-macro run of the model bench with
+`--schematic` at fast_1p32V_125C and 125 C, which reads the leakage with RFPAD at VSS (run S,
+at f73c7e1, the circuits of run C). The model's figures come from the model bench in run C,
+which fits the model from block simulations at the corner and compares it with the extracted
+macro in the same run. Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast
+(fast_1p32V_125C).
 
-| row | limit | typical | slow | fast | schematic | status |
+| row | limit | typical | slow | fast | schematic (run S) | status |
 |---|---|---|---|---|---|---|
-| ramp_settled | at most 200 nA | | | 97.5 nA | 125.4 nA (S, fast) | met, extracted |
-| ramp_peak | at most 50 uA | | | 37.34 uA | 28.43 uA (S, fast) | met, extracted |
-| leak_hot | at most 200 nA | | | 129.3 nA | 129.3 nA (M) | met, extracted |
-| leak_typ | at most 2 nA | 1.327 nA | | | 1.327 nA (M) | met, extracted |
-| leak_typ_mismatch | at most 2 nA | 1.216 to 1.471 nA, 16 samples | | | | met, extracted |
-| pulse_rail | at most 4.0 V | 2.300 V | 2.409 V | 2.141 V | 2.300, 2.409, 2.141 V (S) | met, extracted |
-| function_typical | at most 4.0 V | 2.300 V | | | 2.300 V (S) | met, extracted |
-| function_release | at most 200 nA | 1.28 nA | 0.13 nA | 130.7 nA | 130.5 nA (S, fast) | met, extracted |
+| ramp_settled | at most 200 nA | | | 97.72 nA | | met, extracted |
+| ramp_peak | at most 50 uA | | | 40.35 uA | | met, extracted |
+| leak_hot | at most 200 nA | | | 129.5 nA | 129.5 nA | met, extracted |
+| leak_typ | at most 2 nA | 1.329 nA | | | | met, extracted |
+| leak_typ_mismatch | at most 2 nA | 1.266 to 1.468 nA, 16 samples | | | | met, extracted |
+| pulse_rail | at most 4.0 V | 2.409 V | 2.496 V | 2.281 V | 2.409, 2.495, 2.281 V | met, extracted |
+| function_typical | at most 4.0 V | 2.409 V | | | | met, extracted |
+| function_release | at most 200 nA | 1.27 nA | 0.13 nA | 130.9 nA | | met, extracted |
 | tester_reading, 125 C | 0.8 to 1.2 | 1.0002 | 1.0003 | 1.0002 | | met, extracted |
-| passgate_leak, 125 C | at most 1 nA | 0.026 nA | 0.014 nA | 0.051 nA | | met |
-| model_agreement, 125 C | 0.667 to 1.5 | 0.9997 | 0.9991 | 0.9998 | | met, model against extracted |
-| r_at_model_minimum, 125 C | 0.8 to 1.2, stretch | 0.287 | 0.375 | 0.213 | | missed, model |
+| passgate_leak, 125 C | at most 1 nA | 0.026 nA | 0.014 nA | 0.051 nA | 0.026, 0.014, 0.051 nA | met, extracted |
+| model_agreement, 125 C | 0.667 to 1.5 | 0.9995 | 0.9990 | 0.9997 | | met, model against extracted |
+| r_at_model_minimum, 125 C | 0.8 to 1.2, stretch | 0.281 | 0.357 | 0.216 | | missed, model |
 
 The project adds rows of its own for cases found in the reviews (`doc/design_review.rst`). The
 table below gives them from run C.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| leak_hot_mismatch | at most 200 nA | | | 127.2 to 130.2 nA, 16 samples | met |
+| leak_hot_mismatch | at most 200 nA | | | 127.5 to 130.5 nA, 16 samples | met |
 | tester_reading_mismatch | 0.8 to 1.2 | | | 1.0002, 16 samples | met |
-| pulse_rail_mismatch | at most 4.0 V | | | 2.132 to 2.153 V, 16 samples | met |
-| pulse_slow_edge | at most 4.0 V | 2.580 V | 2.947 V | 2.135 V | met |
-| release_stiff_supply | at most 200 nA | 1.27 nA | 0.19 nA | 130.7 nA | met |
-| surge_start_settled | at most 2 nA | 0.0005 nA | 0.006 nA | 0.207 nA | met |
-| surge_stiff_start_settled | at most 2 nA | 0.0005 nA | 0.0002 nA | 0.207 nA | met |
-| rfpad_capacitance | at most 100 fF | 66.85 fF | 66.62 fF | 66.72 fF | met |
+| pulse_rail_mismatch | at most 4.0 V | | | 2.277 to 2.301 V, 16 samples | met |
+| pulse_unit_share | at most 1.2 | | | 1.088 to 1.138, 16 samples | met |
+| pulse_rail_powered | at most 4.0 V | 3.241 V | 3.455 V | 2.875 V | met |
+| pulse_slow_edge | at most 4.0 V | 2.664 V | 3.049 V | 2.276 V | met |
+| release_stiff_supply | at most 200 nA | 1.27 nA | 0.20 nA | 130.9 nA | met |
+| surge_start_settled | at most 2 nA | 0.0005 nA | 0.007 nA | 0.207 nA | met |
+| surge_stiff_start_settled | at most 2 nA | 0.0006 nA | 0.0002 nA | 0.207 nA | met |
+| model_agreement_5meg, 125 C | 0.667 to 1.5 | 0.9991 | 0.9982 | 0.9997 | met, model |
+| model_agreement_60meg, 125 C | 0.667 to 1.5 | 0.9999 | 0.9998 | 0.9996 | met, model |
+| rfpad_capacitance | at most 100 fF | 93.78 fF | 92.04 fF | 95.15 fF | met (schematic 50.1 to 53.2 fF) |
 | rfpad_pulse_over | at most 10 V | 9.29 V | 9.31 V | 9.24 V | met |
 | rfpad_pulse_under | at most 7.5 V | 6.84 V | 6.86 V | 6.80 V | met |
-| rfpad_return_vdd | at least 0.9 | 1.000 | 0.9997 | 1.000 | met |
+| rfpad_return_vdd | at least 0.9 | 1.000 | 0.9991 | 1.000 | met |
 | rfpad_return_vss | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
-| rfpad_pulse_rail | at most 4.0 V | 2.24 V | 2.37 V | 2.07 V | met |
+| rfpad_pulse_rail | at most 4.0 V | 2.34 V | 2.45 V | 2.20 V | met |
 | rfpad_pulse_over_powered | at most 10 V | 9.29 V | 9.32 V | 9.24 V | met |
 | rfpad_pulse_under_powered | at most 7.5 V | 6.84 V | 6.86 V | 6.80 V | met |
-| rfpad_return_vdd_powered | at least 0.9 | 1.000 | 0.99995 | 1.000 | met |
+| rfpad_return_vdd_powered | at least 0.9 | 1.000 | 0.9999 | 1.000 | met |
 | rfpad_return_vss_powered | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
-| rfpad_pulse_rail_powered | at most 4.0 V | 3.15 V | 3.37 V | 2.87 V | met |
-| latchup_ties, wide_line_space, well_tap | 0 | 0 | | | met, drawn core |
-| pulse_unit_share | at most 1.2 | | | 1.088 to 1.138, 16 samples (run B2) | met, extracted |
+| rfpad_pulse_rail_powered | at most 4.0 V | 3.23 V | 3.45 V | 2.90 V | met |
+| latchup_ties, wide_line_space, well_tap | 0 | 0 | 0 | 0 | met, drawn core |
 
-The figures above come from run C, before the emitter ballast was drawn, except
-pulse_unit_share. Run B2 is `signoff sim signoff/railclamp.toml unit_share --corner
-fast_1p32V_125C --samples 16` at 544d185 on the ballasted, extracted core. With the ballast the
-nominal pulse peaks at 2.358, 2.457 and 2.213 V (typical, slow and fast, extracted, run B3:
-`signoff sim signoff/railclamp.toml pulse` at the same commit), 48 to 72 mV above run C.
+The drawn blocks are judged on their own in their configurations, also in run C. clamp_core
+(42,876 um2 against its 45,000 um2 row, core_leak_hot 122.5 nA), test_path (341.6 um2,
+pass-gate leakage 0.014 to 0.051 nA) and rf_diodes (1,628.8 um2, RFPAD 92.0 to 95.1 fF) each
+show zero DRC errors in the kit's KLayout deck and an LVS match, and zero faults in the
+project's own rule counts. The assembled macro (`doc/layout.png`, 367.2 by 235.0 um,
+86,271 um2 against its 90,000 um2 row) passes the kit's DRC. signoff cannot read the macro's
+schematic, because its list of kit devices has no ddnwpsub, so LVS and extraction of the
+assembly stand in `signoff/pending` with reasons that start with 'tool:'. The project's own
+assembly check (`make assembly-check`, in CI) stands in and finds the flattened schematic and
+the completed extraction alike, 305 devices on 205 nets, without comparing sizes.
 
-The drawn core (`doc/layout.png`) is 292 by 147 um (42,876 um2) with the ballast. It passes the
-kit's KLayout DRC and netgen LVS (`signoff run signoff/clamp_core.toml`). Its rails add
-0.037 Ohm in VDD and 0.060 Ohm in VSS, where each unit's VSS via stack now runs through both
-heads of its ballast. In run C, without the ballast, the core
-wiring added about 9 uA to the ramp peak over the schematic without wire loads (37.34 against 28.43 uA),
-most of it from the capacitance between the rails and from the resistor block to its well.
-The tail after the ramp is lower on the extraction (97.5 against 125.4 nA at 1 us).
+Every array unit now has its own rsil emitter ballast, so the largest unit carries at most
+1.138 times the mean under mismatch, against 1.19 to 1.33 without it
+(`doc/notes/pulse-unit-share.md`). The ballast and the larger rails raise the 1 A rail by 87 to
+140 mV over the run before them (2.300, 2.409 and 2.141 V at 234eae0), mostly through the
+ballast itself, and the drawn test path and RF diodes raise the ramp peak from 37.34 to
+40.35 uA. The RF pad's capacitance rose from 66.85 fF with the estimated wire load to 95.15 fF
+once the straps for 1 A were drawn, which leaves 5% of margin.
 
-The benches also print figures that no row judges. At 125 C the tester reads 0.52, 0.42 and
-0.59 of the total leakage (typical, slow and fast, extracted), against an aim of 0.5. When the
-string runs 10 K hotter the reading moves 0.52, 0.67 and 0.47 times as much as the total, so
-the aim of 0.5 is missed at the fast corner (pending as `tester_tracking`). Without ballast
-the array units carried 1.19 to 1.33 times their mean current in the worst unit under
-mismatch, and the drawn ballast brings that to 1.088 to 1.138 (`doc/notes/pulse-unit-share.md`).
-The hottest unit reaches about 213 C at the fast corner (extracted, run B2), so the
-fast-corner pulse figure lies beyond the card's
-125 C range and is an extrapolation. With 1 us edges instead of 10 ns the rail peaks at 4.52 V
-at the slow corner (`make slow-edge`, extracted), a case that no row judges, listed as
-`pulse_1us_edge_slow`. The datasheet (`doc/datasheet.rst`) gives every figure by corner,
-with the pulsed I-V curve, the DC and slow-edge trigger and the leakage by path. Everything
-that is not met stands in `signoff/pending`.
+The benches also print figures that no row judges. At 125 C the tester reads 0.519, 0.423 and
+0.587 of the total leakage (typical, slow and fast, extracted, run C), against an aim of 0.5,
+and when the string runs 10 K hotter the reading moves 0.520, 0.673 and 0.473 times as much as
+the total, so the aim of 0.5 is missed at the fast corner (pending as `tester_tracking`). The hottest unit reaches about 213 C at the fast corner,
+so the fast-corner pulse figure lies beyond the card's 125 C range and is an extrapolation.
+With 1 us edges instead of 10 ns the rail peaks at 4.65 V at the slow corner (`make slow-edge`,
+extracted), a case that no row judges. The trigger map (`make trigger-map`,
+`map/trigger_map.csv`) shows that it is out of reach within the rows: every string that
+triggers the array in DC under 4 V leaks 227 to 2495 nA at 125 C, and a trigger on dV/dt that
+fires on a 1 us edge fires on the supply ramp too. It is listed as `pulse_1us_edge_slow`. The
+kit's HBT cards have no collector-base breakdown, so the DC figures above the card's Vce range
+are artefacts, and the datasheet gives the SG13G2 Process Specification's BVceo (1.4 V min)
+and BVcbo (3.8 V min) instead. The datasheet (`doc/datasheet.rst`) gives every figure by
+corner, with the pulsed I-V curve and its holding voltage (1.595 V at the fast corner, 0.275 V
+over the 1.32 V supply), the trigger and the leakage by path. Everything that is not met
+stands in `signoff/pending`.
 
 ## 3. Choice of n, R and RA
 
@@ -185,15 +197,24 @@ The model bench (`python3 -m railclamp.model_bench`, bench `model`) fits every p
 the corner from block simulations through the kit models: a Gummel sweep and a
 base-collector sweep of one string device as it is written in `cells/diode_string.spice`, one
 array unit with Ro, rhigh and rppd at two lengths, the n-well junction at two shapes, the test
-path and the RF diodes. In the same run it simulates the whole macro's leakage on the
-extracted core and prints the ratio of the two (leak_ratio) and the designed R over the
-model's minimum-leakage R (r_ratio). At 125 C the model is within 0.1% of the transistors at
-every corner (run L). Its minimum lies at 40 to 70 MOhm with RA held at 15 MOhm, so the
-stretch row is missed, and R stays at 15 MOhm for the tester's share (Section 3). At 27 C the
+path and the RF diodes. The shunt across each base junction that stands for the simulator's
+gmin is read from the options of the corner's header (1e-15 S), not fitted. In the same run it
+simulates the whole macro's leakage on the extracted blocks and prints the ratio of the two
+(leak_ratio), and it simulates the macro again with a generated core at R = 5 MOhm and
+R = 60 MOhm (RA and n as designed) and prints those ratios too. At 125 C the model is within
+0.2% of the transistors at every corner and at all three R (run C). Its minimum-leakage R is
+searched over every realisable resistor block, every leg count of R and RA, from 0.1 MOhm to
+1 GOhm, because the drawn block quantises the leakage into steps. The minimum lies at 53.4,
+42.0 and 69.3 MOhm (typical, slow and fast) with RA held at 15 MOhm, so the stretch row is
+missed (0.216 to 0.357), and R stays at 15 MOhm for the tester's share (Section 3). At 27 C the
 model reads 15 to 25% under the transistors, and no row judges it there. The planted fault
 `string_collector_on_base` ties the bottom string device's collector to its own base in the
-cell and the layout. The macro then leaks less (76.5 nA at fast) and the model, which assumes
-every collector on WELL, reads 1.41 to 1.69 times the transistors, so model_agreement fails.
+cell and the layout. The macro then leaks less and the model, which assumes every collector on
+WELL, reads well over the transistors, so model_agreement fails (caught in run C).
+
+The design numbers (n, R, RA, Ro, the array and its ballast, the resistor block) live in
+`railclamp/design.py`, and the core's subcircuit text in `railclamp/netlist.py`. The netlist
+generators, the layout script, the design map and the model read them from there.
 
 ## 5. Use
 
