@@ -63,29 +63,32 @@ The pins of the macro are listed in Table 1.1.
 ----------------------
 
 Every figure in this datasheet names the run that made it, and the runs are listed in Table
-1.2. Extracted means clamp_core as extracted from the layout, with test_path and rf_diodes
-from their schematics and the drawn rail resistance in series in the pulse benches.
+1.2. Extracted means the whole macro simulated from the extractions of clamp_core, test_path and
+rf_diodes, with the drawn rail resistance in series in the pulse benches, unless a run says
+that only clamp_core was drawn at the time.
 
 .. table:: Table 1.2. Runs
 
-   ===  =======================================================================  =========================
-   Run  What was run                                                             View
-   ===  =======================================================================  =========================
-   C    ``.ci/run`` on a clean clone at commit a9c79fb                           extracted
-   S    ``signoff sim ... --schematic`` on the sources of run C                  schematic
-   M    design map, ``make map``                                                 schematic with wire loads
-   U    16 mismatch samples of pulse_units at fast_1p32V_125C, before ballast    schematic
-   B    ``signoff sim`` of unit_share (16 samples, fast) and pulse at 544d185    extracted
-   X    ``make crossings`` at commit 06e9124                                     extracted
-   R    ``signoff sim`` of rfpulse and rfpulse_powered at commit 06e9124         extracted
-   D    ``signoff sim`` of leakage, tester, passgate, core_leakage at 2b77af1    extracted
-   H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin    extracted
-   T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1  schematic
-   P    ``make tlp dc-trigger slow-edge ramp-plot kit-clamp`` at 14d7c9e         extracted
-   L    ``signoff sim`` of the model bench at 125 C, each corner, at b18341d     model and extracted
-   ===  =======================================================================  =========================
+   ===  =============================================================================  ===========================
+   Run  What was run                                                                   View
+   ===  =============================================================================  ===========================
+   C    ``.ci/run`` on a clean clone at commit f547606                                 extracted, all blocks
+   S    ``signoff sim`` of pulse, rfpad, passgate and model with --schematic, f73c7e1  schematic
+   A    ``make layout`` at f547606                                                     drawn GDS
+   P    ``make tlp dc-trigger slow-edge`` at f73c7e1                                   extracted, all blocks
+   G    ``make trigger-map`` at 86ffa7b                                                schematic with wire loads
+   B    ``signoff sim`` of unit_share (16 samples, fast) and pulse at 544d185          extracted core
+   M    design map, ``make map``                                                       schematic with wire loads
+   U    16 mismatch samples of pulse_units at fast_1p32V_125C, before ballast          schematic
+   X    ``make crossings`` at commit 06e9124                                           extracted core
+   D    ``signoff sim`` of leakage, tester, passgate, core_leakage at 2b77af1          extracted core
+   H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin          extracted core
+   T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1        schematic
+   Q    ``make ramp-plot kit-clamp`` at 14d7c9e                                        extracted core
+   ===  =============================================================================  ===========================
 
-Only the figures of run L come from the model.
+The model's figures come from the model bench in run C. Runs marked extracted core predate the
+drawn test path, RF diodes and emitter ballast, and took those blocks from their schematics.
 
 2. Operating conditions and limits
 ==================================
@@ -150,43 +153,51 @@ Max (fast corner). The rows of the specification are given in Table 3.1.
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
    Row                 Condition                            Min          Typ            Max             Limit         Run   Status
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
-   leak_hot            total leakage, fast corner                                       129.3 nA        max 200 nA    C, D  met
-   leak_typ            total leakage, typical corner                     1.327 nA                       max 2 nA      C, D  met
-   pulse_rail          rail during 1 A, 100 ns              2.141 V      2.300 V        2.409 V         max 4.0 V     C     met
-   function_typical    pulse_rail, typical corner                        2.300 V                        max 4.0 V     C     met
-   function_release    1 us after the pulse, 10 Ohm supply  0.13 nA      1.28 nA        130.7 nA        max 200 nA    C     met
-   ramp_peak           peak current, 100 ns ramp                                        37.34 uA        max 50 uA     C     met
-   ramp_settled        current 1 us after the ramp                                      97.5 nA         max 200 nA    C     met
-   tester_reading      reading over well bias, 125 C        1.0002       1.0002         1.0003          0.8 to 1.2    C, D  met
-   passgate_leak       P2 with TEST low, 125 C              0.014 nA     0.026 nA       0.051 nA        max 1 nA      C, D  met
-   model_agreement     model over transistors, 125 C        0.9991       0.9997         0.9998          0.667 to 1.5  L     met
-   r_at_model_minimum  15 MOhm over the model's best R      0.213        0.287          0.375           0.8 to 1.2    L     stretch, missed
+   leak_hot            total leakage, fast corner                                       129.5 nA        max 200 nA    C     met
+   leak_typ            total leakage, typical corner                     1.329 nA                       max 2 nA      C     met
+   pulse_rail          rail during 1 A, 100 ns              2.281 V      2.409 V        2.496 V         max 4.0 V     C     met
+   function_typical    pulse_rail, typical corner                        2.409 V                        max 4.0 V     C     met
+   function_release    1 us after the pulse, 10 Ohm supply  0.13 nA      1.27 nA        130.9 nA        max 200 nA    C     met
+   ramp_peak           peak current, 100 ns ramp                                        40.35 uA        max 50 uA     C     met
+   ramp_settled        current 1 us after the ramp                                      97.72 nA        max 200 nA    C     met
+   tester_reading      reading over well bias, 125 C        1.0002       1.0002         1.0003          0.8 to 1.2    C     met
+   passgate_leak       P2 with TEST low, 125 C              0.014 nA     0.026 nA       0.051 nA        max 1 nA      C     met
+   model_agreement     model over transistors, 125 C        0.9990       0.9995         0.9997          0.667 to 1.5  C     met
+   r_at_model_minimum  15 MOhm over the model's best R      0.216        0.281          0.357           0.8 to 1.2    C     stretch, missed
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
+
+Beside the extracted figures, the schematic of the three blocks (run S) gives pulse_rail at
+2.281, 2.409 and 2.495 V, passgate_leak at 0.014 to 0.051 nA, RFPAD at 50.1 to 53.2 fF and a
+whole-macro leakage of 129.5 nA at the fast corner with RFPAD at VSS, so the drawn wiring moves
+the pulse and the leakage by less than 0.1% and adds 42 fF to the RF pad.
 
 The project adds rows of its own for cases found in its reviews, judged at every corner. They
 are given in Table 3.2, all from run C, and the RF pad rows are discussed in Section 8.
 
 .. table:: Table 3.2. Rows of the project
 
-   =========================  ==============================  =========  =========  ========  ==========  ======
-   Row                        Condition                       Min        Typ        Max       Limit       Status
-   =========================  ==============================  =========  =========  ========  ==========  ======
-   pulse_slow_edge            pulse with 10 nF decoupling     2.135 V    2.580 V    2.947 V   max 4.0 V   met
-   release_stiff_supply       1 us after, 0.1 Ohm supply      0.19 nA    1.27 nA    130.7 nA  max 200 nA  met
-   surge_start_settled        drift of the surge start        0.0005 nA  0.0005 nA  0.207 nA  max 2 nA    met
-   surge_stiff_start_settled  drift of the stiff-surge start  0.0002 nA  0.0005 nA  0.207 nA  max 2 nA    met
-   rfpad_capacitance          RFPAD at VDD/2, 100 MHz         66.62 fF   66.85 fF   66.85 fF  max 100 fF  met
-   rfpad_pulse_over           RFPAD above VDD, +1 A           9.24 V     9.29 V     9.31 V    max 10 V    met
-   rfpad_pulse_under          RFPAD below VSS, -1 A           6.80 V     6.84 V     6.86 V    max 7.5 V   met
-   rfpad_return_vdd           share through the VDD diode     0.9997     1.000      1.000     min 0.9     met
-   rfpad_return_vss           share through the VSS diode     1.000      1.000      1.000     min 0.99    met
-   rfpad_pulse_rail           VDD during +1 A into RFPAD      2.07 V     2.24 V     2.37 V    max 4.0 V   met
-   rfpad_pulse_over_powered   as rfpad_pulse_over, powered    9.24 V     9.29 V     9.32 V    max 10 V    met
-   rfpad_pulse_under_powered  as rfpad_pulse_under, powered   6.80 V     6.84 V     6.86 V    max 7.5 V   met
-   rfpad_return_vdd_powered   as rfpad_return_vdd, powered    0.99995    1.000      1.000     min 0.9     met
-   rfpad_return_vss_powered   as rfpad_return_vss, powered    1.000      1.000      1.000     min 0.99    met
-   rfpad_pulse_rail_powered   as rfpad_pulse_rail, powered    2.87 V     3.15 V     3.37 V    max 4.0 V   met
-   =========================  ==============================  =========  =========  ========  ==========  ======
+   =========================  ==============================  =========  =========  ========  ============  ======
+   Row                        Condition                       Min        Typ        Max       Limit         Status
+   =========================  ==============================  =========  =========  ========  ============  ======
+   pulse_rail_powered         1 A pulse on the powered rail   2.875 V    3.241 V    3.455 V   max 4.0 V     met
+   pulse_slow_edge            pulse with 10 nF decoupling     2.276 V    2.664 V    3.049 V   max 4.0 V     met
+   release_stiff_supply       1 us after, 0.1 Ohm supply      0.20 nA    1.27 nA    130.9 nA  max 200 nA    met
+   surge_start_settled        drift of the surge start        0.0005 nA  0.0005 nA  0.207 nA  max 2 nA      met
+   surge_stiff_start_settled  drift of the stiff-surge start  0.0002 nA  0.0006 nA  0.207 nA  max 2 nA      met
+   model_agreement_5meg       model_agreement at R = 5 MOhm   0.9982     0.9991     0.9997    0.667 to 1.5  met
+   model_agreement_60meg      model_agreement at R = 60 MOhm  0.9996     0.9999     0.9999    0.667 to 1.5  met
+   rfpad_capacitance          RFPAD at VDD/2, 100 MHz         92.04 fF   93.78 fF   95.15 fF  max 100 fF    met
+   rfpad_pulse_over           RFPAD above VDD, +1 A           9.24 V     9.29 V     9.31 V    max 10 V      met
+   rfpad_pulse_under          RFPAD below VSS, -1 A           6.80 V     6.84 V     6.86 V    max 7.5 V     met
+   rfpad_return_vdd           share through the VDD diode     0.9991     1.000      1.000     min 0.9       met
+   rfpad_return_vss           share through the VSS diode     1.000      1.000      1.000     min 0.99      met
+   rfpad_pulse_rail           VDD during +1 A into RFPAD      2.20 V     2.34 V     2.45 V    max 4.0 V     met
+   rfpad_pulse_over_powered   as rfpad_pulse_over, powered    9.24 V     9.29 V     9.32 V    max 10 V      met
+   rfpad_pulse_under_powered  as rfpad_pulse_under, powered   6.80 V     6.84 V     6.86 V    max 7.5 V     met
+   rfpad_return_vdd_powered   as rfpad_return_vdd, powered    0.9999     1.000      1.000     min 0.9       met
+   rfpad_return_vss_powered   as rfpad_return_vss, powered    1.000      1.000      1.000     min 0.99      met
+   rfpad_pulse_rail_powered   as rfpad_pulse_rail, powered    2.90 V     3.23 V     3.45 V    max 4.0 V     met
+   =========================  ==============================  =========  =========  ========  ============  ======
 
 Mismatch is run with 16 fixed-seed samples where matching matters, and the spread over the
 samples is given in Table 3.3.
@@ -196,32 +207,34 @@ samples is given in Table 3.3.
    =======================  ===============  ========  ========  ==========  ===  =======
    Row                      Corner           Least     Greatest  Limit       Run  Status
    =======================  ===============  ========  ========  ==========  ===  =======
-   leak_typ_mismatch        typ_1p20V_27C    1.216 nA  1.471 nA  max 2 nA    C    met
-   leak_hot_mismatch        fast_1p32V_125C  127.2 nA  130.2 nA  max 200 nA  C    met
+   leak_typ_mismatch        typ_1p20V_27C    1.266 nA  1.468 nA  max 2 nA    C    met
+   leak_hot_mismatch        fast_1p32V_125C  127.5 nA  130.5 nA  max 200 nA  C    met
    tester_reading_mismatch  fast, at 125 C   1.0002    1.0002    0.8 to 1.2  C    met
-   pulse_rail_mismatch      fast_1p32V_125C  2.132 V   2.153 V   max 4.0 V   C    met
-   pulse_unit_share         fast_1p32V_125C  1.088     1.138     max 1.2     B    met
+   pulse_rail_mismatch      fast_1p32V_125C  2.277 V   2.301 V   max 4.0 V   C    met
+   pulse_unit_share         fast_1p32V_125C  1.088     1.138     max 1.2     C    met
    =======================  ===============  ========  ========  ==========  ===  =======
 
 pulse_unit_share is met with the rsil emitter ballast of every array unit. Without it the
-largest unit carried 1.194 to 1.327 times the mean (run U). The other rows of this table come
-from run C, before the ballast, which raises the nominal pulse peak by 48 to 72 mV (run B:
-2.358, 2.457 and 2.213 V at typical, slow and fast). The drawn core is judged on its own by the
-rows of Table 3.4.
+largest unit carried 1.194 to 1.327 times the mean (run U). The drawn blocks are judged on
+their own by the rows of Table 3.4, all from run C.
 
-.. table:: Table 3.4. Rows of the drawn core
+.. table:: Table 3.4. Rows of the drawn blocks and the assembly
 
-   ===============  =======================================  ==========  ==============  ===  ======
-   Row              Condition                                Figure      Limit           Run  Status
-   ===============  =======================================  ==========  ==============  ===  ======
-   core_area        drawn core                               42,876 um2  max 45,000 um2  B    met
-   core_leak_hot    core and well, RTOP on VDD, fast         122.5 nA    max 200 nA      D    met
-   drc              the kit's KLayout deck                   0 errors    0               C    met
-   lvs              netgen against the schematic             match       match           C    met
-   latchup_ties     N+ outside a well over 20 um from a tie  0           0               C    met
-   wide_line_space  edges closer than the wide-line spacing  0           0               C    met
-   well_tap         wells with no tap, rhigh bodies off VDD  0           0               C    met
-   ===============  =======================================  ==========  ==============  ===  ======
+   ==========================  =======================================  ===========  ==============  ======
+   Row                         Condition                                Figure       Limit           Status
+   ==========================  =======================================  ===========  ==============  ======
+   core_area                   drawn core                               42,876 um2   max 45,000 um2  met
+   core_leak_hot               core and well, RTOP on VDD, fast         122.5 nA     max 200 nA      met
+   test_path_passgate_leak     P2 of the drawn test path, 125 C         0.051 nA     max 1 nA        met
+   rf_diodes_capacitance       RFPAD of the drawn RF diodes             95.15 fF     max 100 fF      met
+   railclamp_area              assembled macro                          86,271 um2   max 90,000 um2  met
+   drc                         the kit's KLayout deck, every drawing    0 errors     0               met
+   lvs                         clamp_core, test_path, rf_diodes         match        match           met
+   lvs, assembly               assembly check in place of signoff       match        match           pending (tool)
+   latchup_ties                N+ outside a well over 20 um from a tie  0            0               met
+   wide_line_space             edges closer than the wide-line spacing  0            0               met
+   well_tap                    wells with no tap, rhigh bodies off VDD  0            0               met
+   ==========================  =======================================  ===========  ==============  ======
 
 4. ESD characteristics
 ======================
@@ -240,7 +253,7 @@ clamp is off again (function_release and release_stiff_supply).
 -----------------------
 
 The rail voltage at the end of the flat top is plotted against the pulse current in
-``doc/tlp.png``, from the points in ``sweeps/tlp.csv`` (``make tlp`` at commit f547606, run P,
+``doc/tlp.png``, from the points in ``sweeps/tlp.csv`` (``make tlp`` at commit f73c7e1, run P,
 extracted macro with the drawn ballast). Selected points are given in Table 4.1. The current
 is the mean over the last 10 ns of the flat top, so it differs a little from the round figure
 of each row.
@@ -432,18 +445,20 @@ with the transistor points in ``doc/model_curves.png``. Its figures at 125 C are
 Table 6.2, and its ratio to the transistor totals of Table 6.1 is the model_agreement row.
 No transistor point exists at -40 C, for the reason given in Section 11.
 
-.. table:: Table 6.2. Model at 125 C (run L)
+.. table:: Table 6.2. Model at 125 C (model bench, run C)
 
    =========================  ===================  ===================  ===================
    Figure                     Typical              Slow                 Fast
    =========================  ===================  ===================  ===================
-   Total leakage              89.47 nA             66.62 nA             129.30 nA
-   Model's minimum-leakage R  52.2 MOhm            40.0 MOhm            70.3 MOhm
+   Total leakage, model       89.60 nA             66.76 nA             129.43 nA
+   Total leakage, extracted   89.65 nA             66.83 nA             129.47 nA
+   Model's minimum-leakage R  53.4 MOhm            42.0 MOhm            69.3 MOhm
    =========================  ===================  ===================  ===================
 
 .. figure:: model_curves.png
 
-   Leakage against R and against temperature, model (run L) and transistors.
+   Leakage against R and against temperature, model and transistors, at dfb2736 with the
+   model's earlier fitted gmin shunt and grid search, not made again since.
 
 7. Production test
 ==================
@@ -521,8 +536,10 @@ tracking at 1.32 V on every part (0.473 to 0.493).
 =========
 
 RFPAD carries two of the kit's 2 kV ESD diode cells, diodevdd_2kv to VDD and diodevss_2kv to
-VSS, whose cards model forward conduction. The pad measures 66.62 to 66.85 fF at half the
-supply (rfpad_capacitance), of which 15 fF is the estimated wire load. The pair leaks 6.91 nA
+VSS, whose cards model forward conduction. The pad measures 92.04 to 95.15 fF at half the
+supply on the drawn block (rfpad_capacitance, run C), against 50.1 to 53.2 fF for the cells
+alone (run S). The TopMetal straps sized for 1 A and their via stacks add about 42 fF, which
+leaves 5% of margin at the fast corner, and the straps cannot narrow at that current. The pair leaks 6.91 nA
 at 125 C at every corner (run H), 5.3% of the fast total, and 0.08 pA at 27 C. Almost all of it
 flows from VDD to VSS in the substrate diode of each cell, and the pad pin itself carries 3.7 pA
 at 125 C with RFPAD at VDD (run D).
@@ -687,8 +704,8 @@ The cases below are not measured or not met.
   Section 4.4) shows it out of reach within the leakage and ramp rows. Listed as
   pulse_1us_edge_slow.
 - The kit's clamp was not simulated on the 1 A pulse (Section 10).
-- The model's minimum-leakage R lies at 40 to 70 MOhm with RA held at 15 MOhm (run L), so the
-  stretch row r_at_model_minimum (0.8 to 1.2) is missed at 0.213 to 0.375. A larger R lowers
+- The model's minimum-leakage R lies at 42 to 69 MOhm with RA held at 15 MOhm (run C), so the
+  stretch row r_at_model_minimum (0.8 to 1.2) is missed at 0.216 to 0.357. A larger R lowers
   the tester's share and tracking (design map, run M), so R stays at 15 MOhm. The model is
   judged at 125 C only. At 27 C it reads 15 to 25% under the transistors, and at 0 C and
   below no transistor point has settled.
