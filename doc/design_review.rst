@@ -365,14 +365,16 @@ its fit point). The table below gives each finding with its fix.
      - minor
      - The model bench simulates the macro also at R = 5 and 60 MOhm (RA and n as designed,
        generated core with the drawn test path and RF diodes) and prints both ratios.
-     - Rows ``model_agreement_5meg`` and ``model_agreement_60meg`` (0.667 to 1.5, at 125 C).
+     - Rows ``model_agreement_5meg`` and ``model_agreement_60meg`` (0.667 to 1.5, at 125 C):
+       0.9982 to 0.9999 at the three corners in the clean-clone run at f547606.
    * - V6
      - The unit share was listed as a tool limit, though a bench can read the units from the
        extraction.
      - minor
      - The unit_share command bench reads the units from the extracted netlist, with the
        drawn emitter ballast, and runs 16 fixed-seed samples at the fast corner.
-     - Row ``pulse_unit_share`` on the extraction; tests of ``railclamp.unit_bench``.
+     - Row ``pulse_unit_share`` on the extraction, 1.088 to 1.138 over 16 samples in the
+       clean-clone run at f547606; tests of ``railclamp.unit_bench``.
    * - V7
      - The design numbers lived in a generator script, which the model imported.
      - minor
@@ -384,7 +386,8 @@ its fit point). The table below gives each finding with its fix.
      - The rail peak of the pulse on the powered rail was printed but judged by no row.
      - minor
      - A project row on the surge bench's rail peak at every corner.
-     - Row ``pulse_rail_powered`` (at most 4.0 V).
+     - Row ``pulse_rail_powered`` (at most 4.0 V): 2.875 to 3.455 V in the clean-clone run at
+       f547606.
 
 7. Review of the plan for the drawn macro
 =========================================
