@@ -909,22 +909,28 @@ PLOT_LAYERS = [
 ]
 
 
-def plot(gds, png):
-    import gdstk
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as pyplot
+def add_layers(axes, cell, layers=PLOT_LAYERS):
+    """One translucent collection a layer of the cell, TopMetal2 the faintest."""
     from matplotlib.collections import PolyCollection
 
-    library = gdstk.read_gds(str(gds))
-    cell = next(cell for cell in library.top_level() if cell.name == "clamp_core")
-    figure, axes = pyplot.subplots(figsize=(8, 5.0), dpi=110)
-    for name, colour in PLOT_LAYERS:
+    for name, colour in layers:
         number, datatype = LAYER[name]
         polygons = cell.get_polygons(layer=number, datatype=datatype)
         alpha = 0.25 if name == "TopMetal2" else 0.6
         axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolor=colour,
                                            edgecolor="none", alpha=alpha, label=name))
+
+
+def plot(gds, png):
+    import gdstk
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    library = gdstk.read_gds(str(gds))
+    cell = next(cell for cell in library.top_level() if cell.name == "clamp_core")
+    figure, axes = pyplot.subplots(figsize=(8, 5.0), dpi=110)
+    add_layers(axes, cell)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 2, x1 + 2)
     axes.set_ylim(y0 - 2, y1 + 2)

@@ -21,7 +21,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts.draw_clamp_core import (BANNER, CUT_OHM, CUT_SIZE, CUT_SPACE, LAYER, PLOT_LAYERS,  # noqa: E402
+from scripts.draw_clamp_core import (BANNER, CUT_OHM, CUT_SIZE, CUT_SPACE, LAYER, PLOT_LAYERS, add_layers,  # noqa: E402
                                      PULSE_AMP, PULSE_DENSITY_A_PER_UM2, ROW_SPACE, SHEET_OHM, TEXT_DATATYPE,
                                      THICKNESS_UM, TOP_METALS, Plan, cut_rows, rail_resistance, snap)
 
@@ -694,18 +694,12 @@ def plot(gds, png, assembly):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    from matplotlib.collections import PolyCollection
     from matplotlib.patches import Rectangle
 
     library = gdstk.read_gds(str(gds))
     cell = next(cell for cell in library.top_level() if cell.name == "railclamp")
     figure, axes = pyplot.subplots(figsize=(8, 7.0), dpi=110)
-    for name, colour in PLOT_LAYERS:
-        number, datatype = LAYER[name]
-        polygons = cell.get_polygons(layer=number, datatype=datatype)
-        alpha = 0.25 if name == "TopMetal2" else 0.6
-        axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolor=colour,
-                                           edgecolor="none", alpha=alpha, label=name))
+    add_layers(axes, cell)
     for name, block in assembly.blocks.items():
         box = block.placed
         axes.add_patch(Rectangle((box.x0, box.y0), box.width, box.height, fill=False, linestyle="--", linewidth=0.7))

@@ -18,8 +18,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts.draw_clamp_core import (CUT_AREA_UM2, LAYER, PULSE_AMP, PULSE_DENSITY_A_PER_UM2, THICKNESS_UM,  # noqa: E402
-                                     Drawing, cut_rows, snap)
+from scripts.draw_clamp_core import (CUT_AREA_UM2, PULSE_AMP, PULSE_DENSITY_A_PER_UM2, THICKNESS_UM,  # noqa: E402
+                                     Drawing, add_layers, cut_rows, snap)
 
 KIT_CELLS = Path("ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
 CELL = "rf_diodes"
@@ -162,17 +162,11 @@ def plot_cell(gds, name, png, figure_size=(6, 5.5), columns=4):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    from matplotlib.collections import PolyCollection
 
     library = gdstk.read_gds(str(gds))
     cell = next(cell for cell in library.top_level() if cell.name == name)
     figure, axes = pyplot.subplots(figsize=figure_size, dpi=110)
-    for layer, colour in PLOT_LAYERS:
-        number, datatype = LAYER[layer]
-        polygons = cell.get_polygons(layer=number, datatype=datatype)
-        alpha = 0.25 if layer == "TopMetal2" else 0.6
-        axes.add_collection(PolyCollection([polygon.points for polygon in polygons], facecolor=colour,
-                                           edgecolor="none", alpha=alpha, label=layer))
+    add_layers(axes, cell, PLOT_LAYERS)
     (x0, y0), (x1, y1) = cell.bounding_box()
     axes.set_xlim(x0 - 1, x1 + 1)
     axes.set_ylim(y0 - 1, y1 + 1)
