@@ -10,6 +10,11 @@ OUT     ?= .
 JOBS    ?= 2
 PDK_ROOT ?= /opt/pdk
 
+# The kit's PCells need a Python whose klayout runs them; the layout scripts
+# stop with a message naming PYTHON_EXE where it cannot.
+PYTHON_EXE ?= $(firstword $(wildcard /opt/eda/bin/python3) python3)
+export PYTHON_EXE
+
 .PHONY: setup netlists tables map ramp-segments layout layout-plot extracted typical test signoff clean
 
 # ------------------------------------------------------------------------------

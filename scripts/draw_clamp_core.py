@@ -506,15 +506,44 @@ def make_device(name, nx, out):
     layout.write(str(out), options)
 
 
+class DeviceError(RuntimeError):
+    pass
+
+
+def device_shapes(out, cell_name):
+    """Shape count of cell_name in a device GDS, 0 where the file or the cell is missing or empty."""
+    import gdstk
+
+    try:
+        library = gdstk.read_gds(str(out))
+    except (OSError, RuntimeError):
+        return 0
+    cell = next((one for one in library.cells if one.name == cell_name), None)
+    return len(cell.get_polygons()) if cell is not None else 0
+
+
+def kit_device(script, device, out, cell_name):
+    """A device GDS from a child run of $PYTHON_EXE, kept in build/ only once it holds its cell.
+
+    A Python whose klayout cannot run the kit's PCells exits 0 and writes a GDS
+    without cells, so the file is read back and removed when it is empty."""
+    if out.is_file() and device_shapes(out, cell_name):
+        return out
+    out.parent.mkdir(parents=True, exist_ok=True)
+    python = os.environ.get("PYTHON_EXE", "python3")
+    run = subprocess.run([python, str(Path(script).resolve()), "--device", str(device), "--device-out", str(out)],
+                         capture_output=True, text=True)
+    if run.returncode == 0 and device_shapes(out, cell_name):
+        return out
+    out.unlink(missing_ok=True)
+    detail = run.stderr.strip().splitlines()[-1:] or [f"exit {run.returncode}, no {cell_name} in its GDS"]
+    raise DeviceError(f"{python} could not make {cell_name} from the kit's PCell ({detail[0]}). "
+                      f"Set PYTHON_EXE to a Python whose klayout runs the kit's PCells, such as /opt/eda/bin/python3")
+
+
 def unit_cell_gds(nx):
     """The Nx = 4 unit from the kit's PCell, made once into build/."""
-    out = DEVICE_DIR / f"npn13G2_nx{nx}.gds"
-    if not out.is_file():
-        DEVICE_DIR.mkdir(parents=True, exist_ok=True)
-        python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, str(Path(__file__).resolve()), "--device", str(nx), "--device-out", str(out)],
-                       check=True)
-    return out
+    return kit_device(__file__, nx, DEVICE_DIR / f"npn13G2_nx{nx}.gds", f"npn13G2_nx{nx}")
 
 
 # ------------------------------------------------------------------------------
@@ -988,7 +1017,11 @@ def main(argv=None):
     write_includes(plan, arguments.cells)
     report(plan)
     if not arguments.includes_only:
-        draw(plan, arguments.out)
+        try:
+            draw(plan, arguments.out)
+        except DeviceError as error:
+            print(f"draw_clamp_core: {error}", file=sys.stderr)
+            return 1
         if arguments.plot:
             plot(arguments.out, arguments.plot)
     return 0

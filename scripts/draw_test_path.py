@@ -13,14 +13,13 @@ import datetime
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from scripts.draw_clamp_core import LAYER, Drawing, snap  # noqa: E402
+from scripts.draw_clamp_core import LAYER, DeviceError, Drawing, kit_device, snap  # noqa: E402
 
 KIT_PCELLS = Path("ihp-sg13g2/libs.tech/klayout/python")
 DEVICE_DIR = ROOT / "build" / "layout" / "devices"
@@ -151,11 +150,11 @@ def device_gds(name):
     out = DEVICE_DIR / f"{cell_name}.gds"
     stamp = out.with_suffix(".json")
     wanted = json.dumps([pcell, parameters], sort_keys=True)
-    if not out.is_file() or not stamp.is_file() or stamp.read_text() != wanted:
-        DEVICE_DIR.mkdir(parents=True, exist_ok=True)
-        python = os.environ.get("PYTHON_EXE", "python3")
-        subprocess.run([python, str(Path(__file__).resolve()), "--device", name, "--device-out", str(out)], check=True)
-        stamp.write_text(wanted)
+    if not stamp.is_file() or stamp.read_text() != wanted:
+        out.unlink(missing_ok=True)
+    stamp.unlink(missing_ok=True)
+    kit_device(__file__, name, out, cell_name)
+    stamp.write_text(wanted)
     return out, cell_name
 
 
@@ -357,7 +356,7 @@ def main(argv=None):
 
     try:
         cell = draw(arguments.out)
-    except ValueError as error:
+    except (ValueError, DeviceError) as error:
         print(f"draw_test_path: {error}", file=sys.stderr)
         return 1
     (x0, y0), (x1, y1) = cell.bounding_box()

@@ -237,3 +237,85 @@ def test_drawn_ballasts_give_the_designed_ohms(tmp_path):
         assert design.rsil_ohms(width, length, "bcs", 125.0) == pytest.approx(design.ballast_ohms("bcs", 125.0),
                                                                                rel=1e-3)
     assert len({(round(x0, 3), round(y0, 3)) for (x0, y0), _ in bodies}) == design.UNITS
+
+
+# ------------------------------------------------------------------------------
+# Device step
+# ------------------------------------------------------------------------------
+# Each fake Python stands for the kit's: it takes the child run's arguments and
+# writes a GDS with the named cell, with no cell at all, or nothing.
+
+FAKE_PYTHON = """#!{python}
+import sys
+import gdstk
+out = sys.argv[sys.argv.index("--device-out") + 1]
+library = gdstk.Library()
+{body}
+"""
+WRITES_CELL = """cell = library.new_cell("npn13G2_nx4")
+cell.add(gdstk.rectangle((0, 0), (1, 1), layer=33))
+library.write_gds(out)"""
+WRITES_NO_CELL = "library.write_gds(out)"
+FAILS = "sys.exit('no PCell library')"
+
+
+def fake_python(tmp_path, body, name="python"):
+    path = tmp_path / name
+    path.write_text(FAKE_PYTHON.format(python=sys.executable, body=body))
+    path.chmod(0o755)
+    return str(path)
+
+
+def test_device_step_removes_an_empty_gds_and_names_python_exe(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw, "DEVICE_DIR", tmp_path / "devices")
+    monkeypatch.setenv("PYTHON_EXE", fake_python(tmp_path, WRITES_NO_CELL))
+    with pytest.raises(draw.DeviceError, match="PYTHON_EXE"):
+        draw.unit_cell_gds(4)
+    assert not (tmp_path / "devices" / "npn13G2_nx4.gds").exists()
+
+
+def test_device_step_fails_when_the_child_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw, "DEVICE_DIR", tmp_path / "devices")
+    monkeypatch.setenv("PYTHON_EXE", fake_python(tmp_path, FAILS))
+    with pytest.raises(draw.DeviceError, match="no PCell library"):
+        draw.unit_cell_gds(4)
+    assert not (tmp_path / "devices" / "npn13G2_nx4.gds").exists()
+
+
+def test_device_step_remakes_an_empty_gds_left_by_an_earlier_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw, "DEVICE_DIR", tmp_path / "devices")
+    (tmp_path / "devices").mkdir()
+    import gdstk
+    gdstk.Library().write_gds(str(tmp_path / "devices" / "npn13G2_nx4.gds"))
+    monkeypatch.setenv("PYTHON_EXE", fake_python(tmp_path, WRITES_CELL))
+    out = draw.unit_cell_gds(4)
+    assert draw.device_shapes(out, "npn13G2_nx4") == 1
+
+
+def test_device_step_keeps_a_good_gds_without_a_child_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(draw, "DEVICE_DIR", tmp_path / "devices")
+    monkeypatch.setenv("PYTHON_EXE", fake_python(tmp_path, WRITES_CELL))
+    out = draw.unit_cell_gds(4)
+    monkeypatch.setenv("PYTHON_EXE", str(tmp_path / "no_such_python"))
+    assert draw.unit_cell_gds(4) == out
+
+
+def test_device_step_refuses_a_gds_with_another_cell(tmp_path):
+    import gdstk
+    library = gdstk.Library()
+    library.new_cell("npn13G2_nx2").add(gdstk.rectangle((0, 0), (1, 1)))
+    library.write_gds(str(tmp_path / "other.gds"))
+    assert draw.device_shapes(tmp_path / "other.gds", "npn13G2_nx4") == 0
+    assert draw.device_shapes(tmp_path / "missing.gds", "npn13G2_nx4") == 0
+    (tmp_path / "garbled.gds").write_bytes(b"not a GDS stream")
+    assert draw.device_shapes(tmp_path / "garbled.gds", "npn13G2_nx4") == 0
+
+
+def test_layout_script_stops_with_a_message_not_a_traceback(tmp_path, monkeypatch, capsys):
+    if not KIT.is_file():
+        pytest.fail(f"no kit cells at {KIT}")
+    monkeypatch.setattr(draw, "DEVICE_DIR", tmp_path / "devices")
+    monkeypatch.setenv("PYTHON_EXE", fake_python(tmp_path, WRITES_NO_CELL))
+    assert draw.main(["--out", str(tmp_path / "core.gds"), "--cells", str(tmp_path)]) == 1
+    assert "PYTHON_EXE" in capsys.readouterr().err
+    assert not (tmp_path / "core.gds").exists()

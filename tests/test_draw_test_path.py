@@ -42,3 +42,16 @@ def test_missing_well_junction_fails(tmp_path):
     changed.write_text("\n".join(line for line in draw_test_path.TOP_LEVEL.read_text().splitlines() if "xtpwell" not in line))
     with pytest.raises(ValueError, match="no xtpwell"):
         draw_test_path.check_well_junction(changed)
+
+
+def test_device_step_leaves_no_empty_gds_or_stamp(tmp_path, monkeypatch):
+    import sys
+    fake = tmp_path / "python"
+    fake.write_text(f"#!{sys.executable}\nimport sys, gdstk\n"
+                    "gdstk.Library().write_gds(sys.argv[sys.argv.index('--device-out') + 1])\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(draw_test_path, "DEVICE_DIR", tmp_path / "devices")
+    monkeypatch.setenv("PYTHON_EXE", str(fake))
+    with pytest.raises(draw_test_path.DeviceError, match="PYTHON_EXE"):
+        draw_test_path.device_gds("xp1")
+    assert not list((tmp_path / "devices").glob("*"))
