@@ -1,12 +1,15 @@
 # ==============================================================================
-# extraction.py : kit ESD cells and n-well junctions added to Magic's netlist
+# extraction.py : Magic's netlist completed with what it does not extract
 # ==============================================================================
 """Complete Magic's netlist of a drawn cell with what Magic does not extract.
 
 Every placed kit ESD cell becomes one instance on the nets that its pins touch
 as drawn, and every drawn n-well outside those cells becomes one ddnwpsub from
 its tap's net to the substrate, sized from its outline. Nets are traced from
-the pins through the metal stack to the labels of the top cell."""
+the pins through the metal stack to the labels of the top cell. Every npn13G2
+gets its emitter on the metal over it and the count of emitter windows over
+it, and every net that only capacitors touch is tied to ground by 1e15 Ohm, as
+in signoff's own extractions."""
 
 import argparse
 import re
@@ -245,34 +248,95 @@ def magic_elements(text):
     return lines
 
 
-def emitter_nets(text):
-    """Emitter node: net of the metal over it, from extract_magic.tcl's list."""
-    joined = {}
+@dataclass(frozen=True)
+class Window:
+    node: str                                 # Magic's emitter node, "-" if it found none
+    net: str                                  # net of the metal over the window
+    device: str                               # device region under it, "-" if none
+
+
+def emitter_windows(text):
+    """Every emitter window of extract_magic.tcl's list: node|metal net|device."""
+    found = []
     for line in text.splitlines():
         if not line.strip():
             continue
-        emitter, _, metal = line.partition("|")
-        names = metal.split()
-        if len(emitter.split()) != 1 or len(names) != 1:
-            raise ExtractionError(f"the emitter list has a line that names no one emitter and one net: {line[:60]!r}")
-        if joined.get(emitter.strip(), names[0]) != names[0]:
-            raise ExtractionError(f"emitter {emitter.strip()} lies under two nets")
-        joined[emitter.strip()] = names[0]
+        fields = line.split("|")
+        if len(fields) != 3 or any(len(field.split()) != 1 for field in fields):
+            raise ExtractionError(f"the emitter list has a line that names no one node, net and device: {line[:60]!r}")
+        node, net, device = (field.strip() for field in fields)
+        if device == "-":
+            raise ExtractionError(f"the emitter window of node {node} lies over no device")
+        if node == "-":
+            raise ExtractionError(f"an emitter window of device {device} has no node in Magic's extraction")
+        found.append(Window(node, net, device))
+
+    nets, devices = {}, {}
+    for window in found:
+        if nets.setdefault(window.node, window.net) != window.net:
+            raise ExtractionError(f"emitter {window.node} lies under two nets")
+        if devices.setdefault(window.node, window.device) != window.device:
+            raise ExtractionError(f"emitter {window.node} lies over two devices")
+    return found
+
+
+def _model_index(words):
+    return max(index for index, word in enumerate(words) if "=" not in word)
+
+
+def join_emitters(elements, windows):
+    """Magic's elements with every npn13G2 emitter on its metal's net and its window count as nx.
+
+    Magic's le and we are dropped: it exchanges them, and the model's
+    equations scale with nx alone."""
+    nets = {window.node: window.net for window in windows}
+    device_of = {window.node: window.device for window in windows}
+    counts = {}
+    for window in windows:
+        counts.setdefault(window.device, set()).add(window.node)
+
+    owners, joined = {}, []
+    for line in elements:
+        words = line.split()
+        model = _model_index(words)
+        if words[model].lower() == "npn13g2":
+            if model < 5:
+                raise ExtractionError(f"Magic's npn13g2 {words[0]} has fewer than four terminals")
+            emitter = words[3]
+            if emitter not in device_of:
+                raise ExtractionError(f"the emitter {emitter} of {words[0]} lies under no listed window")
+            device = device_of[emitter]
+            if device in owners:
+                raise ExtractionError(f"{owners[device]} and {words[0]} have their emitters over one device {device}")
+            owners[device] = words[0]
+            words = words[:model + 1] + [f"nx={len(counts[device])}"]
+        joined.append(" ".join(nets.get(word, word) for word in words))
+
+    alone = sorted(set(counts) - set(owners))
+    if alone:
+        raise ExtractionError(f"the emitter windows of device {alone[0]} lie over no npn13g2 of Magic's "
+                              f"({len(alone)} such devices)")
     return joined
 
 
-def join_emitters(elements, joined):
-    """Magic's elements with every npn13G2 emitter on the net of the metal over it."""
-    for line in elements:
+def float_ties(lines, ports):
+    """A 1e15 Ohm tie to ground for every net that only capacitors touch.
+
+    ngspice's operating point is singular on a net held by capacitors alone,
+    and at the fast corner the transient's start fails on one."""
+    held, capacitive = set(ports), []
+    for line in lines:
         words = line.split()
-        model = next(word for word in reversed(words) if "=" not in word)
-        if model.lower() != "npn13g2":
+        if not words or words[0].startswith((".", "*")):
             continue
-        if len(words) < 6:
-            raise ExtractionError(f"Magic's npn13g2 {words[0]} has fewer than four terminals")
-        if words[3] not in joined:
-            raise ExtractionError(f"the emitter {words[3]} of {words[0]} lies under no listed window")
-    return [" ".join(joined.get(word, word) for word in line.split()) for line in elements]
+        if words[0][0] in "Cc":
+            capacitive += words[1:3]
+        elif words[0][0] in "Xx":
+            held.update(words[1:_model_index(words)])
+        else:
+            held.update(words[1:3])
+    floating = [net for net in dict.fromkeys(capacitive) if net not in held and net != "0"]
+    return [f"Rfloat{index} {net} 0 1e15" for index, net in enumerate(floating)]
 
 
 def complete(gds, cell_name, magic_text, add_wells=True, substrate="VSS", emitters=None):
@@ -283,21 +347,27 @@ def complete(gds, cell_name, magic_text, add_wells=True, substrate="VSS", emitte
         raise ExtractionError(f"no cell {cell_name} in {gds}")
     elements = magic_elements(magic_text)
     if emitters is not None:
-        elements = join_emitters(elements, emitter_nets(emitters))
+        elements = join_emitters(elements, emitter_windows(emitters))
     nets = Nets(cell)
     placed = placements(cell)
 
-    lines = [f"* {cell_name}: Magic's netlist with the kit ESD cells and n-well junctions added by railclamp.extraction",
-             f".subckt {cell_name} {' '.join(nets.ports)}"]
-    lines += elements
+    body = list(elements)
     for index, placement in enumerate(sorted(placed, key=lambda one: (one.cell, one.box)), start=1):
         pins = [nets.net_at(placement.pins[pin][:2], placement.pins[pin][2]) for pin in ESD_PINS]
-        lines.append(f"x{placement.cell}_{index} {' '.join(pins)} {placement.cell}")
+        body.append(f"x{placement.cell}_{index} {' '.join(pins)} {placement.cell}")
     if add_wells:
         if substrate not in nets.ports:
             raise ExtractionError(f"the substrate net {substrate} is no label of {cell_name}")
         for index, well in enumerate(wells(nets, [one.box for one in placed]), start=1):
-            lines.append(f"xnwell_{index} {well.net} {substrate} ddnwpsub ab={well.area_um2 * 1e-12:.6e} pb={well.perimeter_um * 1e-6:.6e}")
+            body.append(f"xnwell_{index} {well.net} {substrate} ddnwpsub ab={well.area_um2 * 1e-12:.6e} pb={well.perimeter_um * 1e-6:.6e}")
+    body += float_ties(body, nets.ports)
+
+    added = "the kit ESD cells" + (" and n-well junctions" if add_wells else "")
+    lines = [f"* {cell_name}: Magic's netlist with {added} added by railclamp.extraction.",
+             "* Every npn13g2 carries nx, the count of emitter windows over it, in place of Magic's le and we.",
+             "* Every net that only capacitors touch is tied to ground through 1e15 Ohm (Rfloat).",
+             f".subckt {cell_name} {' '.join(nets.ports)}"]
+    lines += body
     lines.append(f".ends {cell_name}")
     return "\n".join(lines) + "\n"
 

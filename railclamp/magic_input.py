@@ -9,7 +9,11 @@ them, so Magic reads the cell flat. Only the top cell's labels are kept,
 because a label inside a block would name a net of the macro.
 
 Magic's npn13G2 emitter terminal has no contact to the Metal1 over it, so the
-windows are listed for extract_magic.tcl, which names the net of that Metal1."""
+windows are listed for extract_magic.tcl, which names the net of that Magic
+node and of the Metal1 over it. Each window carries the device that it lies
+over, the kit's TRANS region around it, so the completion can count a device's
+emitters. The kit's fixed npn13G2 cell draws its window twice, so windows are
+taken once a box."""
 
 import argparse
 import sys
@@ -18,6 +22,8 @@ from pathlib import Path
 import gdstk
 
 EMITTER_WINDOW = (33, 0)                    # EmWind
+DEVICE_MARKER = (26, 0)                     # TRANS, one region a bipolar device
+NO_DEVICE = "-"
 
 
 class FlattenError(RuntimeError):
@@ -43,19 +49,28 @@ def flatten(gds, cell_name):
 
 
 def windows(flat):
-    """Bounding boxes of every emitter window, in um."""
-    found = []
+    """(box in um, device) of every distinct emitter window; device is NO_DEVICE off every TRANS region."""
+    markers = flat.get_polygons(layer=DEVICE_MARKER[0], datatype=DEVICE_MARKER[1])
+    regions = gdstk.boolean(markers, [], "or") if markers else []
+    regions.sort(key=lambda region: tuple(region.bounding_box()[0][::-1]))
+    boxes = set()
     for polygon in flat.get_polygons(layer=EMITTER_WINDOW[0], datatype=EMITTER_WINDOW[1]):
         (x0, y0), (x1, y1) = polygon.bounding_box()
-        found.append((x0, y0, x1, y1))
-    return sorted(found)
+        boxes.add(tuple(round(value, 4) for value in (x0, y0, x1, y1)))
+
+    found = []
+    for box in sorted(boxes):
+        corners = [(box[0], box[1]), (box[2], box[1]), (box[2], box[3]), (box[0], box[3])]
+        owners = [index for index, region in enumerate(regions) if all(gdstk.inside(corners, [region]))]
+        found.append((box, f"d{owners[0] + 1}" if owners else NO_DEVICE))
+    return found
 
 
 def listing(flat):
     """Lines for extract_magic.tcl: the top cell's label texts, then the emitter windows."""
     names = sorted({label.text for label in flat.labels})
     lines = [f"label {name}" for name in names]
-    lines += [f"emitter {x0:.4f} {y0:.4f} {x1:.4f} {y1:.4f}" for x0, y0, x1, y1 in windows(flat)]
+    lines += [f"emitter {x0:.4f} {y0:.4f} {x1:.4f} {y1:.4f} {device}" for (x0, y0, x1, y1), device in windows(flat)]
     return "\n".join(lines) + "\n"
 
 

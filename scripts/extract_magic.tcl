@@ -29,25 +29,27 @@ ext2spice -o $::env(OUT)
 # Emitter nets
 # ------------------------------------------------------------------------------
 # The kit's technology has no contact from an npn13G2 emitter (gec) to Metal1,
-# so Magic leaves every emitter on a net of its own. Each window's emitter
-# node and the net of the metal over it are written out, and
-# railclamp.extraction joins the two. A search stops at a labelled net, which
-# keeps it from walking the whole rail at every window.
+# so Magic leaves every emitter window on a node of its own. Each window's
+# node, the net of the metal over it and the device that it lies over are
+# written out, and railclamp.extraction joins the emitters and counts each
+# device's windows. A window with no node is written as "-", so the completion
+# fails on it. A search stops at a labelled net, which keeps it from walking
+# the whole rail at every window.
 set windows [open $::env(WINDOWS)]
 set emitters [open $::env(EMITTERS) w]
 while {[gets $windows line] >= 0} {
     switch [lindex $line 0] {
         label   { getnode abort [lindex $line 1] }
         emitter {
-            lassign [lrange $line 1 4] x0 y0 x1 y1
+            lassign [lrange $line 1 5] x0 y0 x1 y1 device
             box values ${x0}um ${y0}um ${x1}um ${y1}um
             select clear
             select area gec
-            if {[catch {getnode} emitter] || $emitter eq ""} { continue }
+            if {[catch {getnode} emitter] || $emitter eq ""} { set emitter "-" }
             select clear
             select area metal1,via1
             if {[catch {getnode} metal]} { set metal "" }
-            puts $emitters "$emitter|$metal"
+            puts $emitters "$emitter|$metal|$device"
         }
     }
 }

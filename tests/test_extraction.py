@@ -158,8 +158,8 @@ def test_wells_sized_and_tied_to_their_taps(tmp_path):
 
 def test_magic_elements_kept_and_ports_from_labels(tmp_path):
     text = extraction.complete(write(tmp_path, block()), "block", COMPLETE)
-    lines = text.splitlines()
-    assert lines[1] == ".subckt block RFPAD VDD VSS RTOP TEST"
+    lines = [line for line in text.splitlines() if not line.startswith("*")]
+    assert lines[0] == ".subckt block RFPAD VDD VSS RTOP TEST"
     assert "C2 VDD VSS 3.0f" in lines
     assert lines[-1] == ".ends block"
 
@@ -211,31 +211,91 @@ def test_command_line_writes_the_netlist(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# npn13G2 emitters
+# npn13G2 emitters and counts
 # ------------------------------------------------------------------------------
-# Magic leaves each emitter on a node of its own; extract_magic.tcl lists the
-# node and the net of the metal over it.
+# Magic leaves each emitter window on a node of its own and names one of a
+# device's windows as its emitter; extract_magic.tcl lists every window's
+# node, the net of the metal over it and the device region under it.
 
 ELEMENTS = ["X0 VDD base a_10_20# VSS npn13g2 le=70n we=0.9u",
             "X1 VDD base a_30_20# VSS npn13g2 le=70n we=0.9u",
             "X2 base VSS VSS rppd l=78.5u w=0.5u",
-            "C0 a_10_20# base 0.1f"]
+            "C0 a_10_20# base 0.1f",
+            "C1 a_14_20# base 0.1f"]
+
+# a drawn Nx = 4 unit (d1) beside an Nx = 1 device (d2)
+WINDOWS = ("a_10_20#|VSS|d1\na_12_20#|VSS|d1\na_14_20#|VSS|d1\na_16_20#|VSS|d1\n"
+           "a_30_20#|mid|d2\n")
 
 
-def test_emitters_joined_to_their_metal():
-    joined = extraction.join_emitters(ELEMENTS, extraction.emitter_nets("a_10_20#|VSS\na_30_20#|mid\na_50_20#|VSS\n"))
-    assert joined[0] == "X0 VDD base VSS VSS npn13g2 le=70n we=0.9u"
-    assert joined[1] == "X1 VDD base mid VSS npn13g2 le=70n we=0.9u"
+def test_emitters_joined_and_counted():
+    joined = extraction.join_emitters(ELEMENTS, extraction.emitter_windows(WINDOWS))
+    assert joined[0] == "X0 VDD base VSS VSS npn13g2 nx=4"
+    assert joined[1] == "X1 VDD base mid VSS npn13g2 nx=1"
     assert joined[2] == ELEMENTS[2]
-    assert joined[3] == "C0 VSS base 0.1f"
+    assert joined[3:] == ["C0 VSS base 0.1f", "C1 VSS base 0.1f"]
 
 
-def test_emitter_under_no_window_fails():
+def test_counts_follow_the_device_in_either_order():
+    swapped = [ELEMENTS[1], ELEMENTS[0]] + ELEMENTS[2:]
+    listing = "a_30_20#|mid|d1\na_10_20#|VSS|d2\na_12_20#|VSS|d2\na_14_20#|VSS|d2\na_16_20#|VSS|d2\n"
+    joined = extraction.join_emitters(swapped, extraction.emitter_windows(listing))
+    assert joined[0] == "X1 VDD base mid VSS npn13g2 nx=1"
+    assert joined[1] == "X0 VDD base VSS VSS npn13g2 nx=4"
+
+
+def test_device_with_no_window_fails():
     with pytest.raises(extraction.ExtractionError, match="a_30_20#"):
-        extraction.join_emitters(ELEMENTS, extraction.emitter_nets("a_10_20#|VSS\n"))
+        extraction.join_emitters(ELEMENTS, extraction.emitter_windows("a_10_20#|VSS|d1\n"))
 
 
-@pytest.mark.parametrize("listing", ["a_10_20#|\n", "a_10_20#|VSS mid\n", "a_10_20#|VSS\na_10_20#|mid\n", "garbled\n"])
-def test_emitter_list_without_one_net_fails(listing):
+def test_window_over_no_device_fails():
+    with pytest.raises(extraction.ExtractionError, match="over no device"):
+        extraction.emitter_windows(WINDOWS + "a_50_20#|VSS|-\n")
+
+
+def test_device_region_without_magic_device_fails():
+    with pytest.raises(extraction.ExtractionError, match="d3"):
+        extraction.join_emitters(ELEMENTS, extraction.emitter_windows(WINDOWS + "a_50_20#|VSS|d3\n"))
+
+
+def test_two_devices_over_one_region_fail():
+    listing = WINDOWS.replace("a_30_20#|mid|d2", "a_30_20#|mid|d1")
+    with pytest.raises(extraction.ExtractionError, match="over one device d1"):
+        extraction.join_emitters(ELEMENTS, extraction.emitter_windows(listing))
+
+
+def test_window_without_node_fails():
+    with pytest.raises(extraction.ExtractionError, match="no node"):
+        extraction.emitter_windows(WINDOWS + "-|VSS|d2\n")
+
+
+@pytest.mark.parametrize("listing", ["a_10_20#||d1\n", "a_10_20#|VSS mid|d1\n", "a_10_20#|VSS\n",
+                                     "a_10_20#|VSS|d1\na_10_20#|mid|d1\n", "a_10_20#|VSS|d1\na_10_20#|VSS|d2\n",
+                                     "garbled\n"])
+def test_emitter_list_garbled_fails(listing):
     with pytest.raises(extraction.ExtractionError):
-        extraction.emitter_nets(listing)
+        extraction.emitter_windows(listing)
+
+
+# ------------------------------------------------------------------------------
+# Nets held by capacitors alone
+# ------------------------------------------------------------------------------
+
+def test_capacitor_only_nets_tied_once():
+    lines = ["X0 VDD base a_1_1# VSS npn13g2 nx=1",
+             "C0 a_5_5# VSS 1f",
+             "C1 a_5_5# a_7_7# 1f",
+             "C2 base a_7_7# 1f",
+             "C3 TEST VSS 1f",
+             "xdiode_1 VDD RFPAD VSS diodevdd_2kv"]
+    assert extraction.float_ties(lines, ["VDD", "VSS", "TEST", "RFPAD"]) == [
+        "Rfloat0 a_5_5# 0 1e15", "Rfloat1 a_7_7# 0 1e15"]
+
+
+def test_completed_block_ties_its_floating_net(tmp_path):
+    magic = COMPLETE.replace("C1 RFPAD VSS 2.25f", "C1 RFPAD VSS 2.25f\nC9 a_3_3# VSS 0.5f")
+    text = extraction.complete(write(tmp_path, block()), "block", magic)
+    assert [line for line in text.splitlines() if line.startswith("Rfloat")] == ["Rfloat0 a_3_3# 0 1e15"]
+    plain = extraction.complete(write(tmp_path, block()), "block", COMPLETE)
+    assert not [line for line in plain.splitlines() if line.startswith("Rfloat")]

@@ -36,7 +36,20 @@ def test_flat_cell_holds_every_layer_and_only_top_labels(tmp_path):
 
 def test_listing_names_labels_and_windows(tmp_path):
     _, flat = magic_input.flatten(drawing(tmp_path), "top")
-    assert magic_input.listing(flat).splitlines() == ["label VDD", "emitter 5.0000 0.0000 5.0700 0.9000"]
+    assert magic_input.listing(flat).splitlines() == ["label VDD", "emitter 5.0000 0.0000 5.0700 0.9000 -"]
+
+
+def test_windows_counted_once_and_given_their_device(tmp_path):
+    """Two devices under TRANS, one window drawn twice, and a window outside every device."""
+    top = gdstk.Cell("top")
+    top.add(gdstk.rectangle((0, 0), (4, 2), layer=26), gdstk.rectangle((0, 10), (2, 12), layer=26))
+    for x in (1, 2, 3):
+        top.add(gdstk.rectangle((x, 0.5), (x + 0.07, 1.4), layer=33))
+    top.add(gdstk.rectangle((1, 10.5), (1.07, 11.4), layer=33), gdstk.rectangle((1, 10.5), (1.07, 11.4), layer=33))
+    top.add(gdstk.rectangle((8, 0.5), (8.07, 1.4), layer=33))
+    found = magic_input.windows(top)
+    assert found == [((1.0, 0.5, 1.07, 1.4), "d1"), ((1.0, 10.5, 1.07, 11.4), "d2"), ((2.0, 0.5, 2.07, 1.4), "d1"),
+                     ((3.0, 0.5, 3.07, 1.4), "d1"), ((8.0, 0.5, 8.07, 1.4), "-")]
 
 
 def test_missing_cell_and_file_fail(tmp_path, capsys):

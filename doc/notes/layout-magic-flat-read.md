@@ -31,5 +31,5 @@ schematic and 44 edge dummies with every terminal on VSS), 97 rhigh, 2 rppd, the
 transistors, both ESD cells and two ddnwpsub. The completed netlist of rf_diodes is unchanged
 apart from the order of one capacitor's nodes.
 
-Magic still writes le and we exchanged and one emitter for an Nx = 4 unit. Neither affects the
-assembly's wiring, and the sizes are left as Magic writes them.
+Magic still writes le and we exchanged and one emitter for an Nx = 4 unit. The completion now
+writes each device's count of emitter windows as nx (see the note on the emitter count).
