@@ -63,17 +63,18 @@ ramp-segments:
 # Drawn core
 # ------------------------------------------------------------------------------
 # The Nx = 4 unit comes from the kit's PCell through $PYTHON_EXE. The rail and
-# well includes go to $(OUT)/cells, the GDS always to build/layout.
+# well includes of the assembly go to $(OUT)/cells, the GDS always to
+# build/layout.
 
 layout: setup
 	mkdir -p $(OUT)/cells
-	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells $(OUT)/cells
+	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds
 	$(VENV)/bin/python scripts/draw_test_path.py --out build/layout/test_path.gds
 	$(VENV)/bin/python scripts/draw_rf_diodes.py --out build/layout/rf_diodes.gds
 	$(VENV)/bin/python scripts/draw_railclamp.py --blocks build/layout --out build/layout/railclamp.gds --cells $(OUT)/cells
 
 layout-plot: setup
-	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --cells cells --plot doc/clamp_core.png
+	$(VENV)/bin/python scripts/draw_clamp_core.py --out build/layout/clamp_core.gds --plot doc/clamp_core.png
 	$(VENV)/bin/python scripts/draw_test_path.py --out build/layout/test_path.gds --plot doc/test_path.png
 	$(VENV)/bin/python scripts/draw_rf_diodes.py --out build/layout/rf_diodes.gds --plot doc/rf_diodes.png
 	$(VENV)/bin/python scripts/draw_railclamp.py --blocks build/layout --out build/layout/railclamp.gds --cells cells --plot doc/layout.png
@@ -82,10 +83,12 @@ layout-plot: setup
 # Completed extraction
 # ------------------------------------------------------------------------------
 # Magic extracts no kit ESD cell, so rf_diodes and the assembled macro are
-# signed off on Magic's wiring with the cells added back (railclamp.extraction). signoff extract refuses a
-# cell that holds ESD devices, so Magic runs here on its own, with the kit's
-# magicrc and the settings that signoff uses. Magic reads the cell flat
-# (railclamp.magic_input), and the npn13G2 emitters are joined to their metal.
+# signed off on Magic's wiring with the cells added back (railclamp.extraction).
+# signoff extract refuses a cell that holds ESD devices, so Magic runs here on
+# its own, with the kit's magicrc and the settings that signoff uses. Magic
+# reads the cell flat (railclamp.magic_input), the npn13G2 emitters are joined
+# to their metal and counted, and the macro's n-well junctions are left to
+# cells/railclamp_wells.spice, which the benches place beside it.
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -100,7 +103,7 @@ extracted: layout
 		grep -q '^SCRIPT FINISHED' build/extracted/$$cell.magic.log && \
 		$(VENV)/bin/python -m railclamp.extraction build/layout/$$cell.gds $$cell \
 			build/extracted/$$cell.magic.spice build/extracted/$$cell.completed.spice \
-			--emitters build/extracted/$$cell.emitters || exit 1; \
+			--emitters build/extracted/$$cell.emitters --no-wells || exit 1; \
 	done
 
 # ------------------------------------------------------------------------------
@@ -112,7 +115,7 @@ extracted: layout
 # builds that extraction with OUT=build/rebuilt.
 
 ASSEMBLY_SCHEMATIC := cells/railclamp.spice cells/clamp_core.spice cells/diode_string.spice cells/main_array.spice \
-                      cells/clamp_well.spice cells/test_path.spice cells/rf_diodes.spice
+                      cells/test_path.spice cells/rf_diodes.spice
 
 .PHONY: assembly-check
 assembly-check: setup

@@ -3,14 +3,14 @@ clamp_core leakage: the core alone with RTOP on VDD, settled from the operating 
 * core_leakage.sp : supply current of the drawn core and its well
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 
 vsup  sup 0 {vdd}
 rsup  sup vddp 1k
 vvdd  vddp vdd 0
 
 xdut  vdd vdd 0 clamp_core
-xwell vdd 0 clamp_well
+xwells vdd 0 railclamp_wells
 
 .options method=gear reltol=1e-4 gmin=1e-15
 .tran 100n 20u

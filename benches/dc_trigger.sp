@@ -3,7 +3,7 @@ railclamp dc_trigger: current forced into the unpowered rail, 20 mA down to 1 nA
 * dc_trigger.sp : rail voltage against a forced DC current
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -20,6 +20,7 @@ xrails vddpin vdd vsspin vss clamp_rails
 
 * unpowered chip: TEST pulled low outside, TPAD unbonded, RFPAD on a 50 Ohm load
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 rtest  test  0 100k
 rtpad  tpad  0 1g
 rrfpad rfpad 0 50

@@ -3,7 +3,7 @@ railclamp leakage: total rail leakage with TEST low, RFPAD at VSS then at VDD
 * leakage.sp : rail leakage split by path, settled from the operating point
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 
 * supply through 1 kOhm, currents read in the macro's pins
@@ -23,6 +23,7 @@ rrf   rfdrv rfp 50
 vrfp  rfp rfpad 0
 
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 .options method=gear reltol=1e-4
 * R's body takes tens of microseconds to settle after an edge at 27 C, so the

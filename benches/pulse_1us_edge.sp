@@ -3,7 +3,7 @@ railclamp pulse_1us_edge: the 1 A pulse with 1 us edges into the unpowered rail
 * pulse_1us_edge.sp : trigger voltage of a slow event
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -18,6 +18,7 @@ xrails vddpin vdd vsspin vss clamp_rails
 
 * unpowered chip: TEST pulled low outside, TPAD unbonded, RFPAD on a 50 Ohm load
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 rtest  test  0 100k
 rtpad  tpad  0 1g
 rrfpad rfpad 0 50

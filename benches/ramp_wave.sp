@@ -3,7 +3,7 @@ railclamp ramp_wave: supply ramp from 0 to vdd in 100 ns through 10 Ohm, 2 us wr
 * ramp_wave.sp : rail voltage and current of the ramp for the plot
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 
 vsup  sup 0 pwl(0 0 100n {vdd})
@@ -17,6 +17,7 @@ rtpad  tpad  0 1g
 rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 .options method=gear reltol=1e-4
 .tran 1n 2u uic

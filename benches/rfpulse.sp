@@ -3,7 +3,7 @@ railclamp rfpulse: 1 A into and out of RFPAD on the unpowered chip
 * rfpulse.sp : RF pad pulse through the unpowered macro
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -28,6 +28,7 @@ rtpad_pos  tpad_pos 0       1g
 rvdd_pos   vdd_pos  0       1g          $ open VDD pin, a DC path for the operating point
 xrails_pos vdd_pos vddm_pos vss_pos vssm_pos clamp_rails
 xpos       vddm_pos vssm_pos test_pos tpad_pos pad_pos railclamp
+xwells_pos vddm_pos vssm_pos railclamp_wells
 
 * ------------------------------------------------------------------------------
 * Current out of the pad
@@ -41,6 +42,7 @@ rtpad_neg  tpad_neg 0       1g
 rvdd_neg   vdd_neg  0       1g          $ open VDD pin, a DC path for the operating point
 xrails_neg vdd_neg vddm_neg vss_neg vssm_neg clamp_rails
 xneg       vddm_neg vssm_neg test_neg tpad_neg pad_neg railclamp
+xwells_neg vddm_neg vssm_neg railclamp_wells
 
 * ------------------------------------------------------------------------------
 * Figures

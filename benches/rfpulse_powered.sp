@@ -3,7 +3,7 @@ railclamp rfpulse_powered: 1 A into and out of RFPAD with VDD on the supply
 * rfpulse_powered.sp : RF pad pulse through the powered macro
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -27,6 +27,7 @@ rtest_pos  test_pos 0        100k
 rtpad_pos  tpad_pos 0        1g
 xrails_pos vdd_pos vddm_pos vss_pos vssm_pos clamp_rails
 xpos       vddm_pos vssm_pos test_pos tpad_pos pad_pos railclamp
+xwells_pos vddm_pos vssm_pos railclamp_wells
 
 * ------------------------------------------------------------------------------
 * Current out of the pad
@@ -43,6 +44,7 @@ rtest_neg  test_neg 0        100k
 rtpad_neg  tpad_neg 0        1g
 xrails_neg vdd_neg vddm_neg vss_neg vssm_neg clamp_rails
 xneg       vddm_neg vssm_neg test_neg tpad_neg pad_neg railclamp
+xwells_neg vddm_neg vssm_neg railclamp_wells
 
 * ------------------------------------------------------------------------------
 * Figures

@@ -3,7 +3,7 @@ railclamp slow edge: 1 A pulse into the rail with 10 nF of domain decoupling
 * slowedge.sp : rail voltage when decoupling slows the pulse edge
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -23,6 +23,7 @@ rtpad  tpad  0 1g
 rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 .options method=gear reltol=1e-3
 .tran 0.1n 200n

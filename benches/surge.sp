@@ -3,7 +3,7 @@ railclamp surge: 1 A pulse on the powered rail, then the clamp must let go
 * surge.sp : rail current 1 us after a pulse on the powered rail
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -28,6 +28,7 @@ rtpad  tpad  0 1g
 rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 .options method=gear reltol=1e-4 gmin=1e-15
 .tran 0.1n 1.7u

@@ -3,7 +3,7 @@ railclamp stiff surge: 1 A pulse, then a supply that sources 0.5 A through 0.1 O
 * surge_stiff.sp : release after a pulse on a stiff regulator
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -27,6 +27,7 @@ rtpad  tpad  0 1g
 rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 .options method=gear reltol=1e-3 gmin=1e-15
 .tran 0.1n 1.7u

@@ -3,7 +3,7 @@ railclamp tester: TPAD reading in TEST mode against the well-bias current
 * tester.sp : tester reading, its share of the total and its tracking
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 
 vsup  sup 0 {vdd}
@@ -20,6 +20,7 @@ vtpad tpp tpad 0
 rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 .options method=gear reltol=1e-4
 .tran 100n 50u

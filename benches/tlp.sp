@@ -3,7 +3,7 @@ railclamp tlp: one 100 ns pulse from a 50 Ohm line charged to line_v into the un
 * tlp.sp : one point of the rail's pulsed I-V curve
 * ==============================================================================
 .include ../cells/clamp_core.spice
-.include ../cells/clamp_well.spice
+.include ../cells/railclamp_wells.spice
 .include ../cells/railclamp.spice
 .include ../cells/clamp_rails.spice
 
@@ -20,6 +20,7 @@ xrails vddpin vdd vsspin vss clamp_rails
 
 * unpowered chip: TEST pulled low outside, TPAD unbonded, RFPAD on a 50 Ohm load
 xdut vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 rtest  test  0 100k
 rtpad  tpad  0 1g
 rrfpad rfpad 0 50

@@ -52,23 +52,28 @@ def settled(first, second, tolerance=SETTLING):
     return second
 
 
-def leakage(values):
-    """Total leakage in nA, the worse of RFPAD at VSS and RFPAD at VDD.
+def pin_leakage(values):
+    """Total leakage in nA from the pins alone, the worse of RFPAD at VSS and RFPAD at VDD.
 
     With RFPAD at VDD the lower RF diode leaks through the RFPAD pin, so that
     pin's current is added to the VDD pin's."""
     rf_at_vss = settled(*need(values, "raw_vss_vdd_t1", "raw_vss_vdd_t2"))
     first, second, pad_first, pad_second = need(values, "raw_vdd_vdd_t1", "raw_vdd_vdd_t2", "raw_vdd_rf_t1", "raw_vdd_rf_t2")
     rf_at_vdd = settled(first + pad_first, second + pad_second)
-    figures = {
+    return {
         "idd_na": max(rf_at_vss, rf_at_vdd) * 1e9,
         "idd_rf_vss_na": rf_at_vss * 1e9,
         "idd_rf_vdd_na": rf_at_vdd * 1e9,
     }
+
+
+def leakage(values):
+    """The pins' total leakage and its split by path with RFPAD at VSS."""
+    figures = pin_leakage(values)
     for key in ("r", "anode", "topsub"):
         (value,) = need(values, f"raw_path_{key}")
         figures[f"path_{key}_na"] = value * 1e9
-    figures["path_other_na"] = rf_at_vss * 1e9 - figures["path_r_na"] - figures["path_anode_na"]
+    figures["path_other_na"] = figures["idd_rf_vss_na"] - figures["path_r_na"] - figures["path_anode_na"]
     return figures
 
 
@@ -214,8 +219,8 @@ def pulse(columns, units=None):
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
-BENCHES = {"leakage": leakage, "tester": tester, "pulse": pulse}
-READERS = {"leakage": raw_values, "tester": raw_values, "pulse": wrdata_table}
+BENCHES = {"leakage": leakage, "pin_leakage": pin_leakage, "tester": tester, "pulse": pulse}
+READERS = {"leakage": raw_values, "pin_leakage": raw_values, "tester": raw_values, "pulse": wrdata_table}
 
 
 def main(argv=None):

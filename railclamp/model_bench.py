@@ -20,7 +20,7 @@ from .design import DESIGN
 ROOT = Path(__file__).resolve().parent.parent
 STRING_CELL = ROOT / "cells" / "diode_string.spice"
 ARRAY_CELL  = ROOT / "cells" / "main_array.spice"
-PROJECT_CELLS = [ROOT / "cells" / "clamp_well.spice", ROOT / "cells" / "railclamp.spice"]
+PROJECT_CELLS = [ROOT / "cells" / "railclamp_wells.spice", ROOT / "cells" / "railclamp.spice"]
 TIMEOUT = 900
 
 # block sweeps
@@ -229,22 +229,28 @@ wrdata test_path.txt into_r pin
 
 
 def off_design_cells(r_ohm, tag):
-    """railclamp_TAG: the top level with a generated core at R, RA and n as designed.
+    """railclamp_TAG and railclamp_wells_TAG: the top level with a generated core
+    at R, RA and n as designed, and the wells with that core's n-well.
 
     The core's own subcircuits are renamed, so they never meet the cells of the
-    netlist under test, which keeps test_path and rf_diodes."""
+    netlist under test, which keeps test_path and rf_diodes. The test path's
+    junction is the drawn one."""
     string, array = f"diode_string_{tag}", f"main_array_{tag}"
     core = netlist.core(string_card()[1], r_ohm, DESIGN["ra_ohm"], DESIGN["ro_ohm"], DESIGN["body"], wire_loads=False,
                         name=f"clamp_core_{tag}", string=string, array=array)
     top = netlist.renamed(TOP_LEVEL.read_text(), "railclamp", f"railclamp_{tag}")
-    top, count = re.subn(r"(?mi)^(x\S+\s[^$\n]*?\s)(clamp_core|clamp_well)\b", lambda match: f"{match[1]}{match[2]}_{tag}", top)
-    if count != 2:
-        raise BenchError(f"{TOP_LEVEL.name}: {count} instances of clamp_core and clamp_well, not one of each")
+    top, count = re.subn(r"(?mi)^(x\S+\s[^$\n]*?\s)(clamp_core)\b", lambda match: f"{match[1]}{match[2]}_{tag}", top)
+    if count != 1:
+        raise BenchError(f"{TOP_LEVEL.name}: {count} instances of clamp_core, not one")
+    try:
+        wells = netlist.wells(r_ohm, DESIGN["ra_ohm"], name=f"railclamp_wells_{tag}", path=WELLS)
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from None
     return "\n".join([
         netlist.renamed(STRING_CELL.read_text(), "diode_string", string),
         netlist.renamed(ARRAY_CELL.read_text(), "main_array", array),
         core,
-        netlist.well(r_ohm, DESIGN["ra_ohm"], name=f"clamp_well_{tag}"),
+        wells,
         top,
     ]) + "\n"
 
@@ -253,10 +259,10 @@ def macro_deck(header, netlist_path, tag=None):
     """Whole-macro leakage of the design, or with tag of the macro at OFF_DESIGN_R[tag]."""
     first, second = MACRO_READINGS_US
     cells = "\n".join(f".include {path}" for path in PROJECT_CELLS)
-    top = "railclamp"
+    top, wells = "railclamp", "railclamp_wells"
     if tag is not None:
         cells += "\n" + off_design_cells(OFF_DESIGN_R[tag], tag)
-        top = f"railclamp_{tag}"
+        top, wells = f"railclamp_{tag}", f"railclamp_wells_{tag}"
     return f"""railclamp model: whole-macro leakage on transistors
 .include {header}
 .include {netlist_path}
@@ -272,6 +278,7 @@ rtest tdrv test 1k
 vtpad tpad 0 0
 vrf   rfpad 0 0
 xdut  vdd vss test tpad rfpad {top}
+xwells vdd vss {wells}
 
 .tran 100n {second}u
 
@@ -288,33 +295,32 @@ meas tran macro_base_v find v(xdut.xcore.base) at={second}u
 
 
 # ------------------------------------------------------------------------------
-# Top-level well junctions
+# Well junctions
 # ------------------------------------------------------------------------------
 TOP_LEVEL = ROOT / "cells" / "railclamp.spice"
+WELLS = ROOT / "cells" / "railclamp_wells.spice"
 
 
-def top_level_wells(path=TOP_LEVEL, cell="railclamp"):
-    """(area um2, perimeter um) of every ddnwpsub that the top level itself places."""
-    inside, wells = False, []
-    for line in Path(path).read_text().splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x") and "ddnwpsub" in (word.lower() for word in words):
-            values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-            try:
-                area, perimeter = float(values["ab"]) * 1e12, float(values["pb"]) * 1e6
-            except (KeyError, ValueError):
-                raise BenchError(f"{Path(path).name}: {words[0]} gives no numeric ab and pb") from None
-            if area <= 0 or perimeter <= 0:
-                raise BenchError(f"{Path(path).name}: {words[0]} has a size of zero or below")
-            wells.append((area, perimeter))
-    return wells
+def test_path_well(path=WELLS):
+    """(area um2, perimeter um) of the test path's junction in the well include.
+
+    The n-well under R and RA is fitted with the resistor block, so only the
+    test path's junction is read here."""
+    try:
+        found = netlist.junctions(path)
+    except (OSError, ValueError) as error:
+        raise BenchError(str(error)) from None
+    if netlist.TEST_WELL not in found:
+        raise BenchError(f"{Path(path).name} has no {netlist.TEST_WELL}")
+    words = found[netlist.TEST_WELL]
+    values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+    try:
+        area, perimeter = float(values["ab"]) * 1e12, float(values["pb"]) * 1e6
+    except (KeyError, ValueError):
+        raise BenchError(f"{Path(path).name}: {words[0]} gives no numeric ab and pb") from None
+    if not (area > 0 and perimeter > 0):
+        raise BenchError(f"{Path(path).name}: {words[0]} has a size of zero or below")
+    return area, perimeter
 
 
 # ------------------------------------------------------------------------------
@@ -382,8 +388,9 @@ def fit_macro(folder, logs, vdd, temp_c, n, shunt):
         raise BenchError("P1 does not feed RTOP with TEST low")
     test_path = float(np.mean(test["pin"] - test["into_r"]))
 
-    # the test path's PMOS well sits in the top level, so its junction is added here
-    test_path += sum(per_um2 * area + per_um * perimeter for area, perimeter in top_level_wells())
+    # the test path's PMOS well is in the well include, so its junction is added here
+    area, perimeter = test_path_well()
+    test_path += per_um2 * area + per_um * perimeter
     (rf,) = need(values, "rf_diodes_a")
     return model.Macro(vdd, device, array, rhigh, rppd, 1 / conductance, per_um2, per_um, test_path, rf, n,
                        DESIGN["ro_ohm"])

@@ -11,6 +11,9 @@ from .design import block, rhigh_length_um, rppd_length_um
 
 ROOT = Path(__file__).resolve().parent.parent
 STRING_CELL = ROOT / "cells" / "diode_string.spice"
+WELLS_CELL = ROOT / "cells" / "railclamp_wells.spice"
+CLAMP_WELL = "xclamp_well"
+TEST_WELL = "xtest_well"
 BODIES = ("substrate", "nwell")
 
 
@@ -135,11 +138,34 @@ def renamed(text, old, new):
     return found
 
 
-def well(r_ohm, ra_ohm, name="clamp_well"):
-    """The n-well under R and RA as one ddnwpsub junction of the block's outline."""
-    drawn = block(r_ohm, ra_ohm)
-    return "\n".join([
-        f".subckt {name} VDD VSS",
-        f"xw VDD VSS ddnwpsub w={drawn.width_um:.2f}u l={drawn.height_um:.2f}u",
-        f".ends {name}",
-    ]) + "\n"
+def junctions(path=WELLS_CELL, cell="railclamp_wells"):
+    """{instance: words} of every ddnwpsub that the well include's subcircuit places."""
+    inside, found = False, {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and "ddnwpsub" in (word.lower() for word in words):
+            if keyword in found:
+                raise ValueError(f"{Path(path).name}: {words[0]} is placed twice")
+            found[keyword] = words
+    return found
+
+
+def wells(r_ohm, ra_ohm, name="railclamp_wells", clamp=True, path=WELLS_CELL):
+    """The macro's well include at R and RA: the n-well under R and RA from the
+    block's outline (none if clamp is False) and the test path's as drawn."""
+    found = junctions(path)
+    if TEST_WELL not in found:
+        raise ValueError(f"{Path(path).name} has no {TEST_WELL}")
+    lines = [f".subckt {name} VDD VSS"]
+    if clamp:
+        drawn = block(r_ohm, ra_ohm)
+        lines.append(f"{CLAMP_WELL} VDD VSS ddnwpsub w={drawn.width_um:.2f}u l={drawn.height_um:.2f}u")
+    lines += [" ".join(found[TEST_WELL]), f".ends {name}"]
+    return "\n".join(lines) + "\n"

@@ -24,7 +24,7 @@ from .design import UNITS
 
 ROOT = Path(__file__).resolve().parent.parent
 PULSE_DECK = ROOT / "benches" / "pulse.sp"
-PROJECT_CELLS = [ROOT / "cells" / name for name in ("clamp_well.spice", "railclamp.spice", "clamp_rails.spice")]
+PROJECT_CELLS = [ROOT / "cells" / name for name in ("railclamp_wells.spice", "railclamp.spice", "clamp_rails.spice")]
 MACRO_CELLS = ("clamp_core", "test_path", "rf_diodes")
 TABLE = "pulse_units.txt"
 TIMEOUT = 1200

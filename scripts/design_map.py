@@ -80,11 +80,7 @@ def macro(n, r_ohm, ra_ohm, body, segments=None):
 
     segments = (R's, RA's) overrides the legs of the drawn block."""
     core = netlist.core(n, r_ohm, ra_ohm, RO_OHM, body, probes=True, wire_loads=True, segments=segments)
-    parts = [netlist.diode_string(n), core]
-    if body == "nwell":
-        parts.append(netlist.well(r_ohm, ra_ohm))
-    else:
-        parts.append(".subckt clamp_well VDD VSS\n.ends clamp_well\n")
+    parts = [netlist.diode_string(n), core, netlist.wells(r_ohm, ra_ohm, clamp=body == "nwell")]
     parts += [f".include {ROOT / 'cells' / name}.spice\n" for name in ("main_array", "test_path", "rf_diodes", "railclamp")]
     return "\n".join(parts)
 
@@ -93,7 +89,8 @@ RF_PAD = """vrf    rfdrv 0 0
 rrf    rfdrv rfp 50
 vrfp   rfp rfpad 0
 
-xdut vdd vss test tpad rfpad railclamp"""
+xdut   vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells"""
 
 
 def supply(vdd):
@@ -209,7 +206,8 @@ rtest  test  0 1g
 rtpad  tpad  0 1g
 rrfpad rfpad 0 50
 
-xdut vdd vss test tpad rfpad railclamp
+xdut   vdd vss test tpad rfpad railclamp
+xwells vdd vss railclamp_wells
 
 {OPTIONS}
 .tran 1n 1.2u uic

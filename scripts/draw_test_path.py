@@ -25,8 +25,8 @@ from scripts.draw_clamp_core import LAYER, Drawing, snap  # noqa: E402
 KIT_PCELLS = Path("ihp-sg13g2/libs.tech/klayout/python")
 DEVICE_DIR = ROOT / "build" / "layout" / "devices"
 SCHEMATIC = ROOT / "cells" / "test_path.spice"
-TOP_LEVEL = ROOT / "cells" / "railclamp.spice"
-WELL_INSTANCE = "xtpwell"
+WELLS = ROOT / "cells" / "railclamp_wells.spice"
+WELL_INSTANCE = "xtest_well"
 CELL = "test_path"
 
 # ------------------------------------------------------------------------------
@@ -111,8 +111,8 @@ def well_size():
     return (x1 - x0) * (y1 - y0), 2 * ((x1 - x0) + (y1 - y0))
 
 
-def check_well_junction(path=TOP_LEVEL):
-    """The well junction that the top level writes for this block must be the drawn well's."""
+def check_well_junction(path=WELLS):
+    """The junction of this block in the macro's well include must be the drawn well's."""
     for line in Path(path).read_text().splitlines():
         words = line.split("$")[0].split()
         if words and words[0].lower() == WELL_INSTANCE:

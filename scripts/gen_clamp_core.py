@@ -1,10 +1,10 @@
 # ==============================================================================
-# gen_clamp_core.py : types out the clamp core and well netlists
+# gen_clamp_core.py : types out the clamp core netlist
 # ==============================================================================
 """Write cells/clamp_core.spice.
 
 The core is drawn, so its rails and the n-well junction under R and RA come from
-the layout scripts (cells/clamp_rails.spice, cells/clamp_well.spice) and the
+the layout scripts (cells/clamp_rails.spice, cells/railclamp_wells.spice) and the
 netlist leaves out the estimated wire loads unless --wire-loads asks for them."""
 
 import argparse
@@ -36,7 +36,7 @@ def netlist(n, r_ohm, ra_ohm, ro_ohm, body, wire_loads=True):
     if body == "nwell":
         notes += [
             "* Their bodies are on VDD, over one n-well tied to VDD. The well's junction",
-            "* to the substrate is in clamp_well, outside this cell, because the layout's",
+            "* to the substrate is in railclamp_wells, outside this cell, because the layout's",
             "* extraction has no n-well junction device.",
         ]
     lines = [BANNER, "* clamp_core.spice : diode-string-triggered npn clamp core", BANNER,

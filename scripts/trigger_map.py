@@ -94,7 +94,7 @@ def macro(n, ra_ohm, selft=None):
     if selft is not None:
         devices = re.sub(r"(?mi)^(x\S+\s.*\bnpn13G2\b[^$\n]*?)\s*(\$.*)?$",
                          lambda match: f"{match[1]} selft={selft}" + (f" {match[2]}" if match[2] else ""), devices)
-    parts = [devices, core, netlist.well(R_OHM, ra_ohm)]
+    parts = [devices, core, netlist.wells(R_OHM, ra_ohm)]
     parts += [f".include {ROOT / 'cells' / name}.spice\n" for name in ("test_path", "rf_diodes", "railclamp")]
     return "\n".join(parts)
 
@@ -102,7 +102,8 @@ def macro(n, ra_ohm, selft=None):
 UNPOWERED = """rtest  test  0 100k
 rtpad  tpad  0 1g
 rrfpad rfpad 0 50
-xdut pin 0 test tpad rfpad railclamp"""
+xdut   pin 0 test tpad rfpad railclamp
+xwells pin 0 railclamp_wells"""
 
 
 def dc_deck(text, point):

@@ -126,12 +126,13 @@ def test_map_design_point_is_the_committed_core_with_wire_loads():
     point = design.DESIGN
     found = devices(design_map.macro(point["n"], point["r_ohm"], point["ra_ohm"], point["body"]))
     loads = {name: found.pop(name) for name in list(found) if name.startswith(("xrw_", "xcw_"))}
-    well = found.pop("xw")
+    clamp_well, test_well = found.pop("xclamp_well"), found.pop("xtest_well")
     committed = devices((CELLS / "clamp_core.spice").read_text()) | devices((CELLS / "diode_string.spice").read_text())
     assert found == committed
     assert loads["xrw_vdd"] == ("Rparasitic", ("R=0.075",)) and loads["xrw_vss"] == ("Rparasitic", ("R=0.075",))
     drawn = design.block(point["r_ohm"], point["ra_ohm"])
-    assert well == ("ddnwpsub", (f"w={drawn.width_um:.2f}u", f"l={drawn.height_um:.2f}u"))
+    assert clamp_well == ("ddnwpsub", (f"w={drawn.width_um:.2f}u", f"l={drawn.height_um:.2f}u"))
+    assert test_well == devices((CELLS / "railclamp_wells.spice").read_text())["xtest_well"]
 
 
 def test_map_string_has_n_devices():
@@ -142,9 +143,10 @@ def test_map_string_has_n_devices():
 
 def test_map_substrate_body_has_no_well_junction():
     text = design_map.macro(6, 20e6, 20e6, "substrate")
-    assert "ddnwpsub" not in text
+    assert "xclamp_well" not in text
+    assert len(re.findall(r"(?m)^xtest_well VDD VSS ddnwpsub ", text)) == 1
     assert set(re.findall(r"(?m)^xra?\d+ \S+ \S+ (\S+) rhigh", text)) == {"VSS"}
-    assert ".subckt clamp_well VDD VSS" in text
+    assert ".subckt railclamp_wells VDD VSS" in text
 
 
 def test_map_nwell_body_has_block_sized_junction():
@@ -309,3 +311,28 @@ def test_map_grid_holds_the_design_and_stays_in_count():
     found = design_map.points()
     assert (point["n"], point["r_ohm"], point["ra_ohm"], point["body"]) in found
     assert len(found) == len(set(found)) <= design_map.MAX_POINTS
+
+
+# ------------------------------------------------------------------------------
+# Well include at any R
+# ------------------------------------------------------------------------------
+
+def test_wells_keep_the_drawn_test_well_and_size_the_clamp_well():
+    drawn = design.block(30e6, 10e6)
+    text = netlist.wells(30e6, 10e6, name="railclamp_wells_x")
+    assert text.splitlines() == [
+        ".subckt railclamp_wells_x VDD VSS",
+        f"xclamp_well VDD VSS ddnwpsub w={drawn.width_um:.2f}u l={drawn.height_um:.2f}u",
+        "xtest_well VDD VSS ddnwpsub ab=5.432000e-11 pb=3.060000e-05",
+        ".ends railclamp_wells_x",
+    ]
+    assert "xclamp_well" not in netlist.wells(30e6, 10e6, clamp=False)
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("xtest_well ", "xother_well "),
+                                    lambda text: text.replace(".ends", "xtest_well VDD VSS ddnwpsub ab=1e-12 pb=1e-6\n.ends")])
+def test_wells_refuse_a_missing_or_doubled_test_well(tmp_path, change):
+    path = tmp_path / "railclamp_wells.spice"
+    path.write_text(change((CELLS / "railclamp_wells.spice").read_text()))
+    with pytest.raises(ValueError, match="xtest_well"):
+        netlist.wells(15e6, 15e6, path=path)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_draw_test_path.py : drawn sizes against the schematic and top level
+# test_draw_test_path.py : drawn sizes against the schematic and well include
 # ==============================================================================
 
 import pytest
@@ -29,16 +29,19 @@ def test_changed_width_fails(tmp_path):
         draw_test_path.check_schematic(changed)
 
 
-@pytest.mark.parametrize("old, new", [("ab=5.432e-11", "ab=1.0864e-10"), ("pb=3.06e-05", "pb=1.53e-05")])
+@pytest.mark.parametrize("old, new", [("ab=5.432000e-11", "ab=1.086400e-10"), ("pb=3.060000e-05", "pb=1.530000e-05")])
 def test_well_junction_off_by_two_fails(tmp_path, old, new):
-    changed = tmp_path / "railclamp.spice"
-    changed.write_text(draw_test_path.TOP_LEVEL.read_text().replace(old, new))
-    with pytest.raises(ValueError, match="xtpwell"):
+    text = draw_test_path.WELLS.read_text()
+    assert old in text
+    changed = tmp_path / "railclamp_wells.spice"
+    changed.write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match="xtest_well"):
         draw_test_path.check_well_junction(changed)
 
 
 def test_missing_well_junction_fails(tmp_path):
-    changed = tmp_path / "railclamp.spice"
-    changed.write_text("\n".join(line for line in draw_test_path.TOP_LEVEL.read_text().splitlines() if "xtpwell" not in line))
-    with pytest.raises(ValueError, match="no xtpwell"):
+    changed = tmp_path / "railclamp_wells.spice"
+    changed.write_text("\n".join(line for line in draw_test_path.WELLS.read_text().splitlines()
+                                 if not line.startswith("xtest_well")))
+    with pytest.raises(ValueError, match="no xtest_well"):
         draw_test_path.check_well_junction(changed)

@@ -129,6 +129,34 @@ def test_leakage_refuses_missing_reading(name):
         measure.leakage(values)
 
 
+PIN_READINGS = [name for name in sorted(LEAKAGE) if not name.startswith("raw_path")]
+
+
+def test_pin_leakage_known_answer_without_inner_paths():
+    values = {name: LEAKAGE[name] for name in PIN_READINGS}
+    figures = measure.pin_leakage(values)
+    assert figures == {"idd_na": near(190.1), "idd_rf_vss_na": near(173.0), "idd_rf_vdd_na": near(190.1)}
+
+
+@pytest.mark.parametrize("at_vss, at_vdd, at_rf, worst", [(200e-9, 150e-9, 10e-9, 200.0), (100e-9, 180e-9, 10e-9, 190.0)])
+def test_pin_leakage_picks_worse_rfpad_case(at_vss, at_vdd, at_rf, worst):
+    values = changed({name: LEAKAGE[name] for name in PIN_READINGS}, **pair("raw_vss_vdd", at_vss, at_vss),
+                     **pair("raw_vdd_vdd", at_vdd, at_vdd), **pair("raw_vdd_rf", at_rf, at_rf))
+    assert measure.pin_leakage(values)["idd_na"] == near(worst)
+
+
+@pytest.mark.parametrize("name", PIN_READINGS)
+def test_pin_leakage_refuses_missing_reading(name):
+    values = {other: LEAKAGE[other] for other in PIN_READINGS if other != name}
+    with pytest.raises(MeasureError):
+        measure.pin_leakage(values)
+
+
+def test_pin_leakage_refuses_unsettled_reading():
+    with pytest.raises(MeasureError):
+        measure.pin_leakage(changed(LEAKAGE, **pair("raw_vss_vdd", 170e-9, 173.5e-9)))
+
+
 # ------------------------------------------------------------------------------
 # Tester
 # ------------------------------------------------------------------------------
@@ -290,7 +318,8 @@ def test_main_prints_tester_figures(capsys):
     ("leakage", "measure_leakage_nan.log"), ("leakage", "measure_leakage_failed.log"),
     ("leakage", "measure_leakage_empty.log"), ("leakage", "measure_no_such_file.log"),
     ("tester", "measure_tester_missing.log"), ("tester", "measure_tester_nan.log"),
-    ("tester", "measure_leakage_rfvdd.log"),
+    ("tester", "measure_leakage_rfvdd.log"), ("pin_leakage", "measure_leakage_garbled.log"),
+    ("pin_leakage", "measure_leakage_empty.log"),
 ])
 def test_main_fails_quietly_on_bad_log(capsys, bench, name):
     assert measure.main([bench, str(CASES / name)]) == 1

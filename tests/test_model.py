@@ -326,7 +326,7 @@ def test_the_known_shunt_is_kept_and_the_junction_terms_recovered():
 
 def test_off_design_macro_renames_the_core_cells():
     text = model_bench.off_design_cells(5e6, "5meg")
-    for name in ("diode_string_5meg", "main_array_5meg", "clamp_core_5meg", "clamp_well_5meg", "railclamp_5meg"):
+    for name in ("diode_string_5meg", "main_array_5meg", "clamp_core_5meg", "railclamp_wells_5meg", "railclamp_5meg"):
         assert f".subckt {name} " in text
     assert ".subckt diode_string " not in text and ".subckt main_array " not in text
     assert "xstring ANODE BASE WELL VSS diode_string_5meg" in text
@@ -374,34 +374,51 @@ def test_operating_point_adds_every_path():
 
 
 # ------------------------------------------------------------------------------
-# Top-level well junctions
+# Well junctions
 # ------------------------------------------------------------------------------
 
-TOP = """.subckt railclamp VDD VSS TEST TPAD RFPAD
-xwell VDD VSS clamp_well
-xtpwell VDD VSS ddnwpsub ab=5.432e-11 pb=3.06e-05
-.ends railclamp
+WELLS = """.subckt railclamp_wells VDD VSS
+xclamp_well VDD VSS ddnwpsub ab=9.977380e-09 pb=3.996200e-04
+xtest_well  VDD VSS ddnwpsub ab=5.432000e-11 pb=3.060000e-05
+.ends railclamp_wells
 .subckt other VDD VSS
-xw VDD VSS ddnwpsub ab=1e-9 pb=1e-4
+xtest_well VDD VSS ddnwpsub ab=1e-9 pb=1e-4
 .ends other
 """
 
 
-def test_top_level_wells_read_from_the_top_cell_only(tmp_path):
-    path = tmp_path / "railclamp.spice"
-    path.write_text(TOP)
-    (area, perimeter), = model_bench.top_level_wells(path)
+def test_test_path_well_read_alone_from_the_include(tmp_path):
+    path = tmp_path / "railclamp_wells.spice"
+    path.write_text(WELLS)
+    area, perimeter = model_bench.test_path_well(path)
     assert area == pytest.approx(54.32)
     assert perimeter == pytest.approx(30.6)
 
 
-def test_committed_top_level_holds_the_test_path_well():
-    assert model_bench.top_level_wells() == [pytest.approx((54.32, 30.6))]
+def test_committed_include_holds_the_test_path_well():
+    assert model_bench.test_path_well() == pytest.approx((54.32, 30.6))
 
 
-@pytest.mark.parametrize("broken", ["ab=5.432e-11 pb=", "ab=-5.432e-11 pb=3.06e-05", "pb=3.06e-05"])
-def test_garbled_top_level_well_fails(tmp_path, broken):
-    path = tmp_path / "railclamp.spice"
-    path.write_text(TOP.replace("ab=5.432e-11 pb=3.06e-05", broken))
+@pytest.mark.parametrize("broken", ["ab=5.432000e-11 pb=", "ab=-5.432000e-11 pb=3.060000e-05", "pb=3.060000e-05"])
+def test_garbled_test_path_well_fails(tmp_path, broken):
+    path = tmp_path / "railclamp_wells.spice"
+    path.write_text(WELLS.replace("ab=5.432000e-11 pb=3.060000e-05", broken))
     with pytest.raises(model_bench.BenchError):
-        model_bench.top_level_wells(path)
+        model_bench.test_path_well(path)
+
+
+def test_missing_test_path_well_fails(tmp_path):
+    path = tmp_path / "railclamp_wells.spice"
+    path.write_text(WELLS.replace("xtest_well  VDD", "xother_well VDD"))
+    with pytest.raises(model_bench.BenchError, match="no xtest_well"):
+        model_bench.test_path_well(path)
+
+
+def test_off_design_wells_keep_their_own_clamp_well_and_the_drawn_test_well():
+    text = model_bench.off_design_cells(60e6, "60meg")
+    body = text[text.index(".subckt railclamp_wells_60meg VDD VSS"):text.index(".ends railclamp_wells_60meg")]
+    drawn = design.block(60e6, model_bench.DESIGN["ra_ohm"])
+    assert f"xclamp_well VDD VSS ddnwpsub w={drawn.width_um:.2f}u l={drawn.height_um:.2f}u" in body
+    assert "xtest_well VDD VSS ddnwpsub ab=5.432000e-11 pb=3.060000e-05" in body
+    # the 60 MOhm block's well is larger than the drawn one
+    assert drawn.width_um * drawn.height_um > 9977.38
