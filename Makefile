@@ -109,10 +109,10 @@ extracted: layout
 # ------------------------------------------------------------------------------
 # Assembly check
 # ------------------------------------------------------------------------------
-# signoff cannot read the macro's schematic, so the assembly's devices and
-# wiring are compared by the project's own check. It reads the completed
-# extraction that make extracted leaves, and rebuilds nothing, because CI
-# builds that extraction with OUT=build/rebuilt.
+# A quick look at the assembly's devices and wiring against its schematic,
+# without sizes, on the completed extraction that make extracted leaves. It
+# is not part of CI, because signoff's lvs and pex of railclamp_layout judge
+# the assembly with sizes.
 
 ASSEMBLY_SCHEMATIC := cells/railclamp.spice cells/clamp_core.spice cells/diode_string.spice cells/main_array.spice \
                       cells/test_path.spice cells/rf_diodes.spice

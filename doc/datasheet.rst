@@ -27,16 +27,18 @@ current of one RF pad to the rails.
 -----------------
 
 The blocks of the macro are drawn below. clamp_core, test_path and rf_diodes are drawn and
-extracted, and the n-well junctions under R and RA (clamp_well) and under the test path's PMOS
-are placed in the top level with the sizes of the drawn wells.
+extracted. The n-well junctions under R and RA and under the test path's PMOS are parasitics of
+the drawing, which no extraction holds, so the layout script writes them with the sizes of the
+drawn wells into ``cells/railclamp_wells.spice`` (railclamp_wells), and every bench places that
+include beside the macro.
 
 ::
 
    VDD ──┬─────────────────────┬──────────────────────────────┬─────────────────┐
          │                     │                              │                 │
-     test_path            clamp_core                      rf_diodes        clamp_well
-   TEST ─┤ P1  VDD to RTOP     RTOP ── R ── WELL          diodevdd_2kv     n-well under
-   TPAD ─┤ P2  TPAD to RTOP    VDD ── RA ── ANODE             ├── RFPAD     R and RA
+     test_path            clamp_core                      rf_diodes   railclamp_wells
+   TEST ─┤ P1  VDD to RTOP     RTOP ── R ── WELL          diodevdd_2kv   n-wells under
+   TPAD ─┤ P2  TPAD to RTOP    VDD ── RA ── ANODE             ├── RFPAD   R, RA, P1, P2
          │ inverter, Rpd       ANODE ── 6 x npn13G2 ── BASE   │                 │
          │                     BASE ── Ro ── VSS          diodevss_2kv          │
          │                     96 x npn13G2, VDD to VSS       │                 │
@@ -65,7 +67,9 @@ The pins of the macro are listed in Table 1.1.
 Every figure in this datasheet names the run that made it, and the runs are listed in Table
 1.2. Extracted means the whole macro simulated from the extractions of clamp_core, test_path and
 rf_diodes, with the drawn rail resistance in series in the pulse benches, unless a run says
-that only clamp_core was drawn at the time.
+that only clamp_core was drawn at the time. Assembled means the flat extraction of the whole
+assembled macro (Magic's netlist completed by ``railclamp/extraction.py``), read at its pins only,
+with the n-well include beside it and the drawn rail resistance in series.
 
 .. table:: Table 1.2. Runs
 
@@ -85,6 +89,7 @@ that only clamp_core was drawn at the time.
    H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin          extracted core
    T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1        schematic
    Q    ``make ramp-plot kit-clamp`` at 14d7c9e                                        extracted core
+   L    ``signoff run signoff/railclamp_layout.toml`` at b07629a                       assembled
    ===  =============================================================================  ===========================
 
 The model's figures come from the model bench in run C. Runs marked extracted core predate the
@@ -230,7 +235,8 @@ their own by the rows of Table 3.4, all from run C.
    railclamp_area              assembled macro                          86,271 um2   max 90,000 um2  met
    drc                         the kit's KLayout deck, every drawing    0 errors     0               met
    lvs                         clamp_core, test_path, rf_diodes         match        match           met
-   lvs, assembly               assembly check in place of signoff       match        match           pending (tool)
+   lvs, assembly               assembled GDS, run L                     match        match           met
+   pex, assembly               completed extraction with sizes, run L   match        match           met
    latchup_ties                N+ outside a well over 20 um from a tie  0            0               met
    wide_line_space             edges closer than the wide-line spacing  0            0               met
    well_tap                    wells with no tap, rhigh bodies off VDD  0            0               met
@@ -616,26 +622,36 @@ pulse benches place in series with the macro.
    VSS   0.0431 Ohm  0.0601 Ohm  0.1032 Ohm
    ====  ==========  ==========  ==========
 
-signoff cannot read the macro's schematic, because its list of kit devices has no ddnwpsub
-(the n-well junctions under R and RA and under the test path's PMOS), so it judges the
-assembly's DRC and area but not its LVS. The project's own check (``make assembly-check``, run
-by CI after the sign-off) stands in. It flattens the schematic to kit devices and compares it
-with the completed extraction of the assembly as a graph of devices and nets. Sizes are not
-compared, since each block's sizes are matched in its own configuration, and it leaves out
-Magic's parasitic capacitors and the 44 dummy array units, whose terminals all lie on VSS. The
-ESD cells, the n-well junctions and the npn13G2 emitter connections of the extraction are
-placed by ``railclamp/extraction.py`` from the drawing, since Magic extracts none of them.
+signoff judges the assembly as a whole in ``signoff/railclamp_layout.toml`` (run L). Its LVS of
+the assembled GDS matches the macro's schematic, and its pex matches the completed extraction of
+the assembly with sizes, within 1%, the emitter count of every npn13G2 included. The ESD cells
+and the npn13G2 emitter connections and counts of that extraction are added by
+``railclamp/extraction.py`` from the drawing, since Magic extracts none of them. The n-well
+junctions are not in the schematic or the extraction. They are written from the drawn wells
+into ``cells/railclamp_wells.spice`` and placed beside the macro in every bench. The rows that
+run L judges on the flat extraction of the assembly are given in Table 9.4.
+
+.. table:: Table 9.4. Rows on the assembled extraction (run L)
+
+   ===================  ================  ========  ========  ========  ==========  ======
+   Row                  Bench             Typical   Slow      Fast      Limit       Status
+   ===================  ================  ========  ========  ========  ==========  ======
+   assembly_pulse_rail  assembly_pulse    2.409 V   2.496 V   2.281 V   max 4.0 V   met
+   assembly_leak_hot    assembly_leakage                      129.5 nA  max 200 nA  met
+   ===================  ================  ========  ========  ========  ==========  ======
+
+Both agree with pulse_rail and leak_hot on the leaves' extractions (run C) to the digits shown.
 
 9.2 Blocks
 ----------
 
-The drawn figures of the three blocks are given in Table 9.4. The main array of 8 by 12 units
+The drawn figures of the three blocks are given in Table 9.5. The main array of 8 by 12 units
 in a ring of dummy units fills the left of clamp_core, the R and RA block with its n-well lies
 on the right, and the string and Ro sit in a band under the array. Every unit is reached
 through one bus length and one row of equal stripes, and carries its own rsil emitter
 ballast in a slot on its right.
 
-.. table:: Table 9.4. Drawn blocks (run A)
+.. table:: Table 9.5. Drawn blocks (run A)
 
    ======================================  =================================================
    Figure                                  Value
@@ -717,9 +733,5 @@ The cases below are not measured or not met.
   schematic did, and the cause was not looked into.
 - The via stacks of the array units are lumped into the rail resistance, since the extraction
   holds capacitance only.
-- signoff does not judge LVS and extraction of the assembled macro, since it cannot read the
-  n-well junction (ddnwpsub) of the macro's schematic. The project's assembly check stands in
-  (Section 9.1), and the macro's rows are judged on the three extracted blocks. Pending as
-  railclamp_layout:lvs, railclamp_layout:pex and railclamp_layout:spec:run.
 - The DC trigger sweep (``make dc-trigger``) ends with an error at the slow corner, where no
   operating point converges, and its table was written from that run's output with --reuse.

@@ -28,19 +28,20 @@ rails.
        │         │ INV: TEST to TEST_B   WELL ── R ── RTOP       │           │
        │         └ Rpd: TEST to VSS          │                   │           │
        │                        top B ── RA ── VDD   bottom E ── BASE ── Ro ── VSS
-       │   clamp_well: n-well under R and RA, on VDD, junction to VSS        │
+       │   railclamp_wells: n-wells under R, RA and P1, P2, junctions to VSS │
  VSS ──┴──────────────────────────────────────────────────────────────────────┘
 ```
 
 clamp_core holds the string, the array, R, RA and Ro, and is drawn by
-`scripts/draw_clamp_core.py`. The n-well junction under R and RA (clamp_well) and the drawn
-rail resistance (clamp_rails, used by the pulse benches) are includes that the same script
-writes, because the core's extraction holds neither. test_path is drawn by
-`scripts/draw_test_path.py` from the kit's thick-oxide PCells, and its PMOS well junction
-(`xtpwell`) sits in railclamp for the same reason. rf_diodes is drawn by
-`scripts/draw_rf_diodes.py` from the kit's diodevdd_2kv and diodevss_2kv cells. Magic extracts
-no ESD cell, so `make extracted` adds them to Magic's netlist of the block
-(`railclamp/extraction.py`). The pins are listed below.
+`scripts/draw_clamp_core.py`. test_path is drawn by `scripts/draw_test_path.py` from the kit's
+thick-oxide PCells, and rf_diodes by `scripts/draw_rf_diodes.py` from the kit's diodevdd_2kv
+and diodevss_2kv cells. `scripts/draw_railclamp.py` assembles the three and writes two
+includes of parasitics that no extraction holds: the drawn rail resistance (clamp_rails, in
+series in the pulse benches) and the junctions of the n-well under R and RA and of the test
+path's PMOS well (railclamp_wells). Every bench places railclamp_wells beside the macro, and
+the macro's schematic holds no junction. Magic extracts no ESD cell, so `make extracted` adds
+them to Magic's netlist of rf_diodes and of the assembly, with the count of emitter windows of
+every npn13G2 (`railclamp/extraction.py`). The pins are listed below.
 
 | pin   | function                                                         |
 |-------|------------------------------------------------------------------|
@@ -52,7 +53,10 @@ no ESD cell, so `make extracted` adds them to Magic's netlist of the block
 
 ## 2. Results
 
-Every row below is judged on the whole extracted macro. The figures come from one run of
+Every row below is judged on the leaves' extractions (clamp_core, test_path and rf_diodes,
+each extracted on its own) with the macro's top level and includes around them. The pulse and
+the hot leakage are judged again on the assembled extraction, further down. The figures come
+from one run of
 `.ci/run` on a clean clone at commit f547606 with an empty HOME (run C: 2037 s for the whole of
 CI on 8 cores). In run C clamp_core, test_path and rf_diodes are simulated from their
 extractions, the rf_diodes extraction completed with the kit's ESD cells by
@@ -117,11 +121,29 @@ The drawn blocks are judged on their own in their configurations, also in run C.
 pass-gate leakage 0.014 to 0.051 nA) and rf_diodes (1,628.8 um2, RFPAD 92.0 to 95.1 fF) each
 show zero DRC errors in the kit's KLayout deck and an LVS match, and zero faults in the
 project's own rule counts. The assembled macro (`doc/layout.png`, 367.2 by 235.0 um,
-86,271 um2 against its 90,000 um2 row) passes the kit's DRC. signoff cannot read the macro's
-schematic, because its list of kit devices has no ddnwpsub, so LVS and extraction of the
-assembly stand in `signoff/pending` with reasons that start with 'tool:'. The project's own
-assembly check (`make assembly-check`, in CI) stands in and finds the flattened schematic and
-the completed extraction alike, 305 devices on 205 nets, without comparing sizes.
+86,271 um2 against its 90,000 um2 row) passes the kit's DRC.
+
+The assembly is judged as a whole in `signoff/railclamp_layout.toml` (run L: `signoff run
+signoff/railclamp_layout.toml` at b07629a, SIGNOFF PASS, 539 s on two cores). signoff's LVS of
+the assembled GDS matches the macro's schematic, and its pex matches the completed extraction
+of the assembly with sizes, the emitter count of every npn13G2 included. Two benches simulate
+that flat extraction, read at its pins with the well include beside it and the drawn rail
+resistance in series. Their figures are given in the table below, against the limits of
+pulse_rail and leak_hot, and agree with the rows above, which come from the leaves'
+extractions, to the last digit shown.
+
+| row | limit | typical | slow | fast | netlist | status |
+|---|---|---|---|---|---|---|
+| assembly_pulse_rail | at most 4.0 V | 2.409 V | 2.496 V | 2.281 V | assembled extraction (run L) | met |
+| assembly_leak_hot | at most 200 nA | | | 129.5 nA | assembled extraction (run L) | met |
+
+The n-well junctions under R and RA and under the test path's PMOS moved from the macro's
+schematic into `cells/railclamp_wells.spice`, which every deck places beside the macro. On the
+leaves' extractions leak_hot (129.472 nA), leak_typ (1.32856 nA), ramp_peak (40.346 uA) and
+model_agreement at 125 C (0.99954, 0.99902 and 0.99967 at typical, slow and fast) read the
+same to the digits printed before and after the move (`signoff sim`, `--samples 0`). The core's
+own deck (core_leak_hot) now places the whole include, so it gains the test path's junction and
+reads 122.63 nA at the fast corner against 122.48 nA before.
 
 Every array unit now has its own rsil emitter ballast, so the largest unit carries at most
 1.138 times the mean under mismatch, against 1.19 to 1.33 without it
@@ -233,8 +255,8 @@ On a fresh machine two commands do all the set-up and the work:
 Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
 (generated netlists and device tables), `make layout` (the three blocks' GDS and the assembled
 macro in `build/layout`, with the well and rail includes), `make extracted` (the completed
-extractions in `build/extracted`), `make assembly-check` (the assembly's devices and wiring
-against its schematic, on the completed extraction, which signoff cannot judge), `make layout-plot` (`doc/layout.png` for the macro,
+extractions in `build/extracted`), `make assembly-check` (a quick comparison of the assembly's
+devices and wiring with its schematic, without sizes, outside CI), `make layout-plot` (`doc/layout.png` for the macro,
 `doc/clamp_core.png`, `doc/test_path.png` and `doc/rf_diodes.png` for the blocks), and, outside
 CI, `make map`,
 `make ramp-segments` (the ramp with R lumped and segmented) and `make crossings` (the
