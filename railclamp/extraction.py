@@ -250,9 +250,9 @@ def magic_elements(text):
 
 @dataclass(frozen=True)
 class Window:
-    node: str                                 # Magic's emitter node, "-" if it found none
-    net: str                                  # net of the metal over the window
-    device: str                               # device region under it, "-" if none
+    node: str                                 # Magic's node of the window
+    net: str                                  # net of the metal over it
+    device: str                               # device region under it
 
 
 def emitter_windows(text):
@@ -293,7 +293,7 @@ def join_emitters(elements, windows):
     device_of = {window.node: window.device for window in windows}
     counts = {}
     for window in windows:
-        counts.setdefault(window.device, set()).add(window.node)
+        counts[window.device] = counts.get(window.device, 0) + 1
 
     owners, joined = {}, []
     for line in elements:
@@ -309,7 +309,7 @@ def join_emitters(elements, windows):
             if device in owners:
                 raise ExtractionError(f"{owners[device]} and {words[0]} have their emitters over one device {device}")
             owners[device] = words[0]
-            words = words[:model + 1] + [f"nx={len(counts[device])}"]
+            words = words[:model + 1] + [f"nx={counts[device]}"]
         joined.append(" ".join(nets.get(word, word) for word in words))
 
     alone = sorted(set(counts) - set(owners))
