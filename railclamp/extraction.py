@@ -335,7 +335,7 @@ def float_ties(lines, ports):
             held.update(words[1:_model_index(words)])
         else:
             held.update(words[1:3])
-    floating = [net for net in dict.fromkeys(capacitive) if net not in held and net != "0"]
+    floating = sorted(set(capacitive) - held - {"0"})
     return [f"Rfloat{index} {net} 0 1e15" for index, net in enumerate(floating)]
 
 
