@@ -381,7 +381,7 @@ def main(argv=None):
     parser.add_argument("cell")
     parser.add_argument("magic", type=Path, help="Magic's netlist of the cell")
     parser.add_argument("out", type=Path)
-    parser.add_argument("--no-wells", action="store_true", help="leave the n-well junctions to the schematic's level above")
+    parser.add_argument("--no-wells", action="store_true", help="leave the n-well junctions to the layout script's well include")
     parser.add_argument("--substrate", default="VSS", help="net of the substrate (default VSS)")
     parser.add_argument("--emitters", type=Path, help="emitter nodes and their metal nets from extract_magic.tcl")
     arguments = parser.parse_args(argv)

@@ -17,3 +17,8 @@ The junction sits one level up, as clamp_core's does in clamp_well: `xtpwell` in
 `scripts/draw_test_path.py` refuses to draw when that line differs from the drawn well, and
 `tests/test_draw_test_path.py` checks both. `railclamp.extraction` can still add a junction for
 every drawn well, for a netlist that is simulated outside signoff's checks.
+
+Both junctions have since moved out of the macro's schematic into the well include that
+`scripts/draw_railclamp.py` writes from the drawn wells (`cells/railclamp_wells.spice`,
+`xtest_well` for this well), and the script's check reads that line (see the note on the
+assembly's ddnwpsub).
