@@ -270,7 +270,7 @@ to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in D
 installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`
 and the completed extraction into `build/extracted`,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
-rebuilt files with the committed ones), runs `make assembly-check` and prints `signoff/pending`.
+rebuilt files with the committed ones) and prints `signoff/pending`.
 
 ## 6. Files
 
