@@ -166,7 +166,7 @@ tlp: setup netlists layout
 kit-clamp: setup
 	$(VENV)/bin/python scripts/kit_clamp.py --work build/sweeps/kit_clamp
 
-.PHONY: dc-trigger slow-edge ramp-plot unit-heat
+.PHONY: dc-trigger slow-edge ramp-plot unit-heat powered-peak
 dc-trigger: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/dc_trigger.py --work build/sweeps/dc_trigger --jobs $(JOBS)
 
@@ -178,3 +178,6 @@ ramp-plot: setup netlists layout
 
 unit-heat: setup netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/unit_heat.py --work build/sweeps/unit_heat --jobs $(JOBS)
+
+powered-peak: setup netlists layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(VENV)/bin/python scripts/powered_peak.py --work build/sweeps/powered_peak --jobs $(JOBS)

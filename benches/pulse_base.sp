@@ -1,0 +1,40 @@
+railclamp pulse_base: the pulse bench's 1 A pulse on the unpowered rail, with BASE and the currents written out
+* ==============================================================================
+* pulse_base.sp : BASE against the unpowered rail's rise
+* ==============================================================================
+.include ../cells/clamp_core.spice
+.include ../cells/clamp_well.spice
+.include ../cells/railclamp.spice
+.include ../cells/clamp_rails.spice
+
+* The circuit and stimulus of pulse.sp, stopped after its peak window.
+
+* 50 Ohm line charged to 54 V
+vline line 0 pwl(0 0 10n 54 110n 54 120n 0)
+rline line pin 50
+
+* drawn rail resistance between the pins and the macro
+vvdd   pin    vddpin 0
+vvss   vsspin 0      0
+xrails vddpin vdd vsspin vss clamp_rails
+
+* unpowered chip: TEST pulled low outside, TPAD unbonded, RFPAD on a 50 Ohm load
+xdut vdd vss test tpad rfpad railclamp
+rtest  test  0 100k
+rtpad  tpad  0 1g
+rrfpad rfpad 0 50
+
+.options method=gear reltol=1e-3
+.tran 0.05n 130n
+
+.control
+save v(pin) v(xdut.xcore.base) i(vvdd) i(vline)
+run
+meas tran rail_peak_v max v(pin) from=0 to=130n
+meas tran rail_flat_v avg v(pin) from=60n to=100n
+
+set wr_singlescale
+set wr_vecnames
+wrdata pulse_base.txt v(pin) v(xdut.xcore.base) i(vvdd) i(vline)
+.endc
+.end
