@@ -3,8 +3,10 @@
 # ==============================================================================
 """The array is triggered by Miller current, so BASE follows a fixed share of
 the rail's rise until the array conducts. The array's turn-on is taken as the
-rail's first peak after the pulse starts, where the array's current first
-overtakes the line's and the rail stops following the line."""
+rail's first peak on the line's rising edge, where the array's current first
+overtakes the line's and the rail stops following the line. Where the array
+catches the rail without such a peak, the rail peaks only at the end of the
+edge, and the turn-on cannot be read from the waveform."""
 
 import math
 
@@ -33,9 +35,9 @@ def need_columns(columns, *names):
             raise MeasureError(f"{name} holds a value that is not finite")
 
 
-def first_peak(time, rail, start, drop=PEAK_DROP_V):
-    """Index of the rail's first maximum after start that the rail then falls
-    from by at least drop."""
+def first_peak(time, rail, start, stop, drop=PEAK_DROP_V):
+    """Index of the rail's first maximum between start and stop that the rail
+    then falls from by at least drop."""
     if drop <= 0:
         raise ValueError("drop must be positive")
     best = None
@@ -43,26 +45,29 @@ def first_peak(time, rail, start, drop=PEAK_DROP_V):
         if moment < start:
             continue
         if best is None or rail[index] > rail[best]:
+            if moment >= stop:
+                break
             best = index
         elif rail[best] - rail[index] >= drop:
             return best
-    raise MeasureError(f"the rail never falls {drop * 1e3:g} mV from a peak after {start:.3g} s")
+    raise MeasureError(f"the rail does not fall {drop * 1e3:g} mV from a peak between {start:.3g} and {stop:.3g} s")
 
 
-def turn_on(columns, start):
-    """Figures of the array's turn-on in a pulse that starts at start (s).
+def turn_on(columns, start, stop):
+    """Figures of the array's turn-on in a pulse whose line starts to rise at
+    start and ends its edge at stop (s).
 
     The rail's rise and BASE's rise are taken from their values at start. The
     currents are positive into the macro, out of the line into the pin, and out
     of the pin into the supply where the table has one."""
     need_columns(columns, RAIL, BASE, MACRO, LINE)
     time = columns["time"]
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"the pulse start {start:.3g} s lies outside the run")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the edge from {start:.3g} to {stop:.3g} s does not lie inside the run")
 
     rail_start = at_time(time, columns[RAIL], start)
     base_start = at_time(time, columns[BASE], start)
-    index = first_peak(time, columns[RAIL], start)
+    index = first_peak(time, columns[RAIL], start, stop)
     rise = columns[RAIL][index] - rail_start
     if rise <= 0:
         raise MeasureError("the rail peaks below its start")

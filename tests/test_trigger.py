@@ -28,7 +28,7 @@ def near(value):
 # Turn-on
 # ------------------------------------------------------------------------------
 def test_powered_turn_on_is_read_from_the_start_of_the_pulse():
-    figures = trigger.turn_on(table("trigger_powered.txt"), 1e-9)
+    figures = trigger.turn_on(table("trigger_powered.txt"), 1e-9, 4e-9)
     assert figures == {
         "rail_start_v": near(1.0), "on_ns": near(2.4), "rail_on_v": near(3.4), "rise_on_v": near(2.4),
         "base_on_v": near(0.72), "base_ratio": near(0.3), "macro_on_ma": near(2.0),
@@ -37,7 +37,7 @@ def test_powered_turn_on_is_read_from_the_start_of_the_pulse():
 
 
 def test_unpowered_turn_on_skips_ripple_and_has_no_supply():
-    figures = trigger.turn_on(table("trigger_unpowered.txt"), 0.0)
+    figures = trigger.turn_on(table("trigger_unpowered.txt"), 0.0, 10e-9)
     assert "supply_on_ma" not in figures
     assert figures["on_ns"] == near(0.6)
     assert figures["rise_on_v"] == near(2.4)
@@ -51,14 +51,14 @@ def test_unpowered_turn_on_skips_ripple_and_has_no_supply():
     ("trigger_higher_first.txt", 3.0, 1.0),
 ])
 def test_the_first_peak_is_taken_whether_the_later_one_is_higher_or_lower(name, rail, time_ns):
-    figures = trigger.turn_on(table(name), 0.0)
+    figures = trigger.turn_on(table(name), 0.0, 10e-9)
     assert figures["rail_on_v"] == near(rail)
     assert figures["on_ns"] == near(time_ns)
 
 
 def test_a_start_at_the_peak_of_a_later_sample_moves_the_rise():
     columns = table("trigger_powered.txt")
-    figures = trigger.turn_on(columns, 2e-9)
+    figures = trigger.turn_on(columns, 2e-9, 4e-9)
     assert figures["rail_start_v"] == near(2.0)
     assert figures["rise_on_v"] == near(1.4)
     assert figures["base_ratio"] == near((0.72 - 0.3) / 1.4)
@@ -66,12 +66,22 @@ def test_a_start_at_the_peak_of_a_later_sample_moves_the_rise():
 
 def test_first_peak_needs_a_real_fall():
     time = [0.0, 1.0, 2.0, 3.0]
-    assert trigger.first_peak(time, [0.0, 2.0, 1.99, 1.0], 0.0) == 1
-    assert trigger.first_peak(time, [0.0, 2.0, 1.995, 1.0], 0.0, drop=0.01) == 1
+    assert trigger.first_peak(time, [0.0, 2.0, 1.99, 1.0], 0.0, 2.0) == 1
+    assert trigger.first_peak(time, [0.0, 2.0, 1.995, 1.0], 0.0, 2.0, drop=0.01) == 1
     with pytest.raises(MeasureError):
-        trigger.first_peak(time, [0.0, 2.0, 1.995, 1.999], 0.0)
+        trigger.first_peak(time, [0.0, 2.0, 1.995, 1.999], 0.0, 2.0)
     with pytest.raises(ValueError):
-        trigger.first_peak(time, [0.0, 2.0, 1.0, 1.0], 0.0, drop=0.0)
+        trigger.first_peak(time, [0.0, 2.0, 1.0, 1.0], 0.0, 2.0, drop=0.0)
+
+
+def test_a_peak_after_the_edge_is_not_a_turn_on():
+    time = [0.0, 1.0, 2.0, 3.0, 4.0]
+    rail = [0.0, 2.0, 2.5, 2.45, 2.4]
+    assert trigger.first_peak(time, rail, 0.0, 3.0) == 2
+    with pytest.raises(MeasureError):
+        trigger.first_peak(time, rail, 0.0, 2.0)
+    with pytest.raises(MeasureError):
+        trigger.turn_on(table("trigger_unpowered.txt"), 0.0, 0.5e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -80,7 +90,7 @@ def test_first_peak_needs_a_real_fall():
 @pytest.mark.parametrize("name", ["trigger_no_peak.txt", "trigger_falling.txt", "trigger_missing_base.txt"])
 def test_turn_on_refuses_a_rail_without_a_rising_peak_or_base(name):
     with pytest.raises(MeasureError):
-        trigger.turn_on(table(name), 0.0)
+        trigger.turn_on(table(name), 0.0, 10e-9)
 
 
 @pytest.mark.parametrize("name", ["trigger_garbled.txt", "trigger_nan.txt"])
@@ -89,17 +99,17 @@ def test_a_garbled_table_is_refused(name):
         table(name)
 
 
-@pytest.mark.parametrize("start", [-1e-9, 4e-9, 5e-9])
-def test_turn_on_refuses_a_start_outside_the_run(start):
+@pytest.mark.parametrize("start, stop", [(-1e-9, 2e-9), (4e-9, 5e-9), (1e-9, 5e-9), (2e-9, 1e-9)])
+def test_turn_on_refuses_an_edge_outside_the_run(start, stop):
     with pytest.raises(MeasureError):
-        trigger.turn_on(table("trigger_powered.txt"), start)
+        trigger.turn_on(table("trigger_powered.txt"), start, stop)
 
 
 def test_turn_on_refuses_a_short_column():
     columns = table("trigger_powered.txt")
     columns["v(xdut.xcore.base)"] = columns["v(xdut.xcore.base)"][:-1]
     with pytest.raises(MeasureError):
-        trigger.turn_on(columns, 1e-9)
+        trigger.turn_on(columns, 1e-9, 4e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -113,7 +123,7 @@ def test_rise_curve_runs_from_the_start_to_the_turn_on():
 
 
 def test_row_leaves_the_missing_supply_empty():
-    figures = trigger.turn_on(table("trigger_unpowered.txt"), 0.0)
+    figures = trigger.turn_on(table("trigger_unpowered.txt"), 0.0, 10e-9)
     figures.update(rail_peak_v=2.5, rail_flat_v=2.45)
     found = powered_peak.row("unpowered", "slow_1p08V_m40C", figures)
     assert found["supply_on_ma"] == ""
