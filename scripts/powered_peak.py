@@ -35,11 +35,18 @@ COLUMNS = ["rail_start_v", "on_ns", "rail_on_v", "rise_on_v", "base_on_v", "base
            "macro_on_ma", "line_on_ma", "supply_on_ma", "rail_peak_v", "rail_flat_v"]
 
 
+# The unpowered rail starts at the solver's zero, printed as 0
+ZERO = 1e-12
+
+
 def row(case, corner, figures):
     """One CSV row; a figure that the case lacks (the supply, unpowered) stays empty."""
     found = {"case": case, "corner": corner}
     for name in COLUMNS:
-        found[name] = f"{figures[name]:.5g}" if name in figures else ""
+        if name not in figures:
+            found[name] = ""
+        else:
+            found[name] = f"{0.0 if abs(figures[name]) < ZERO else figures[name]:.5g}"
     return found
 
 
@@ -86,8 +93,9 @@ def main():
         axes.plot([figures["rise_on_v"]], [figures["base_on_v"]], marker="o", color=line.get_color())
         axes.annotate(f"turn-on: rail {figures['rail_on_v']:.3f} V\nrise {figures['rise_on_v']:.3f} V,"
                       f" BASE/rise {figures['base_ratio']:.3f}",
-                      (figures["rise_on_v"], figures["base_on_v"]), textcoords="offset points",
-                      xytext=(-150, 8 if case == "powered" else -30), fontsize=8, color=line.get_color())
+                      (figures["rise_on_v"], figures["base_on_v"]), textcoords="axes fraction",
+                      xytext=(0.6, 0.2 if case == "powered" else 0.4), fontsize=8, color=line.get_color(),
+                      arrowprops={"arrowstyle": "-", "color": line.get_color(), "linewidth": 0.5})
     axes.set_xlim(0, 2.8)
     axes.set_ylim(0, 1.0)
     axes.set_xlabel("rail's rise since the line started (V)")

@@ -127,6 +127,13 @@ def test_row_leaves_the_missing_supply_empty():
     figures.update(rail_peak_v=2.5, rail_flat_v=2.45)
     found = powered_peak.row("unpowered", "slow_1p08V_m40C", figures)
     assert found["supply_on_ma"] == ""
+    assert found["rail_start_v"] == "0"
     assert found["rise_on_v"] == "2.4"
     assert found["base_ratio"] == "0.35"
     assert list(found) == ["case", "corner", *powered_peak.COLUMNS]
+
+
+def test_row_keeps_small_figures_that_are_not_the_solver_zero():
+    found = powered_peak.row("powered", "slow_1p08V_m40C", {"rail_start_v": -3e-117, "macro_on_ma": 2e-9,
+                                                             "base_ratio": -0.35})
+    assert (found["rail_start_v"], found["macro_on_ma"], found["base_ratio"]) == ("0", "2e-09", "-0.35")
