@@ -85,6 +85,8 @@ that only clamp_core was drawn at the time.
    H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin          extracted core
    T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1        schematic
    Q    ``make ramp-plot kit-clamp`` at 14d7c9e                                        extracted core
+   K    ``make powered-peak`` at 2a5e1ab                                               extracted, all blocks
+   L    signoff run folders with clamp_core changed, rerun in ngspice, 865f797         extracted, one device changed
    ===  =============================================================================  ===========================
 
 The model's figures come from the model bench in run C. Runs marked extracted core predate the
@@ -370,6 +372,71 @@ The benches cannot separate Miller from avalanche current, so only the string's 
 given. The card scales a unit's heat path with its area, so under mismatch the largest unit's
 current share (pulse_unit_share) stands in for its temperature.
 
+4.5 Pulse on the powered rail
+-----------------------------
+
+On the powered rail the 1 A pulse peaks 0.59 to 0.96 V higher than on the unpowered one
+(pulse_rail_powered against pulse_rail, run C), because the array's Miller trigger acts on the
+rail's rise and not on its level. During the 10 ns edge BASE follows a fixed share of the
+rail's rise, set by the array's collector-base capacitance against the capacitance from BASE to
+VSS. Ro discharges BASE far more slowly than the 1 to 2 ns that the rail takes to reach the
+trigger, so the share does not depend on where the rail started. The array conducts once BASE
+reaches its turn-on voltage, which takes a rise of about 2.4 V at the slow corner. On the
+unpowered rail that point lies under the flat top, which then sets the peak. On the powered
+rail it lies about the same rise above the supply. The supply's 10 Ohm and 10 nH take up the
+line's current and slow the rise to about 1.2 V/ns while the macro draws a few milliamperes,
+and the flat top is the same on both rails.
+
+The turn-on is taken as the rail's first peak on the line's edge, where the array's current
+overtakes the line's, and the rises are taken from the rail's value as the line starts to rise.
+Table 4.5 gives the turn-on at the slow corner (``make powered-peak``, run K,
+``sweeps/powered_peak.csv``), and ``doc/powered_peak.png`` plots BASE against the rail's rise.
+
+.. table:: Table 4.5. Miller turn-on of the 1 A pulse at slow_1p08V_m40C (run K, extracted)
+
+   ========================================  ========  =========
+   Figure                                    Powered   Unpowered
+   ========================================  ========  =========
+   Rail as the line starts to rise           1.08 V    0 V
+   Rail at turn-on                           3.455 V   2.422 V
+   Rail's rise at turn-on                    2.375 V   2.422 V
+   BASE at turn-on                           0.802 V   0.850 V
+   BASE over the rail's rise                 0.338     0.351
+   Time from the start of the edge           1.94 ns   0.64 ns
+   Macro current at turn-on                  3.5 mA    21.1 mA
+   Supply current at turn-on                 154 mA
+   Rail peak                                 3.455 V   2.496 V
+   ========================================  ========  =========
+
+.. figure:: powered_peak.png
+
+   BASE against the rail's rise on the powered and the unpowered rail, slow corner, extracted
+   macro (run K).
+
+The rise above the supply at each corner is given in Table 4.6. It falls with temperature,
+because the array's turn-on base voltage falls while the share stays between 0.34 and 0.38.
+These shares belong to the 1.2 V array of 96 npn13G2 units with Ro of 20 kOhm. Another array,
+such as that of a 3.3 V variant, has a divider of its own, and its rise above the supply must be
+found corner by corner.
+
+.. table:: Table 4.6. Rise of the powered rail above the supply
+
+   ===============  ======  ==================  ===============  ===============  ==================
+   Corner           Supply  pulse_rail_powered  Rise above the   BASE at turn-on  BASE over the rise
+                            (run C)             supply (run C)   (run K)          (run K)
+   ===============  ======  ==================  ===============  ===============  ==================
+   typ_1p20V_27C    1.20 V  3.241 V             2.041 V          0.736 V          0.361
+   slow_1p08V_m40C  1.08 V  3.455 V             2.375 V          0.802 V          0.338
+   fast_1p32V_125C  1.32 V  2.875 V             1.555 V          0.586 V          0.376
+   ===============  ======  ==================  ===============  ===============  ==================
+
+All figures of Table 4.6 are extracted, and run K reproduces run C's peaks to the millivolt. A
+cmim capacitor from VDD to BASE raises the share and lowers the powered peak at a cost to the
+ramp rows. With 24 by 24 um (0.87 pF) added to the extracted core the share rises to 0.557 and
+the peak at the slow corner falls to 2.586 V, while ramp_peak rises to 42.91 uA (run L). The
+attempts are recorded in the design note Pulse on the powered rail (Section 3), and the design
+is unchanged.
+
 5. Supply ramp
 ==============
 
@@ -550,7 +617,8 @@ where only the macro holds VDD, and once with VDD at the corner's supply behind 
 row of Table 3.2 is met at every corner. On the positive pulse the pad rises 11.25 to 11.63 V
 above VSS (run R), at the 11.3 V breakdown of the VSS diode, which takes at most 0.04% of the
 charge. On a powered chip 0.074 to 0.128 of the charge leaves by the VDD pin, and VDD peaks 0.8
-to 1.0 V higher than on an unpowered one, for a cause that was not traced.
+to 1.0 V higher than on an unpowered one, because the array's Miller trigger needs about the
+same rise of the rail from the supply as from zero (Section 4.5).
 
 A receiver on RFPAD sees the pad voltages in full, 9.2 to 9.3 V above VDD and 6.8 to 6.9 V
 below VSS at 1 A. The series resistance of the 2 kV cells sets them, and the larger cells that

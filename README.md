@@ -131,6 +131,13 @@ ballast itself, and the drawn test path and RF diodes raise the ramp peak from 3
 40.35 uA. The RF pad's capacitance rose from 66.85 fF with the estimated wire load to 95.15 fF
 once the straps for 1 A were drawn, which leaves 5% of margin.
 
+On the powered rail the pulse peaks 1.56 to 2.38 V above the supply (pulse_rail_powered less
+the supply, run C), because the array's Miller trigger acts on the rail's rise and not on its
+level. BASE follows 0.34 to 0.38 of the rise during the edge, so the array turns on after
+about the same rise from the supply as from zero (`make powered-peak`, `sweeps/powered_peak.csv`,
+`doc/powered_peak.png`, extracted). A cmim from VDD to BASE lowers that peak and was tried on
+the extraction, and the design is unchanged (the note Pulse on the powered rail, Section 3).
+
 The benches also print figures that no row judges. At 125 C the tester reads 0.519, 0.423 and
 0.587 of the total leakage (typical, slow and fast, extracted, run C), against an aim of 0.5,
 and when the string runs 10 K hotter the reading moves 0.520, 0.673 and 0.473 times as much as
@@ -242,7 +249,8 @@ shortest bench of each block at the crossings of the ranges). The datasheet's sw
 through `benches/sweeps.toml`, outside CI, and write their tables to `sweeps/` and their plots
 to `doc/`: `make tlp` (pulsed I-V curve), `make dc-trigger` (current forced in DC),
 `make slow-edge` (the pulse with 1 us edges), `make unit-heat` (hottest array unit), `make unit-share` (the unit share's 16 samples alone),
-`make ramp-plot` (ramp waveform) and `make kit-clamp` (the kit's own rail clamp).
+`make ramp-plot` (ramp waveform), `make powered-peak` (BASE against the rail's rise on the
+powered and unpowered rail) and `make kit-clamp` (the kit's own rail clamp).
 `make model-curves` plots the leakage model against the design map and against temperature
 (`doc/model_curves.png`). CI runs `.ci/run`, which
 installs what it uses, rebuilds the netlists, tables and layout includes into `build/rebuilt`

@@ -63,8 +63,9 @@ Every row is met at the three project corners. The pad rises 11.2 to 11.6 V abov
 VSS on the positive pulse, at the VSS diode's breakdown voltage, and that diode
 takes at most 0.04% of the charge (slow corner). The powered chip's VDD peaks 0.8
 to 1.0 V higher than the unpowered one, 0.63 V under the rail limit at the slow
-corner. The cause
-of that difference was not traced in these runs.
+corner. The array's
+Miller trigger needs about the same rise of the rail from the supply as from zero, as the
+note Pulse on the powered rail (Section 1) shows.
 
 A receiver on RFPAD sees the pad voltages in full. The cell choice cannot lower them
 within the capacitance and leakage shares, so any thin-oxide gate on the pad needs
