@@ -45,7 +45,9 @@ xneg       vddm_neg vssm_neg test_neg tpad_neg pad_neg railclamp
 * ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
-.options method=gear reltol=1e-3
+* KLU is used because Sparse 1.3 fixes its pivot order at the first matrix, and the
+* order found at the slow corner made each factorization several times slower.
+.options method=gear reltol=1e-3 klu
 .tran 0.1n 300n
 
 .control

@@ -24,7 +24,9 @@ rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
 
-.options method=gear reltol=1e-3
+* KLU is used because Sparse 1.3 fixes its pivot order at the first matrix, and the
+* order found at the slow corner made each factorization several times slower.
+.options method=gear reltol=1e-3 klu
 .tran 0.1n 200n
 
 .control
