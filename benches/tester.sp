@@ -21,7 +21,9 @@ rrfpad rfpad 0 50
 
 xdut vdd vss test tpad rfpad railclamp
 
-.options method=gear reltol=1e-4
+* KLU is used because Sparse 1.3 fixes its pivot order at the first matrix, and the
+* order found at the fast corner made each factorization a hundred times slower.
+.options method=gear reltol=1e-4 klu
 .tran 100n 50u
 
 .control
