@@ -250,7 +250,60 @@ and the completed extraction into `build/extracted`,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` (which compares the
 rebuilt files with the committed ones), runs `make assembly-check` and prints `signoff/pending`.
 
-## 6. Files
+## 6. CI time
+
+CI aims at 30 minutes on 8 cores with the 3.3 V variant, so the configurations of the 1.2 V
+macro must finish within 20. The spec check of railclamp.toml is budgeted in run-seconds, the
+sum of its single runs' times, since its wall time on 8 workers is about an eighth of that sum
+once no single run dominates. In run C it held 116 simulations and about 14,500 run-seconds.
+
+Almost all of that time was spent in ngspice's default linear solver. Sparse 1.3 fixes its pivot
+order at the first matrix it factors, and for the macro's 2,735 equations that order left 5 to
+16 times the fill-in that KLU leaves, 2.5 times more at the slow corner's stiff surge than at
+its typical corner. Its factorization took about 90% of the two long runs that were examined,
+and the stiff surge at the slow corner ran 1,523 s (`doc/notes/ci-time-surge-stiff-slow.md`).
+The long benches now factor with KLU, which orders by structure alone. No time step, tolerance,
+settling time, corner or sample was changed. pulse_rail_mismatch reads the rail peak that the
+unit_share bench prints, because that bench runs the pulse deck's own circuit, options and
+measure on the same 16 samples. The pulse deck is therefore no longer run with mismatch. Both
+sets of 16 samples were run with KLU, and their rail peaks agree sample by sample to the six
+digits that the unit bench prints (2.2774 to 2.3009 V).
+
+The runs behind the table below are run C, run B (single runs of the committed decks at 053a7b7
+with Sparse 1.3, one at a time, through `signoff sim` or plain ngspice on the deck that signoff
+writes) and run K (single runs of the decks of 3e2501a with KLU, one at a time, through `signoff
+sim`). All are on the extracted blocks. A run marked est. was not made and is scaled from the
+bench's single run at that corner. The tester and model benches run at 125 C at every corner,
+and the model bench runs two ngspice processes at once.
+
+| bench, runs                      | before, typ / slow / fast (s)       | after, typ / slow / fast (s), run K |
+|----------------------------------|-------------------------------------|-------------------------------------|
+| surge                            | 382 / 432 / 895 (C), slow 505 (B)   | 38 / 53 / 39                        |
+| surge_stiff                      | 358 / 1523 / 621 (C), typ 425 and slow 1773 (B) | 37 / 35 / 33            |
+| pulse                            | fast 194 (B)                        | 11 / 13 / 14                        |
+| pulse, 16 samples at fast        | with unit_share about 2,450 (design review, Section 9) | none, read from unit_share |
+| unit_share, 16 samples at fast   |                                     | 394 in all                          |
+| slowedge                         | typ 76 (B)                          | 8 / 8 / 6                           |
+| rfpulse                          | typ 260 (B)                         | 18 / 24 / 20                        |
+| rfpulse_powered                  | typ 246 (B)                         | 20 / 22 / 17                        |
+| leakage                          | 17 / 65, fails / 128 (B)            | 3 / 4, fails / 2                    |
+| leakage, 16 samples at typ       | 258 in all (B)                      | 32 in all, with the nominal run     |
+| leakage, 16 samples at fast      | about 2,050 (est.)                  | about 32 (est.)                     |
+| tester                           | 59 / 168 / 155 (B)                  | 3 / 3 / 2                           |
+| tester, 16 samples at fast       | about 2,480 (est.)                  | about 32 (est.)                     |
+| model                            | 49 / 21 / 92 (B)                    | unchanged                           |
+| ramp, passgate, rfpad, rules     | at most 4 each (B)                  | unchanged                           |
+
+The planted faults rerun leak_hot (the leakage bench) and model_agreement (the model bench) at
+every corner. After the change the spec check adds up to about 1,260 run-seconds with the
+faults' reruns, against about 14,500 in run C, and its longest single run is the model bench at
+the fast corner (92 s). The leakage bench finds no operating point at slow_1p08V_m40C with
+either solver, where no row reads it.
+
+The whole of `.ci/run` has not been run on a clean clone since this change, so its time is not
+given here. Run C spent 221 s outside the spec check of railclamp.toml.
+
+## 7. Files
 
 | folder      | contents                                                                   |
 |-------------|-----------------------------------------------------------------------------|
