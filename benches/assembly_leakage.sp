@@ -24,7 +24,9 @@ vrfp  rfp rfpad 0
 xdut   vdd vss test tpad rfpad railclamp
 xwells vdd vss railclamp_wells
 
-.options method=gear reltol=1e-4
+* KLU is used because Sparse 1.3 fixes its pivot order at the first matrix, and the
+* order found at the slow corner made each factorization several times slower.
+.options method=gear reltol=1e-4 klu
 * R's body takes tens of microseconds to settle after an edge at 27 C, so the
 * run starts from the operating point and only RFPAD moves.
 .tran 100n 50u

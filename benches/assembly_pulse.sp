@@ -22,7 +22,9 @@ rtest  test  0 100k
 rtpad  tpad  0 1g
 rrfpad rfpad 0 50
 
-.options method=gear reltol=1e-3
+* KLU is used because Sparse 1.3 fixes its pivot order at the first matrix, and the
+* order found at the slow corner made each factorization several times slower.
+.options method=gear reltol=1e-3 klu
 .tran 0.05n 200n
 
 .control

@@ -32,7 +32,9 @@ rrfpad rfpad 0 50
 xdut   vdd vss test tpad rfpad railclamp
 xwells vdd vss railclamp_wells
 
-.options method=gear reltol=1e-4 gmin=1e-15
+* KLU is used because Sparse 1.3 fixes its pivot order at the first matrix, and the
+* order found at the slow corner made each factorization several times slower.
+.options method=gear reltol=1e-4 gmin=1e-15 klu
 .tran 0.1n 0.63u
 
 .control

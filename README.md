@@ -299,30 +299,30 @@ measure on the same 16 samples. The pulse deck is therefore no longer run with m
 sets of 16 samples were run with KLU, and their rail peaks agree sample by sample to the six
 digits that the unit bench prints (2.2774 to 2.3009 V).
 
-The runs behind the table below are run C, run B (single runs of the committed decks at 053a7b7
+The runs behind the table below are run C, run F (single runs of the committed decks at 053a7b7
 with Sparse 1.3, one at a time, through `signoff sim` or plain ngspice on the deck that signoff
-writes) and run K (single runs of the decks of 3e2501a with KLU, one at a time, through `signoff
+writes) and run J (single runs of the decks of 3e2501a with KLU, one at a time, through `signoff
 sim`). All are on the extracted blocks. A run marked est. was not made and is scaled from the
 bench's single run at that corner. The tester and model benches run at 125 C at every corner,
 and the model bench runs two ngspice processes at once.
 
-| bench, runs                      | before, typ / slow / fast (s)       | after, typ / slow / fast (s), run K |
+| bench, runs                      | before, typ / slow / fast (s)       | after, typ / slow / fast (s), run J |
 |----------------------------------|-------------------------------------|-------------------------------------|
-| surge                            | 382 / 432 / 895 (C), slow 505 (B)   | 38 / 53 / 39                        |
-| surge_stiff                      | 358 / 1523 / 621 (C), typ 425 and slow 1773 (B) | 37 / 35 / 33            |
-| pulse                            | fast 194 (B)                        | 11 / 13 / 14                        |
+| surge                            | 382 / 432 / 895 (C), slow 505 (F)   | 38 / 53 / 39                        |
+| surge_stiff                      | 358 / 1523 / 621 (C), typ 425 and slow 1773 (F) | 37 / 35 / 33            |
+| pulse                            | fast 194 (F)                        | 11 / 13 / 14                        |
 | pulse, 16 samples at fast        | with unit_share about 2,450 (design review, Section 9) | none, read from unit_share |
 | unit_share, 16 samples at fast   |                                     | 394 in all                          |
-| slowedge                         | typ 76 (B)                          | 8 / 8 / 6                           |
-| rfpulse                          | typ 260 (B)                         | 18 / 24 / 20                        |
-| rfpulse_powered                  | typ 246 (B)                         | 20 / 22 / 17                        |
-| leakage                          | 17 / 65, fails / 128 (B)            | 3 / 4, fails / 2                    |
-| leakage, 16 samples at typ       | 258 in all (B)                      | 32 in all, with the nominal run     |
+| slowedge                         | typ 76 (F)                          | 8 / 8 / 6                           |
+| rfpulse                          | typ 260 (F)                         | 18 / 24 / 20                        |
+| rfpulse_powered                  | typ 246 (F)                         | 20 / 22 / 17                        |
+| leakage                          | 17 / 65, fails / 128 (F)            | 3 / 4, fails / 2                    |
+| leakage, 16 samples at typ       | 258 in all (F)                      | 32 in all, with the nominal run     |
 | leakage, 16 samples at fast      | about 2,050 (est.)                  | about 32 (est.)                     |
-| tester                           | 59 / 168 / 155 (B)                  | 3 / 3 / 2                           |
+| tester                           | 59 / 168 / 155 (F)                  | 3 / 3 / 2                           |
 | tester, 16 samples at fast       | about 2,480 (est.)                  | about 32 (est.)                     |
-| model                            | 49 / 21 / 92 (B)                    | unchanged                           |
-| ramp, passgate, rfpad, rules     | at most 4 each (B)                  | unchanged                           |
+| model                            | 49 / 21 / 92 (F)                    | unchanged                           |
+| ramp, passgate, rfpad, rules     | at most 4 each (F)                  | unchanged                           |
 
 The planted faults rerun leak_hot (the leakage bench) and model_agreement (the model bench) at
 every corner. After the change the spec check adds up to about 1,260 run-seconds with the
