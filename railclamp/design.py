@@ -37,6 +37,20 @@ EMITTERS_PER_UNIT = 4
 BALLAST_WIDTH_UM = 5.2
 BALLAST_LENGTH_UM = 1.75
 
+# Base capacitor: cap_cmim from VDD (top plate) to BASE. It raises BASE's share
+# of a powered rail's rise, so the array turns on after a smaller rise. The
+# extraction with 24 by 24 um took the powered peak at the slow corner from
+# 3.455 to 2.586 V with ramp_peak at 42.91 uA, and 30 by 30 um missed
+# ramp_peak, so the size is held. It is drawn 28.8 by 20 um, the same area and
+# perimeter capacitance, because 24 um does not fit under the resistor block.
+BASE_CAP_W_UM = 28.8
+BASE_CAP_L_UM = 20.0
+BASE_CAP_TARGET_UM = 24.0
+
+# cmim_core of the kit's capacitors_mod.lib at the typical corner
+CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM = 40e-18
+
 # ------------------------------------------------------------------------------
 # Resistors
 # ------------------------------------------------------------------------------
@@ -89,6 +103,13 @@ def rhigh_length_um(ohms):
 
 def rppd_length_um(ohms):
     return (ohms - RPPD_HEADS_OHM) / RPPD_OHM_PER_UM
+
+
+def cmim_farads(w_um, l_um):
+    """Typical capacitance of a cap_cmim, area and perimeter."""
+    if w_um <= 0 or l_um <= 0:
+        raise ValueError("cmim width and length must be positive")
+    return CMIM_F_PER_UM2 * w_um * l_um + CMIM_F_PER_UM * 2 * (w_um + l_um)
 
 
 def rsil_ohms(width_um, length_um, res="typ", temp_c=27.0):

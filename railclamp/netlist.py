@@ -7,7 +7,7 @@ generator, the design map and the model bench."""
 import re
 from pathlib import Path
 
-from .design import block, rhigh_length_um, rppd_length_um
+from .design import block, cmim_farads, rhigh_length_um, rppd_length_um
 
 ROOT = Path(__file__).resolve().parent.parent
 STRING_CELL = ROOT / "cells" / "diode_string.spice"
@@ -57,13 +57,14 @@ def cell_string_devices(path=STRING_CELL):
 
 
 def core(n, r_ohm, ra_ohm, ro_ohm, body, probes=False, wire_loads=True, segments=None, name="clamp_core",
-         string="diode_string", array="main_array", anode_short=False):
+         string="diode_string", array="main_array", anode_short=False, base_cap=None):
     """The clamp core subcircuit for n string devices, R, RA and Ro over the given body.
 
     R and RA get the segments of design.block unless segments = (R's, RA's) is
     given. With probes, zero-volt sources in the array's supply, at the top of R
     and RA and, over an n-well, in the bodies show each path's current. With
-    anode_short and RA = 0, the top base sits on VDD, for sweeps of the trigger."""
+    anode_short and RA = 0, the top base sits on VDD, for sweeps of the trigger.
+    base_cap = (w, l) in um adds the cap_cmim from VDD to BASE."""
     if body not in BODIES:
         raise ValueError(f"body must be one of {', '.join(BODIES)}")
     shorted = anode_short and ra_ohm == 0
@@ -123,6 +124,16 @@ def core(n, r_ohm, ra_ohm, ro_ohm, body, probes=False, wire_loads=True, segments
             "xcw_vdd  VDD   VSS cparasitic c=300f $ rails and straps over the array",
             "xcw_well WELL  VSS cparasitic c=20f  $ WELL strap along the string",
             "xcw_base BASE  VSS cparasitic c=50f  $ BASE strap over the array",
+            "",
+        ]
+    if base_cap is not None:
+        width, length = base_cap
+        if not (width > 0 and length > 0):
+            raise ValueError("the base capacitor needs a positive width and length")
+        lines += [
+            f"* Cb: {cmim_farads(width, length) * 1e12:.3f} pF from VDD to BASE, so the array turns on after a smaller"
+            " rise of a powered rail; a larger one misses ramp_peak",
+            f"xcb VDD BASE cap_cmim w={width:g}u l={length:g}u",
             "",
         ]
     lines.append(f".ends {name}")

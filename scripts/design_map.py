@@ -16,7 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from railclamp import kit, ngspice  # noqa: E402
-from railclamp.design import DESIGN  # noqa: E402
+from railclamp.design import BASE_CAP_L_UM, BASE_CAP_W_UM, DESIGN  # noqa: E402
 from railclamp import netlist  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -79,7 +79,8 @@ def macro(n, r_ohm, ra_ohm, body, segments=None):
     """Core, string and well from the generator, the rest from cells/.
 
     segments = (R's, RA's) overrides the legs of the drawn block."""
-    core = netlist.core(n, r_ohm, ra_ohm, RO_OHM, body, probes=True, wire_loads=True, segments=segments)
+    core = netlist.core(n, r_ohm, ra_ohm, RO_OHM, body, probes=True, wire_loads=True, segments=segments,
+                        base_cap=(BASE_CAP_W_UM, BASE_CAP_L_UM))
     parts = [netlist.diode_string(n), core, netlist.wells(r_ohm, ra_ohm, clamp=body == "nwell")]
     parts += [f".include {ROOT / 'cells' / name}.spice\n" for name in ("main_array", "test_path", "rf_diodes", "railclamp")]
     return "\n".join(parts)

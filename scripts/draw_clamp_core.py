@@ -7,8 +7,8 @@ which scripts/draw_railclamp.py writes.
 
 The rail and density checks follow from the floorplan numbers alone, so
 --check-only runs without the kit. The GDS needs the kit: its fixed npn13G2, rhigh and rppd cells
-from sg13g2_pr.gds, and the Nx = 4 npn13G2 from the kit's KLayout PCell, which
-this script makes in a child run of $PYTHON_EXE (--device)."""
+from sg13g2_pr.gds, and the Nx = 4 npn13G2 and the base capacitor from the kit's
+KLayout PCells, which this script makes in child runs of $PYTHON_EXE (--device)."""
 
 import argparse
 import datetime
@@ -22,9 +22,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from railclamp.design import (BALLAST_LENGTH_UM, BALLAST_WIDTH_UM, DESIGN, EMITTERS_PER_UNIT, HEAD_UM,  # noqa: E402
-                              LEG_PITCH_UM, LEG_WIDTH_UM, TAP_ROW_UM, UNITS, WELL_ENCLOSURE_UM, block,
-                              rppd_length_um)
+from railclamp.design import (BALLAST_LENGTH_UM, BALLAST_WIDTH_UM, BASE_CAP_L_UM, BASE_CAP_W_UM, DESIGN,  # noqa: E402
+                              EMITTERS_PER_UNIT, HEAD_UM, LEG_PITCH_UM, LEG_WIDTH_UM, TAP_ROW_UM, UNITS,
+                              WELL_ENCLOSURE_UM, block, rppd_length_um)
 
 DESIGN_R_OHM = DESIGN["r_ohm"]
 DESIGN_RA_OHM = DESIGN["ra_ohm"]
@@ -57,6 +57,7 @@ LAYER = {
     "Metal4":    (50, 0),
     "Via4":      (66, 0),
     "Metal5":    (67, 0),
+    "MIM":       (36, 0),
     "EXTBlock":  (111, 0),
     "PolyRes":   (128, 0),
     "TopVia1":   (125, 0),
@@ -138,6 +139,11 @@ VDD_PAD = (-0.925, 1.55, 6.475, 4.50)
 VSS_PAD_TOP = (-3.00, -4.50, 8.55, 0.52)          # Metal5, wide for TopVia1
 VDD_PAD_TOP = (-3.00, 1.55, 8.55, 4.50)
 EMITTER_VIAS_IN_CELL = 32                         # Via1 of the PCell, 8 a finger
+
+# base capacitor under the resistor block, its Metal5 on the core's bottom edge
+MIM_METAL5_ENCLOSURE = 0.6           # MIM.c, as the kit's cmim PCell draws it
+BASE_CAP_WELL_GAP = 4.6              # clear of the WELL and ANODE leads at the well's left edge
+BASE_FEED_WIDTH = 1.0
 
 STRING_PITCH = 7.2
 STRING_Y = -9.5
@@ -292,6 +298,23 @@ class Plan:
         self.vss_pin_y = -21.5
         self.vdd_top = self.vdd_stripes[-1].high
         self.vdd_pin_y = snap(self.vdd_top - 2.0)
+
+        # base capacitor: MIM under the resistor block, clear of the well and
+        # of the core's outline
+        self.cap_x = snap(self.well_x + BASE_CAP_WELL_GAP)
+        self.cap_y = snap(self.bottom + MIM_METAL5_ENCLOSURE)
+        plate = self.cap_metal5()
+        if plate[3] > self.well_y - 1.0 or plate[2] > self.well_x + self.well_width:
+            raise ValueError(f"a base capacitor of {BASE_CAP_W_UM} by {BASE_CAP_L_UM} um does not fit under the resistor block")
+
+    def cap_box(self):
+        """The MIM layer of the base capacitor."""
+        return self.cap_x, self.cap_y, snap(self.cap_x + BASE_CAP_W_UM), snap(self.cap_y + BASE_CAP_L_UM)
+
+    def cap_metal5(self):
+        x0, y0, x1, y1 = self.cap_box()
+        grow = MIM_METAL5_ENCLOSURE
+        return snap(x0 - grow), snap(y0 - grow), snap(x1 + grow), snap(y1 + grow)
 
     # units ------------------------------------------------------------------
     def units(self):
@@ -474,15 +497,22 @@ BANNER = "* " + "=" * 78
 # ------------------------------------------------------------------------------
 # Device cells
 # ------------------------------------------------------------------------------
-def make_device(name, nx, out):
-    """Run in the kit's Python: one npn13G2 PCell into its own GDS."""
+MIM_DEVICE = "cmim"
+
+
+def mim_cell_name():
+    return f"cmim_w{BASE_CAP_W_UM:g}_l{BASE_CAP_L_UM:g}".replace(".", "p")
+
+
+def make_device(name, pcell, parameters, out):
+    """Run in the kit's Python: one PCell into its own GDS."""
     pcells = Path(os.environ["PDK_ROOT"]) / KIT_PCELLS
     sys.path[:0] = [str(pcells), str(pcells / "pycell4klayout-api" / "source" / "python")]
     import klayout.db as db
     import sg13g2_pycell_lib  # noqa: F401
 
     layout = db.Layout()
-    cell = layout.create_cell("npn13G2", "SG13_dev", {"Nx": nx})
+    cell = layout.create_cell(pcell, "SG13_dev", parameters)
     cell.name = name
     options = db.SaveLayoutOptions()
     options.write_context_info = False
@@ -527,6 +557,12 @@ def kit_device(script, device, out, cell_name):
 def unit_cell_gds(nx):
     """The Nx = 4 unit from the kit's PCell, made once into build/."""
     return kit_device(__file__, nx, DEVICE_DIR / f"npn13G2_nx{nx}.gds", f"npn13G2_nx{nx}")
+
+
+def mim_cell_gds():
+    """The base capacitor from the kit's cmim PCell, made once into build/ at the design's size."""
+    name = mim_cell_name()
+    return kit_device(__file__, MIM_DEVICE, DEVICE_DIR / f"{name}.gds", name)
 
 
 # ------------------------------------------------------------------------------
@@ -614,6 +650,8 @@ def draw(plan, out):
     rhigh_cell = stretched_resistor(gdstk, kit, "rhigh", snap(leg), "rhigh_leg")
     rppd_cell = stretched_resistor(gdstk, kit, "rppd", RO_LEG_UM, "rppd_leg")
     rsil_cell = stretched_resistor(gdstk, kit, "rsil", BALLAST_LENGTH_UM, "rsil_ballast", width=BALLAST_WIDTH_UM)
+    mim_library = gdstk.read_gds(str(mim_cell_gds()))
+    mim_cell = next(cell for cell in mim_library.cells if cell.name == mim_cell_name())
     top = Drawing(gdstk, "clamp_core")
 
     draw_array(top, plan, unit_cell, rsil_cell)
@@ -621,8 +659,9 @@ def draw(plan, out):
     draw_resistor_block(top, plan, rhigh_cell)
     draw_string(top, plan, string_cell)
     draw_ro(top, plan, rppd_cell)
+    draw_base_cap(top, plan, mim_cell)
 
-    for cell in [top.cell, unit_cell, rhigh_cell, rppd_cell, rsil_cell, string_cell] + string_cell.dependencies(True):
+    for cell in [top.cell, unit_cell, rhigh_cell, rppd_cell, rsil_cell, mim_cell, string_cell] + string_cell.dependencies(True):
         if cell not in library.cells:
             library.add(cell)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -913,6 +952,28 @@ def draw_ro(top, plan, rppd_cell):
 
 
 # ------------------------------------------------------------------------------
+# Base capacitor
+# ------------------------------------------------------------------------------
+def draw_base_cap(top, plan, mim_cell):
+    x0, y0 = plan.cap_box()[:2]
+    top.place(mim_cell, x0, y0)
+
+    # top plate: TopMetal1 over the whole MIM, joined to the bottom of the VDD
+    # bus. It covers the MIM with margin, because TopMetal1 that ends beside
+    # a MIM edge must keep 0.6 um from it (MIM.e).
+    plate = plan.cap_metal5()
+    top.box("TopMetal1", plan.vdd_bus[0], plan.bottom, plate[2], plate[3])
+    top.box("TopMetal1", plan.vdd_bus[0], plan.bottom, plan.vdd_bus[1], plan.well_y)
+
+    # bottom plate: Metal5 from the BASE spine along the core's bottom edge
+    feed = (y0, y0 + BASE_FEED_WIDTH)
+    spine = (plan.spine_x - 0.5, plan.spine_x + 0.5)
+    top.box("Metal2", spine[0], feed[0], spine[1], plan.ro_y[1] - 0.5)
+    top.stack("Metal2", "Metal5", spine[0], feed[0], spine[1], feed[1])
+    top.box("Metal5", spine[0], feed[0], plate[0] + 1.0, feed[1])
+
+
+# ------------------------------------------------------------------------------
 # Figure
 # ------------------------------------------------------------------------------
 PLOT_LAYERS = [
@@ -974,12 +1035,17 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "layout" / "clamp_core.gds")
     parser.add_argument("--check-only", action="store_true", help="check the rails and the pulse density, draw nothing")
     parser.add_argument("--plot", type=Path, help="also write a PNG of the drawn layout")
-    parser.add_argument("--device", type=int, help=argparse.SUPPRESS)
+    parser.add_argument("--device", help=argparse.SUPPRESS)
     parser.add_argument("--device-out", type=Path, help=argparse.SUPPRESS)
     arguments = parser.parse_args(argv)
 
     if arguments.device:
-        make_device(f"npn13G2_nx{arguments.device}", arguments.device, arguments.device_out)
+        if arguments.device == MIM_DEVICE:
+            size = {"w": f"{BASE_CAP_W_UM:g}u", "l": f"{BASE_CAP_L_UM:g}u"}
+            make_device(mim_cell_name(), "cmim", size, arguments.device_out)
+        else:
+            nx = int(arguments.device)
+            make_device(f"npn13G2_nx{nx}", "npn13G2", {"Nx": nx}, arguments.device_out)
         return 0
 
     plan = Plan()

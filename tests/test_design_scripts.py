@@ -93,6 +93,45 @@ def test_clamp_core_refuses_unknown_body():
         netlist.core(6, 20e6, 20e6, 20e3, "pwell", segments=(16, 16))
 
 
+# base capacitor
+
+def test_cmim_known_answer():
+    # 24 by 24 um: 576 um2 at 1.5 fF/um2 and 96 um of edge at 0.04 fF/um
+    assert design.cmim_farads(24.0, 24.0) == pytest.approx(867.84e-15, rel=1e-9)
+    assert design.cmim_farads(10.0, 1.0) == pytest.approx(design.cmim_farads(1.0, 10.0), rel=1e-12)
+
+
+def test_cmim_refuses_a_missing_side():
+    with pytest.raises(ValueError):
+        design.cmim_farads(0.0, 20.0)
+    with pytest.raises(ValueError):
+        design.cmim_farads(28.8, -1.0)
+
+
+def test_drawn_base_cap_equals_the_square():
+    drawn = design.cmim_farads(design.BASE_CAP_W_UM, design.BASE_CAP_L_UM)
+    square = design.cmim_farads(design.BASE_CAP_TARGET_UM, design.BASE_CAP_TARGET_UM)
+    assert drawn == pytest.approx(square, rel=1e-4)
+
+
+def test_clamp_core_base_cap_from_vdd_to_base():
+    text = netlist.core(6, 20e6, 20e6, 20e3, "nwell", segments=(16, 16), base_cap=(28.8, 20.0))
+    assert re.findall(r"(?m)^xcb (\S+) (\S+) cap_cmim w=(\S+) l=(\S+)$", text) == [("VDD", "BASE", "28.8u", "20u")]
+    assert "0.868 pF" in text
+    assert "cap_cmim" not in netlist.core(6, 20e6, 20e6, 20e3, "nwell", segments=(16, 16))
+
+
+@pytest.mark.parametrize("size", [(0.0, 20.0), (28.8, -1.0)])
+def test_clamp_core_refuses_a_base_cap_without_size(size):
+    with pytest.raises(ValueError):
+        netlist.core(6, 20e6, 20e6, 20e3, "nwell", segments=(16, 16), base_cap=size)
+
+
+def test_committed_core_has_the_design_base_cap():
+    found = devices((CELLS / "clamp_core.spice").read_text())["xcb"]
+    assert found == ("cap_cmim", (f"w={design.BASE_CAP_W_UM:g}u", f"l={design.BASE_CAP_L_UM:g}u"))
+
+
 # ------------------------------------------------------------------------------
 # Design map
 # ------------------------------------------------------------------------------

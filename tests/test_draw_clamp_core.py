@@ -140,6 +140,22 @@ def test_well_has_the_block_outline():
     assert 2 * (plan.well_width + plan.well_height) * 1e-6 == pytest.approx(3.9962e-4, rel=1e-3)
 
 
+def test_base_cap_lies_under_the_block_inside_the_outline():
+    plan = draw.Plan()
+    x0, y0, x1, y1 = plan.cap_box()
+    assert x1 - x0 == pytest.approx(design.BASE_CAP_W_UM) and y1 - y0 == pytest.approx(design.BASE_CAP_L_UM)
+    m0, n0, m1, n1 = plan.cap_metal5()
+    assert (x0 - m0, y0 - n0, m1 - x1, n1 - y1) == pytest.approx((0.6, 0.6, 0.6, 0.6))
+    assert n0 >= plan.bottom - 1e-9 and n1 < plan.well_y
+    assert plan.well_x < m0 and m1 < plan.well_x + plan.well_width
+
+
+def test_base_cap_too_large_stops_the_plan(monkeypatch):
+    monkeypatch.setattr(draw, "BASE_CAP_L_UM", 24.0)
+    with pytest.raises(ValueError, match="does not fit"):
+        draw.Plan()
+
+
 # ------------------------------------------------------------------------------
 # Drawn layout (kit present)
 # ------------------------------------------------------------------------------
@@ -162,6 +178,12 @@ def test_drawn_well_matches_the_plan_and_gds_repeats(tmp_path):
     plan = draw.Plan()
     assert wells[0].area() == pytest.approx(plan.well_width * plan.well_height, rel=1e-6)
     assert 2 * ((x1 - x0) + (y1 - y0)) == pytest.approx(2 * (plan.well_width + plan.well_height), rel=1e-6)
+
+    # one MIM of the design's size on the planned place
+    mims = [polygon.bounding_box() for polygon in top.get_polygons(layer=36, datatype=0)]
+    assert len(mims) == 1
+    (m0, n0), (m1, n1) = mims[0]
+    assert (m0, n0, m1, n1) == pytest.approx(plan.cap_box(), abs=1e-3)
 
     layout = rules.read(paths[0], "clamp_core")
     assert rules.latchup_faults(layout) == 0
