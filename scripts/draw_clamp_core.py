@@ -978,7 +978,7 @@ def draw_base_cap(top, plan, mim_cell):
 # ------------------------------------------------------------------------------
 PLOT_LAYERS = [
     ("NWell", "#c8e6c9"), ("Activ", "#66bb6a"), ("GatPoly", "#e53935"), ("PolyRes", "#c62828"), ("Metal1", "#1e88e5"),
-    ("Metal2", "#8e24aa"), ("Metal3", "#fb8c00"), ("TopMetal2", "#546e7a"),
+    ("Metal2", "#8e24aa"), ("Metal3", "#fb8c00"), ("MIM", "#00897b"), ("TopMetal2", "#546e7a"),
 ]
 
 
