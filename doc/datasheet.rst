@@ -440,8 +440,10 @@ All figures of Table 4.6 are extracted, and run K reproduces run C's peaks to th
 cmim capacitor from VDD to BASE raises the share and lowers the powered peak at a cost to the
 ramp rows. With 24 by 24 um (0.87 pF) added to the extracted core the share rises to 0.557 and
 the peak at the slow corner falls to 2.586 V, while ramp_peak rises to 42.91 uA (run E). The
-attempts are recorded in the design note Pulse on the powered rail (Section 3), and the design
-is unchanged.
+attempts are recorded in the design note Pulse on the powered rail (Section 3). The core now
+holds such a cmim, drawn 28.8 by 20 um with the capacitance of the 24 um square, and on its
+extraction pulse_rail_powered reads 2.590 V at the slow corner and ramp_peak 43.08 uA at the
+fast corner (run F, design note Base capacitor). The other figures of this datasheet predate it.
 
 5. Supply ramp
 ==============

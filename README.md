@@ -9,7 +9,8 @@ units (Nx = 4, 384 emitters). The collector of every string device is its isolat
 all of them share one node, WELL, biased from VDD through a 15 MOhm rhigh resistor R, so the
 parasitic current of the string flows down the string rather than into the substrate. A
 15 MOhm anode resistor RA keeps the top junction out of deep saturation at 125 C, and Ro
-(20 kOhm) holds the array off. Every array unit has its own rsil emitter ballast (4.08 Ohm,
+(20 kOhm) holds the array off. A 0.87 pF cmim from VDD to BASE, Cb, lets the array turn on
+after a smaller rise of a powered rail. Every array unit has its own rsil emitter ballast (4.08 Ohm,
 4.90 Ohm at the fast corner), so no unit takes much more than its share of the pulse. R and RA are interleaved in one near-square block over an
 n-well tied to VDD, so their body capacitance charges from the supply during a ramp. A TEST
 pin steers the supply end of R from VDD to a test pad, so a production tester reads the
@@ -157,8 +158,10 @@ On the powered rail the pulse peaks 1.56 to 2.38 V above the supply (pulse_rail_
 the supply, run C), because the array's Miller trigger acts on the rail's rise and not on its
 level. BASE follows 0.34 to 0.38 of the rise during the edge, so the array turns on after
 about the same rise from the supply as from zero (`make powered-peak`, `sweeps/powered_peak.csv`,
-`doc/powered_peak.png`, extracted). A cmim from VDD to BASE lowers that peak and was tried on
-the extraction, and the design is unchanged (the note Pulse on the powered rail, Section 3).
+`doc/powered_peak.png`, extracted). A cmim of 0.87 pF from VDD to BASE, drawn in the core,
+lowers that peak to 2.590 V at the slow corner and raises ramp_peak to 43.08 uA at the fast
+corner (extracted, run F of the note Base capacitor). The other figures of this section predate
+it.
 
 The benches also print figures that no row judges. At 125 C the tester reads 0.519, 0.423 and
 0.587 of the total leakage (typical, slow and fast, extracted, run C), against an aim of 0.5,

@@ -130,13 +130,23 @@ of its typical value (0.95 pF) the 24 um cmim is still smaller than the 27 um on
 corner (0.99 pF, 43.52 uA). The 27 um cmim gains 84 mV more, but at 1.1 of its typical value
 (1.21 pF) it matches the 30 um cmim at the fast corner (1.22 pF), which misses the row.
 
-The change is not part of the design. It needs about 600 um2 of MIM between BASE and VDD in the
-drawn core, which has 2,124 um2 left under its area row, and where it can be placed was not
-studied. It also changes the core generator, the layout script, the LVS of the core
-and every configuration. No row judges the cost that the cmim brings to normal operation. With a share near 0.56, a step
+No row judges the cost that the cmim brings to normal operation. With a share near 0.56, a step
 on the supply of about 1.5 V, faster than the tens of nanoseconds of Ro's time constant, turns
 the array on. The holding voltage (1.595 V at the fast corner) lies above the supply, so the
 array lets go after such a step.
+
+The fix is the 24 um candidate, drawn in the core. A 24 um square does not fit under the
+resistor block, so the cmim is drawn 28.8 by 20 um, which has the same capacitance in the kit's
+model (0.868 pF typical), inside the core's outline and without a change to its area. The table
+below gives the drawn core's extraction (run F, design note Base capacitor) beside run E.
+
+| figure | corner | as drawn before | cmim 24 by 24 um (run E) | drawn cmim 28.8 by 20 um (run F) |
+|---|---|---|---|---|
+| pulse_rail_powered | slow_1p08V_m40C | 3.455 V | 2.586 V | 2.590 V |
+| ramp_peak | fast_1p32V_125C | 40.35 uA | 42.91 uA | 43.08 uA |
+| ramp_settled | fast_1p32V_125C | 97.72 nA | 98.64 nA | 98.68 nA |
+| leak_hot | fast_1p32V_125C | 129.47 nA | 129.47 nA | 129.47 nA |
+| pulse_rail | slow_1p08V_m40C | 2.496 V | 2.494 V | 2.494 V |
 
 ## 4. Runs
 
@@ -157,3 +167,7 @@ fast_1p32V_125C. It added the change to clamp_core in their cells.spice and ran 
 ngspice with signoff's spiceinit. Each unchanged folder reproduces its bench's figures of run C. Each attempt is the
 drawn extraction with one device added or resized, not a drawn layout, so its wiring and the
 capacitance of the added device's plates are not in the figures.
+
+Run F was `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1` at commit 688b926
+(extracted blocks, the core with its drawn cmim), one bench at one corner: surge and pulse at
+slow_1p08V_m40C, ramp and leakage at fast_1p32V_125C.
