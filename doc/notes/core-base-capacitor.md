@@ -53,16 +53,21 @@ edge must keep 0.6 um from it (MIM.e). The core's outline is unchanged at 291.8 
 ## 4. Results
 
 The figures below come from run F, `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1`
-at commit 688b926, one bench at one corner, on signoff's extraction of the drawn core with the
+at commit 688b926, one bench at one corner a run, on signoff's extraction of the drawn core with the
 other blocks extracted. The column without Cb is run C of the datasheet (extracted, as drawn
-before), except function_release and surge_start_settled, which come from run E's unchanged
-folder. Run E is the extraction without Cb with a 24 by 24 um cmim added to the netlist.
+before), except function_release and surge_start_settled at the slow corner, which come from
+run E's unchanged folder. Run E is the extraction without Cb with a 24 by 24 um cmim added to the netlist.
 
 | row | corner | limit | without Cb (run C) | run E | drawn Cb (run F) | run time |
 |---|---|---|---|---|---|---|
+| pulse_rail_powered | typ_1p20V_27C | at most 4.0 V | 3.241 V | 2.525 V | 2.530 V | 415 s, surge |
 | pulse_rail_powered | slow_1p08V_m40C | at most 4.0 V | 3.455 V | 2.586 V | 2.590 V | 544 s, surge |
-| function_release | slow_1p08V_m40C | at most 200 nA | 0.134 nA | 0.128 nA | 0.130 nA | same run |
-| surge_start_settled | slow_1p08V_m40C | at most 2 nA | 0.0067 nA | 0.0075 nA | 0.0070 nA | same run |
+| pulse_rail_powered | fast_1p32V_125C | at most 4.0 V | 2.875 V | 2.388 V | 2.391 V | 884 s, surge |
+| function_release | typ_1p20V_27C | at most 200 nA | 1.27 nA | | 1.28 nA | typical surge |
+| function_release | slow_1p08V_m40C | at most 200 nA | 0.134 nA | 0.128 nA | 0.130 nA | slow surge |
+| function_release | fast_1p32V_125C | at most 200 nA | 130.9 nA | | 131.6 nA | fast surge |
+| surge_start_settled | slow_1p08V_m40C | at most 2 nA | 0.0067 nA | 0.0075 nA | 0.0070 nA | slow surge |
+| rfpad_pulse_rail_powered | slow_1p08V_m40C | at most 4.0 V | 3.448 V | 2.601 V | 2.605 V | 223 s, rfpulse_powered |
 | ramp_peak | fast_1p32V_125C | at most 50 uA | 40.35 uA | 42.91 uA | 43.08 uA | 12 s |
 | ramp_settled | fast_1p32V_125C | at most 200 nA | 97.72 nA | 98.64 nA | 98.68 nA | same run |
 | pulse_rail | slow_1p08V_m40C | at most 4.0 V | 2.496 V | 2.494 V | 2.494 V | 2049 s, pulse with 16 samples |
@@ -70,10 +75,12 @@ folder. Run E is the extraction without Cb with a 24 by 24 um cmim added to the 
 | leak_hot | fast_1p32V_125C | at most 200 nA | 129.5 nA | 129.47 nA | 129.47 nA | 498 s, leakage |
 | leak_hot_mismatch | fast_1p32V_125C | at most 200 nA | 127.5 to 130.5 nA | | 126.9 to 130.4 nA, 16 samples | same run |
 
-The drawn Cb gives what run E predicted to within 4 mV and 0.2 uA. The small rise of ramp_peak
-over run E is most likely the wiring of the plates, which run E did not hold (15.8 fF from VDD
-to BASE in signoff's extraction of the core). BASE peaks at 0.307 V on the ramp at the fast
-corner, against 0.147 V without Cb.
+The drawn Cb gives what run E predicted to within 5 mV and 0.2 uA. The other RF pad rows of the
+powered pulse at the slow corner did not move (pad 9.315 V above VDD and 6.856 V below VSS,
+share through the VDD diode 0.99987). The small rise of ramp_peak over run E is most likely
+the wiring of the plates, which run E did not hold (15.8 fF from VDD to BASE in signoff's
+extraction of the core). BASE peaks at 0.307 V on the ramp at the fast corner, against 0.147 V
+without Cb.
 
 signoff's drawn checks are listed below.
 
@@ -88,8 +95,8 @@ completed extraction of the assembly that `make extracted` writes.
 
 ## 5. Not run
 
-The surge bench at the typical and fast corners, the pulse and leakage benches at the other
-corners and the rest of railclamp.toml were not run with the drawn Cb. The design map
+The pulse, ramp, leakage and RF pad benches at the other corners and the rest of
+railclamp.toml were not run with the drawn Cb. The design map
 (`map/design_map.csv`) and the ramp segments (`map/ramp_segments.csv`) were not made again,
 although their netlists now carry Cb. No row judges the cost of Cb in normal operation, where a
 supply step of about 1.5 V faster than Ro's time constant turns the array on (Pulse on the

@@ -142,7 +142,10 @@ below gives the drawn core's extraction (run F, design note Base capacitor) besi
 
 | figure | corner | as drawn before | cmim 24 by 24 um (run E) | drawn cmim 28.8 by 20 um (run F) |
 |---|---|---|---|---|
+| pulse_rail_powered | typ_1p20V_27C | 3.241 V | 2.525 V | 2.530 V |
 | pulse_rail_powered | slow_1p08V_m40C | 3.455 V | 2.586 V | 2.590 V |
+| pulse_rail_powered | fast_1p32V_125C | 2.875 V | 2.388 V | 2.391 V |
+| rfpad_pulse_rail_powered | slow_1p08V_m40C | 3.448 V | 2.601 V | 2.605 V |
 | ramp_peak | fast_1p32V_125C | 40.35 uA | 42.91 uA | 43.08 uA |
 | ramp_settled | fast_1p32V_125C | 97.72 nA | 98.64 nA | 98.68 nA |
 | leak_hot | fast_1p32V_125C | 129.47 nA | 129.47 nA | 129.47 nA |
@@ -169,5 +172,5 @@ drawn extraction with one device added or resized, not a drawn layout, so its wi
 capacitance of the added device's plates are not in the figures.
 
 Run F was `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1` at commit 688b926
-(extracted blocks, the core with its drawn cmim), one bench at one corner: surge and pulse at
-slow_1p08V_m40C, ramp and leakage at fast_1p32V_125C.
+(extracted blocks, the core with its drawn cmim), one bench at one corner: surge at all three corners, pulse and
+rfpulse_powered at slow_1p08V_m40C, ramp and leakage at fast_1p32V_125C.
