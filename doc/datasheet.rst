@@ -92,6 +92,7 @@ with the n-well include beside it and the drawn rail resistance in series.
    K    ``make powered-peak`` at 2a5e1ab                                               extracted, all blocks
    L    ``signoff run signoff/railclamp_layout.toml`` at b07629a                       assembled
    E    signoff run folders with clamp_core changed, rerun in ngspice, 865f797         extracted, one device changed
+   W    ``signoff sim`` of surge, rfpulse_powered, ramp, pulse, leakage at 688b926    extracted, all blocks
    ===  =============================================================================  ===========================
 
 The model's figures come from the model bench in run C. Runs marked extracted core predate the
@@ -443,7 +444,7 @@ the peak at the slow corner falls to 2.586 V, while ramp_peak rises to 42.91 uA 
 attempts are recorded in the design note Pulse on the powered rail (Section 3). The core now
 holds such a cmim, drawn 28.8 by 20 um with the capacitance of the 24 um square, and on its
 extraction pulse_rail_powered reads 2.590 V at the slow corner and ramp_peak 43.08 uA at the
-fast corner (run F, design note Base capacitor). The other figures of this datasheet predate it.
+fast corner (run W, design note Base capacitor). The other figures of this datasheet predate it.
 
 5. Supply ramp
 ==============

@@ -412,8 +412,100 @@ under ``railclamp_3v3``. The table below gives W5.
      - serious
      - ``railclamp/extraction.py`` adds the ESD cells and one ddnwpsub a drawn n-well, sized
        from the GDS, to Magic's netlist, which signoff takes as ``extracted``. The n-well
-       junctions sit in the top level (clamp_well and the test path's well), because signoff
-       reads no ddnwpsub inside a cell. For the same reason signoff cannot read the assembly's
-       schematic, and an own check of the assembled netlist stands in.
-     - rf_diodes ``lvs`` (match); tests of ``railclamp.extraction``; pending
-       ``railclamp_layout:lvs`` (tool) with the assembly check.
+       junctions are parasitics of the drawing, written from the drawn wells into
+       ``cells/railclamp_wells.spice``, which every deck places beside the macro, because
+       signoff reads no ddnwpsub inside a cell (X2 below).
+     - rf_diodes ``lvs`` (match); railclamp_layout ``lvs`` and ``pex`` (match with sizes);
+       tests of ``railclamp.extraction``.
+
+8. Review of the assembled macro
+================================
+
+The landing that drew every block and assembled the macro was reviewed with its completed
+extraction simulated in plain decks at the three corners. The review found four faults (X1 to
+X4), and its reading of the repair plan four more (Y1 to Y4). The table below gives each with
+what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The completed extraction of the assembly carried every npn13G2 at Nx = 1, as Magic
+       writes it, so the 1 A pulse at the slow corner peaked at 3.96 V on it against 2.50 V
+       with the drawn Nx = 4 units, and no check compared sizes.
+     - serious
+     - ``railclamp/extraction.py`` gives every npn13g2 the count of emitter windows over its
+       device region, listed by ``railclamp/magic_input.py`` and passed through Magic.
+     - Tests of ``railclamp.extraction`` (an Nx = 4 unit beside an Nx = 1 device in both
+       orders, a window over no device, a device with no window); railclamp_layout ``pex``,
+       which matches emitter counts and failed on a copy with one unit at nx=1.
+   * - X2
+     - Nothing simulated the assembled macro, because signoff could not read its schematic
+       with the n-well junctions in it, and the completed assembly found no operating point at
+       the fast corner.
+     - serious
+     - The two n-well junctions move into ``cells/railclamp_wells.spice``, written by
+       ``scripts/draw_railclamp.py`` from the drawn wells and placed beside the macro in every
+       deck. The completion ties the 195 nets that carry only capacitors through 1e15 Ohm.
+       railclamp_layout gains the 1 A pulse at every corner and the hot leakage on the whole
+       assembled extraction.
+     - railclamp_layout ``lvs``, ``pex``, rows ``assembly_pulse_rail`` and
+       ``assembly_leak_hot``; test of the capacitor-only ties.
+   * - X3
+     - CI ran 2037 s against its 30-minute aim, the stiff surge at the slow corner alone
+       1523 s, before the 3.3 V variant was added.
+     - serious
+     - The transient, leakage and tester decks factor with KLU. Sparse 1.3 kept a pivot order
+       with 2.5 times the fill-in at the slow corner's stiff surge. No time step, tolerance,
+       row or corner changed.
+     - The clean-clone CI run and the table of run-seconds by bench in the README;
+       ``doc/notes/ci-time-surge-stiff-slow.md``.
+   * - X4
+     - The pulse on the powered rail peaked about a volt higher than on the unpowered one
+       (3.455 against 2.496 V at slow), and the datasheet gave no cause.
+     - serious for 3.3 V
+     - The cause is traced: the array's Miller trigger acts on the rail's rise, and BASE
+       follows 0.34 to 0.38 of it, so the array turns on after the same rise from the supply
+       as from zero. A kit cmim of 0.87 pF from VDD to BASE (28.8 by 20 um,
+       drawn under the resistor block) raises that share, so the powered peak falls by about
+       0.5 to 0.9 V while ramp_peak stays within its row.
+     - ``make powered-peak`` (BASE against the rail's rise, powered and unpowered, at slow);
+       row ``pulse_rail_powered``; rows ``ramp_peak`` and ``ramp_settled``;
+       ``doc/notes/powered-rail-peak.md`` and ``doc/notes/core-base-capacitor.md``.
+   * - Y1
+     - Mending the stiff surge alone could not bring CI under 20 minutes, because the spec
+       check held about 14,500 run-seconds.
+     - serious
+     - CI is budgeted in run-seconds. pulse_rail_mismatch reads the rail peak of the
+       unit_share bench, which runs the same pulse deck on the same 16 samples, and every long
+       deck factors with KLU.
+     - The README's table of run-seconds before and after; the clean-clone CI time.
+   * - Y2
+     - Moving the well junctions out of the top level would break or silently drop them in the
+       model bench, the unit share, the test path's well check and the design map, and the
+       drawn well would stand in for the 60 MOhm core's larger one.
+     - serious
+     - Every reader follows the move. The model bench's 5 and 60 MOhm decks keep a well sized
+       for their own resistor block beside the drawn test-path well, and the model's top-level
+       term reads the test-path well alone.
+     - ``tests/test_well_census.py`` (exactly one junction of each well in every deck);
+       leak_hot, leak_typ, ramp_peak and model_agreement the same to the printed digits before
+       and after the move.
+   * - Y3
+     - The first draft of X4 added the slow corner's rise to the fast corner's supply.
+     - moderate
+     - The rise above the supply is given corner by corner, and the 0.35 share is stated for
+       the 1.2 V array only.
+     - Datasheet Section 4.5; ``doc/notes/powered-rail-peak.md``.
+   * - Y4
+     - The leaves' decks probe inner names that the flat extraction of the assembly does not
+       have.
+     - moderate
+     - The assembly's decks read pins only.
+     - ``benches/assembly_pulse.sp`` and ``benches/assembly_leakage.sp`` in railclamp_layout.

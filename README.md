@@ -160,7 +160,7 @@ level. BASE follows 0.34 to 0.38 of the rise during the edge, so the array turns
 about the same rise from the supply as from zero (`make powered-peak`, `sweeps/powered_peak.csv`,
 `doc/powered_peak.png`, extracted). A cmim of 0.87 pF from VDD to BASE, drawn in the core,
 lowers that peak to 2.590 V at the slow corner and raises ramp_peak to 43.08 uA at the fast
-corner (extracted, run F of the note Base capacitor). The other figures of this section predate
+corner (extracted, run W of the note Base capacitor). The other figures of this section predate
 it.
 
 The benches also print figures that no row judges. At 125 C the tester reads 0.519, 0.423 and

@@ -52,13 +52,13 @@ edge must keep 0.6 um from it (MIM.e). The core's outline is unchanged at 291.8 
 
 ## 4. Results
 
-The figures below come from run F, `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1`
+The figures below come from run W, `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1`
 at commit 688b926, one bench at one corner a run, on signoff's extraction of the drawn core with the
 other blocks extracted. The column without Cb is run C of the datasheet (extracted, as drawn
 before), except function_release and surge_start_settled at the slow corner, which come from
 run E's unchanged folder. Run E is the extraction without Cb with a 24 by 24 um cmim added to the netlist.
 
-| row | corner | limit | without Cb (run C) | run E | drawn Cb (run F) | run time |
+| row | corner | limit | without Cb (run C) | run E | drawn Cb (run W) | run time |
 |---|---|---|---|---|---|---|
 | pulse_rail_powered | typ_1p20V_27C | at most 4.0 V | 3.241 V | 2.525 V | 2.530 V | 415 s, surge |
 | pulse_rail_powered | slow_1p08V_m40C | at most 4.0 V | 3.455 V | 2.586 V | 2.590 V | 544 s, surge |

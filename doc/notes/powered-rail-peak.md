@@ -138,9 +138,9 @@ array lets go after such a step.
 The fix is the 24 um candidate, drawn in the core. A 24 um square does not fit under the
 resistor block, so the cmim is drawn 28.8 by 20 um, which has the same capacitance in the kit's
 model (0.868 pF typical), inside the core's outline and without a change to its area. The table
-below gives the drawn core's extraction (run F, design note Base capacitor) beside run E.
+below gives the drawn core's extraction (run W, design note Base capacitor) beside run E.
 
-| figure | corner | as drawn before | cmim 24 by 24 um (run E) | drawn cmim 28.8 by 20 um (run F) |
+| figure | corner | as drawn before | cmim 24 by 24 um (run E) | drawn cmim 28.8 by 20 um (run W) |
 |---|---|---|---|---|
 | pulse_rail_powered | typ_1p20V_27C | 3.241 V | 2.525 V | 2.530 V |
 | pulse_rail_powered | slow_1p08V_m40C | 3.455 V | 2.586 V | 2.590 V |
@@ -171,6 +171,6 @@ ngspice with signoff's spiceinit. Each unchanged folder reproduces its bench's f
 drawn extraction with one device added or resized, not a drawn layout, so its wiring and the
 capacitance of the added device's plates are not in the figures.
 
-Run F was `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1` at commit 688b926
+Run W was `signoff sim signoff/railclamp.toml BENCH --corner NAME -j 1` at commit 688b926
 (extracted blocks, the core with its drawn cmim), one bench at one corner: surge at all three corners, pulse and
 rfpulse_powered at slow_1p08V_m40C, ramp and leakage at fast_1p32V_125C.
