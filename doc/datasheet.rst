@@ -92,7 +92,7 @@ with the n-well include beside it and the drawn rail resistance in series.
    K    ``make powered-peak`` at 2a5e1ab                                               extracted, all blocks
    L    ``signoff run signoff/railclamp_layout.toml`` at b07629a                       assembled
    E    signoff run folders with clamp_core changed, rerun in ngspice, 865f797         extracted, one device changed
-   W    ``signoff sim`` of surge, rfpulse_powered, ramp, pulse, leakage at 688b926    extracted, all blocks
+   W    ``signoff sim`` of surge, rfpulse_powered, ramp, pulse, leakage, 688b926       extracted, all blocks
    ===  =============================================================================  ===========================
 
 The model's figures come from the model bench in run C. Runs marked extracted core predate the
