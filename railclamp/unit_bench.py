@@ -9,10 +9,11 @@ $SIGNOFF_NETLIST as the npn13G2 instances of clamp_core whose collector is
 VDD. The string's collectors are on WELL and the dummies' on VSS. The
 string's bottom device is the npn13G2 whose emitter is the units' base.
 
-The bench also prints the string's and Ro's shares of the base drive at the
-array's turn-on and on the flat top. What Ro carries beyond the string's
-current comes from inside the array, as Miller current on the edge and
-avalanche, which the bench cannot separate."""
+The bench also prints the base drive at the array's turn-on and on the flat
+top: the string's bottom emitter, the MIM capacitor from VDD to BASE and Ro.
+What Ro carries beyond the string's and the capacitor's current comes from
+inside the array, as Miller current on the edge and avalanche, which the bench
+cannot separate."""
 
 import os
 import re
@@ -116,6 +117,27 @@ def string_bottom(text, supply="VDD"):
     return found[0]
 
 
+def base_capacitors(text, supply="VDD"):
+    """(name, sign) of every kit MIM capacitor between the supply and the units' base in clamp_core.
+
+    The sign is that of its series resistor's current into the base, which runs
+    from the PLUS plate to the MINUS plate."""
+    ports, body = subcircuit(text, "clamp_core")
+    _, devices = transistors(text)
+    bases = {base for _, collector, base, _ in devices if collector == supply.lower()}
+    found = []
+    for line in body:
+        fields = line.lower().split()
+        if len(fields) < 4 or fields[3] != "cap_cmim":
+            continue
+        plus, minus = fields[1:3]
+        if {plus, minus} & bases:
+            if {plus, minus} != bases | {supply.lower()}:
+                raise BenchError(f"the capacitor {fields[0]} on the base does not reach {supply}")
+            found.append((fields[0], 1 if minus in bases else -1))
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
@@ -137,14 +159,16 @@ def stimulus(text):
     return "\n".join(circuit).strip("\n")
 
 
-def deck(header, netlist, units, bottom, pulse_text):
+def deck(header, netlist, units, bottom, pulse_text, capacitors=()):
     includes = [f".include {header}", f".include {netlist}"] + [f".include {path}" for path in PROJECT_CELLS]
     device = "@q.xdut.xcore.{}.qnpn13g2[{}]".format
+    plate = "@r.xdut.xcore.{}.r1[i]".format
     probes = [f"{device(unit, 'ic')} xdut.xcore.{unit}.t" for unit in units]
     lines = ["railclamp unit share: the 1 A pulse with every array unit probed, extracted core"]
     lines += includes + ["", stimulus(pulse_text), "", "* ambient temperature for the table",
                          "bambient ambient 0 v = temper", "", ".control",
-                         f"save v(pin) v(ambient) {device(bottom, 'ie')}"]
+                         " ".join([f"save v(pin) v(ambient) {device(bottom, 'ie')}"]
+                                  + [plate(name) for name, _ in capacitors])]
     lines += [f"save {probe} {device(unit, 'ib')}" for unit, probe in zip(units, probes)]
     lines += ["run", "meas tran rail_peak_v max v(pin) from=0 to=130n", "",
               "* one table for the unit figures",
@@ -154,11 +178,15 @@ def deck(header, netlist, units, bottom, pulse_text):
               f"let i_string = -{device(bottom, 'ie')}", "let i_array = 0 * v(pin)", "let i_base = 0 * v(pin)"]
     for unit in units:
         lines += [f"let i_array = i_array + {device(unit, 'ic')}", f"let i_base = i_base + {device(unit, 'ib')}"]
-    lines += ["let i_ro = i_string - i_base",
+    lines += ["let i_cap = 0 * v(pin)"]
+    lines += [f"let i_cap = i_cap {'+' if sign > 0 else '-'} {plate(name)}" for name, sign in capacitors]
+    lines += ["let i_ro = i_string + i_cap - i_base",
               "meas tran t_on when i_array=0.1 rise=1",
               "meas tran raw_on_string find i_string at=t_on",
+              "meas tran raw_on_cap find i_cap at=t_on",
               "meas tran raw_on_ro find i_ro at=t_on",
               "meas tran raw_flat_string avg i_string from=60n to=100n",
+              "meas tran raw_flat_cap avg i_cap from=60n to=100n",
               "meas tran raw_flat_ro avg i_ro from=60n to=100n",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -169,7 +197,8 @@ def deck(header, netlist, units, bottom, pulse_text):
 # ------------------------------------------------------------------------------
 def figures(log, table_text, units):
     values = ngspice.values(log)
-    names = ["rail_peak_v", "raw_on_string", "raw_on_ro", "raw_flat_string", "raw_flat_ro"]
+    names = ["rail_peak_v", "raw_on_string", "raw_on_cap", "raw_on_ro", "raw_flat_string", "raw_flat_cap",
+             "raw_flat_ro"]
     missing = [name for name in names if name not in values]
     if missing:
         raise BenchError("the run printed no " + ", ".join(missing))
@@ -178,9 +207,11 @@ def figures(log, table_text, units):
     found = measure.pulse(measure.wrdata_table(table_text), units)
     found["rail_peak_v"] = values["rail_peak_v"]
     found["on_string_ua"] = values["raw_on_string"] * 1e6
+    found["on_cap_ua"] = values["raw_on_cap"] * 1e6
     found["on_ro_ua"] = values["raw_on_ro"] * 1e6
     found["on_string_share"] = values["raw_on_string"] / values["raw_on_ro"]
     found["flat_string_ua"] = values["raw_flat_string"] * 1e6
+    found["flat_cap_ua"] = values["raw_flat_cap"] * 1e6
     found["flat_ro_ua"] = values["raw_flat_ro"] * 1e6
     found["flat_string_share"] = values["raw_flat_string"] / values["raw_flat_ro"]
     return found
@@ -205,10 +236,12 @@ def main():
         if len(units) != UNITS:
             raise BenchError(f"{len(units)} array units in the extraction, not {UNITS}")
         bottom = string_bottom(text)
+        capacitors = base_capacitors(text)
         if not header.is_file():
             raise BenchError(f"{header} does not exist")
         run_folder = folder / "units"
-        log = ngspice.run_clean(deck(header, netlist, units, bottom, PULSE_DECK.read_text()), run_folder, TIMEOUT)
+        log = ngspice.run_clean(deck(header, netlist, units, bottom, PULSE_DECK.read_text(), capacitors),
+                                run_folder, TIMEOUT)
         found = figures(log, (run_folder / TABLE).read_text(), len(units))
     except (BenchError, measure.MeasureError, ngspice.SimulationError, OSError, UnicodeDecodeError) as error:
         print(f"unit bench: {error}", file=sys.stderr)

@@ -96,8 +96,43 @@ def test_deck_probes_every_unit_and_includes_the_extraction():
         assert f"let i_base = i_base + @q.xdut.xcore.{unit}.qnpn13g2[ib]" in lines
     assert "wrdata pulse_units.txt $units" in lines
     assert "let i_string = -@q.xdut.xcore.x7.qnpn13g2[ie]" in lines
-    assert "let i_ro = i_string - i_base" in lines
+    assert "let i_cap = 0 * v(pin)" in lines
+    assert "let i_ro = i_string + i_cap - i_base" in lines
     assert not any(line.startswith(".include ../") for line in lines)
+
+
+@pytest.mark.parametrize("capacitors, added", [
+    ([("x5", 1)], "let i_cap = i_cap + @r.xdut.xcore.x5.r1[i]"),
+    ([("x5", -1)], "let i_cap = i_cap - @r.xdut.xcore.x5.r1[i]"),
+])
+def test_deck_adds_the_base_capacitor_current_with_its_sign(capacitors, added):
+    text = unit_bench.deck(Path("/h/header.spice"), Path("/n/netlist.spice"), ["x12"], "x7",
+                           (ROOT / "benches" / "pulse.sp").read_text(), capacitors)
+    lines = text.splitlines()
+    assert added in lines
+    assert any(line.startswith("save v(pin)") and line.endswith("@r.xdut.xcore.x5.r1[i]") for line in lines)
+    assert lines.index(added) < lines.index("let i_ro = i_string + i_cap - i_base")
+
+
+# ------------------------------------------------------------------------------
+# Base capacitor
+# ------------------------------------------------------------------------------
+
+def test_base_capacitor_found_with_its_plates_either_way():
+    text = (CASES / "unit_bench_extracted.spice").read_text()
+    assert unit_bench.base_capacitors(text) == [("x5", 1)]
+    assert unit_bench.base_capacitors(text.replace("X5 VDD base cap_cmim", "X5 base VDD cap_cmim")) == [("x5", -1)]
+
+
+def test_no_base_capacitor_gives_none():
+    text = (CASES / "unit_bench_extracted.spice").read_text()
+    assert unit_bench.base_capacitors(text.replace("X5 VDD base cap_cmim", "X5 VDD VSS cap_cmim")) == []
+
+
+def test_base_capacitor_off_the_supply_fails():
+    text = (CASES / "unit_bench_extracted.spice").read_text().replace("X5 VDD base cap_cmim", "X5 VSS base cap_cmim")
+    with pytest.raises(BenchError, match="does not reach VDD"):
+        unit_bench.base_capacitors(text)
 
 
 # ------------------------------------------------------------------------------
@@ -120,8 +155,10 @@ def table(currents, rise=50.0, ambient=125.0):
 
 LOG = """rail_peak_v = 2.150
 raw_on_string = 1.5e-07
+raw_on_cap = 3.0e-04
 raw_on_ro = 4.8e-05
 raw_flat_string = 2.0e-07
+raw_flat_cap = 1.0e-08
 raw_flat_ro = 4.0e-05
 """
 
@@ -142,11 +179,14 @@ def test_figures_known_answer_in_both_orders(currents, hog):
     assert found["on_string_share"] == near(1.5e-7 / 4.8e-5)
     assert found["flat_ro_ua"] == near(40.0)
     assert found["flat_string_share"] == near(0.005)
+    assert found["on_cap_ua"] == near(300.0)
+    assert found["flat_cap_ua"] == near(0.01)
 
 
 @pytest.mark.parametrize("log", [
     LOG.replace("rail_peak_v = 2.150", "rail_peak_v = failed"),
     LOG.replace("raw_flat_ro = 4.0e-05\n", ""),
+    LOG.replace("raw_on_cap = 3.0e-04\n", ""),
     LOG.replace("raw_on_ro = 4.8e-05", "raw_on_ro = -4.8e-05"),
 ])
 def test_figures_need_every_reading(log):

@@ -4,6 +4,7 @@ X0 emitter_ VSS VSS rsil l=1.75u w=5.2u
 X1 emitter__ VSS VSS rsil l=1.75u w=5.2u
 X2 emitter___ VSS VSS rsil l=1.75u w=5.2u
 X3 net_1 net_2 VDD rhigh l=96.41u w=0.5u
+X5 VDD base cap_cmim l=20u w=28.8u
 X7 WELL mid1 base VSS npn13g2 nx=1
 X12 VDD base emitter__ VSS npn13g2 nx=4
 X40 VDD base
