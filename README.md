@@ -262,6 +262,12 @@ On a fresh machine two commands do all the set-up and the work:
 | `make typical` | Python set-up, netlists and the drawn core, then the pulse and leakage benches at the typical corner |
 | `make test`    | Python set-up, then the project's own tests (pytest)                          |
 
+The layout scripts make the kit's PCells in a child run of `$PYTHON_EXE`, which needs a
+klayout module that runs the kit's PCell library. The Makefile sets it to
+/opt/eda/bin/python3 where that Python exists and the variable is unset. A Python whose
+klayout cannot run them writes an empty GDS, and the scripts then remove it and stop with a
+message that names PYTHON_EXE (`doc/notes/layout-device-step-python.md`).
+
 Other targets are `make signoff` (the whole sign-off), `make netlists` and `make tables`
 (generated netlists and device tables), `make layout` (the three blocks' GDS and the assembled
 macro in `build/layout`, with the well and rail includes), `make extracted` (the completed
