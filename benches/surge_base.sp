@@ -38,6 +38,10 @@ xwells vdd vss railclamp_wells
 .tran 0.1n 0.63u
 
 .control
+* No operating point converges at the slow corner, and with the base capacitor
+* KLU's transient fallback diverged there. Ramping the supplies over the
+* first microsecond of that fallback lets it converge.
+optran 1 1 1 100n 10u 1u
 save v(pin) v(xdut.xcore.base) i(vvdd) i(vsup) i(vline)
 run
 meas tran rail_peak_v max v(pin) from=0.5u to=0.63u
