@@ -76,7 +76,8 @@ with the n-well include beside it and the drawn rail resistance in series.
    ===  =============================================================================  ===========================
    Run  What was run                                                                   View
    ===  =============================================================================  ===========================
-   C    ``.ci/run`` on a clean clone at commit f547606                                 extracted, all blocks
+   N    ``.ci/run`` on a clean clone at commit e91e85b, with the base capacitor        extracted, all blocks
+   C    ``.ci/run`` on a clean clone at commit f547606, before it                      extracted, all blocks
    S    ``signoff sim`` of pulse, rfpad, passgate and model with --schematic, f73c7e1  schematic
    A    ``make layout`` at f547606                                                     drawn GDS
    P    ``make tlp dc-trigger slow-edge`` at f73c7e1                                   extracted, all blocks
@@ -95,7 +96,7 @@ with the n-well include beside it and the drawn rail resistance in series.
    W    ``signoff sim`` of surge, rfpulse_powered, ramp, pulse, leakage, 688b926       extracted, all blocks
    ===  =============================================================================  ===========================
 
-The model's figures come from the model bench in run C. Runs marked extracted core predate the
+The model's figures come from the model bench in run N. Runs marked extracted core predate the
 drawn test path, RF diodes and emitter ballast, and took those blocks from their schematics.
 
 2. Operating conditions and limits
@@ -161,17 +162,17 @@ Max (fast corner). The rows of the specification are given in Table 3.1.
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
    Row                 Condition                            Min          Typ            Max             Limit         Run   Status
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
-   leak_hot            total leakage, fast corner                                       129.5 nA        max 200 nA    C     met
-   leak_typ            total leakage, typical corner                     1.329 nA                       max 2 nA      C     met
-   pulse_rail          rail during 1 A, 100 ns              2.281 V      2.409 V        2.496 V         max 4.0 V     C     met
-   function_typical    pulse_rail, typical corner                        2.409 V                        max 4.0 V     C     met
-   function_release    1 us after the pulse, 10 Ohm supply  0.13 nA      1.27 nA        130.9 nA        max 200 nA    C     met
-   ramp_peak           peak current, 100 ns ramp                                        40.35 uA        max 50 uA     C     met
-   ramp_settled        current 1 us after the ramp                                      97.72 nA        max 200 nA    C     met
-   tester_reading      reading over well bias, 125 C        1.0002       1.0002         1.0003          0.8 to 1.2    C     met
-   passgate_leak       P2 with TEST low, 125 C              0.014 nA     0.026 nA       0.051 nA        max 1 nA      C     met
-   model_agreement     model over transistors, 125 C        0.9990       0.9995         0.9997          0.667 to 1.5  C     met
-   r_at_model_minimum  15 MOhm over the model's best R      0.216        0.281          0.357           0.8 to 1.2    C     stretch, missed
+   leak_hot            total leakage, fast corner                                       129.5 nA        max 200 nA    N     met
+   leak_typ            total leakage, typical corner                     1.327 nA                       max 2 nA      N     met
+   pulse_rail          rail during 1 A, 100 ns              2.280 V      2.407 V        2.494 V         max 4.0 V     N     met
+   function_typical    pulse_rail, typical corner                        2.407 V                        max 4.0 V     N     met
+   function_release    1 us after the pulse, 10 Ohm supply  0.14 nA      1.28 nA        131.6 nA        max 200 nA    N     met
+   ramp_peak           peak current, 100 ns ramp                                        43.08 uA        max 50 uA     N     met
+   ramp_settled        current 1 us after the ramp                                      98.68 nA        max 200 nA    N     met
+   tester_reading      reading over well bias, 125 C        1.0002       1.0002         1.0003          0.8 to 1.2    N     met
+   passgate_leak       P2 with TEST low, 125 C              0.014 nA     0.026 nA       0.051 nA        max 1 nA      N     met
+   model_agreement     model over transistors, 125 C        0.9990       0.9995         0.9997          0.667 to 1.5  N     met
+   r_at_model_minimum  15 MOhm over the model's best R      0.216        0.281          0.357           0.8 to 1.2    N     stretch, missed
    ==================  ===================================  ===========  =============  ==============  ============  ====  ============
 
 Beside the extracted figures, the schematic of the three blocks (run S) gives pulse_rail at
@@ -180,18 +181,18 @@ whole-macro leakage of 129.5 nA at the fast corner with RFPAD at VSS, so the dra
 the pulse and the leakage by less than 0.1% and adds 42 fF to the RF pad.
 
 The project adds rows of its own for cases found in its reviews, judged at every corner. They
-are given in Table 3.2, all from run C, and the RF pad rows are discussed in Section 8.
+are given in Table 3.2, all from run N, and the RF pad rows are discussed in Section 8.
 
 .. table:: Table 3.2. Rows of the project
 
    =========================  ==============================  =========  =========  ========  ============  ======
    Row                        Condition                       Min        Typ        Max       Limit         Status
    =========================  ==============================  =========  =========  ========  ============  ======
-   pulse_rail_powered         1 A pulse on the powered rail   2.875 V    3.241 V    3.455 V   max 4.0 V     met
-   pulse_slow_edge            pulse with 10 nF decoupling     2.276 V    2.664 V    3.049 V   max 4.0 V     met
-   release_stiff_supply       1 us after, 0.1 Ohm supply      0.20 nA    1.27 nA    130.9 nA  max 200 nA    met
-   surge_start_settled        drift of the surge start        0.0005 nA  0.0005 nA  0.207 nA  max 2 nA      met
-   surge_stiff_start_settled  drift of the stiff-surge start  0.0002 nA  0.0006 nA  0.207 nA  max 2 nA      met
+   pulse_rail_powered         1 A pulse on the powered rail   2.391 V    2.530 V    2.590 V   max 4.0 V     met
+   pulse_slow_edge            pulse with 10 nF decoupling     2.276 V    2.396 V    2.480 V   max 4.0 V     met
+   release_stiff_supply       1 us after, 0.1 Ohm supply      0.20 nA    1.27 nA    131.5 nA  max 200 nA    met
+   surge_start_settled        drift of the surge start        0.0000 nA  0.0000 nA  0.209 nA  max 2 nA      met
+   surge_stiff_start_settled  drift of the stiff-surge start  0.0001 nA  0.0008 nA  0.210 nA  max 2 nA      met
    model_agreement_5meg       model_agreement at R = 5 MOhm   0.9982     0.9991     0.9997    0.667 to 1.5  met
    model_agreement_60meg      model_agreement at R = 60 MOhm  0.9996     0.9999     0.9999    0.667 to 1.5  met
    rfpad_capacitance          RFPAD at VDD/2, 100 MHz         92.04 fF   93.78 fF   95.15 fF  max 100 fF    met
@@ -199,12 +200,12 @@ are given in Table 3.2, all from run C, and the RF pad rows are discussed in Sec
    rfpad_pulse_under          RFPAD below VSS, -1 A           6.80 V     6.84 V     6.86 V    max 7.5 V     met
    rfpad_return_vdd           share through the VDD diode     0.9991     1.000      1.000     min 0.9       met
    rfpad_return_vss           share through the VSS diode     1.000      1.000      1.000     min 0.99      met
-   rfpad_pulse_rail           VDD during +1 A into RFPAD      2.20 V     2.34 V     2.45 V    max 4.0 V     met
+   rfpad_pulse_rail           VDD during +1 A into RFPAD      2.19 V     2.34 V     2.44 V    max 4.0 V     met
    rfpad_pulse_over_powered   as rfpad_pulse_over, powered    9.24 V     9.29 V     9.32 V    max 10 V      met
    rfpad_pulse_under_powered  as rfpad_pulse_under, powered   6.80 V     6.84 V     6.86 V    max 7.5 V     met
    rfpad_return_vdd_powered   as rfpad_return_vdd, powered    0.9999     1.000      1.000     min 0.9       met
    rfpad_return_vss_powered   as rfpad_return_vss, powered    1.000      1.000      1.000     min 0.99      met
-   rfpad_pulse_rail_powered   as rfpad_pulse_rail, powered    2.90 V     3.23 V     3.45 V    max 4.0 V     met
+   rfpad_pulse_rail_powered   as rfpad_pulse_rail, powered    2.44 V     2.56 V     2.61 V    max 4.0 V     met
    =========================  ==============================  =========  =========  ========  ============  ======
 
 Mismatch is run with 16 fixed-seed samples where matching matters, and the spread over the
@@ -215,16 +216,16 @@ samples is given in Table 3.3.
    =======================  ===============  ========  ========  ==========  ===  =======
    Row                      Corner           Least     Greatest  Limit       Run  Status
    =======================  ===============  ========  ========  ==========  ===  =======
-   leak_typ_mismatch        typ_1p20V_27C    1.266 nA  1.468 nA  max 2 nA    C    met
-   leak_hot_mismatch        fast_1p32V_125C  127.5 nA  130.5 nA  max 200 nA  C    met
-   tester_reading_mismatch  fast, at 125 C   1.0002    1.0002    0.8 to 1.2  C    met
-   pulse_rail_mismatch      fast_1p32V_125C  2.277 V   2.301 V   max 4.0 V   C    met
-   pulse_unit_share         fast_1p32V_125C  1.088     1.138     max 1.2     C    met
+   leak_typ_mismatch        typ_1p20V_27C    1.201 nA  1.428 nA  max 2 nA    N    met
+   leak_hot_mismatch        fast_1p32V_125C  126.9 nA  130.4 nA  max 200 nA  N    met
+   tester_reading_mismatch  fast, at 125 C   1.0002    1.0002    0.8 to 1.2  N    met
+   pulse_rail_mismatch      fast_1p32V_125C  2.276 V   2.298 V   max 4.0 V   N    met
+   pulse_unit_share         fast_1p32V_125C  1.088     1.130     max 1.2     N    met
    =======================  ===============  ========  ========  ==========  ===  =======
 
 pulse_unit_share is met with the rsil emitter ballast of every array unit. Without it the
 largest unit carried 1.194 to 1.327 times the mean (run U). The drawn blocks are judged on
-their own by the rows of Table 3.4, all from run C.
+their own by the rows of Table 3.4, all from run N.
 
 .. table:: Table 3.4. Rows of the drawn blocks and the assembly
 
@@ -232,14 +233,14 @@ their own by the rows of Table 3.4, all from run C.
    Row                         Condition                                Figure       Limit           Status
    ==========================  =======================================  ===========  ==============  ======
    core_area                   drawn core                               42,876 um2   max 45,000 um2  met
-   core_leak_hot               core and well, RTOP on VDD, fast         122.5 nA     max 200 nA      met
+   core_leak_hot               core and wells, RTOP on VDD, fast        122.6 nA     max 200 nA      met
    test_path_passgate_leak     P2 of the drawn test path, 125 C         0.051 nA     max 1 nA        met
    rf_diodes_capacitance       RFPAD of the drawn RF diodes             95.15 fF     max 100 fF      met
    railclamp_area              assembled macro                          86,271 um2   max 90,000 um2  met
    drc                         the kit's KLayout deck, every drawing    0 errors     0               met
    lvs                         clamp_core, test_path, rf_diodes         match        match           met
-   lvs, assembly               assembled GDS, run L                     match        match           met
-   pex, assembly               completed extraction with sizes, run L   match        match           met
+   lvs, assembly               assembled GDS                            match        match           met
+   pex, assembly               completed extraction with sizes          match        match           met
    latchup_ties                N+ outside a well over 20 um from a tie  0            0               met
    wide_line_space             edges closer than the wide-line spacing  0            0               met
    well_tap                    wells with no tap, rhigh bodies off VDD  0            0               met
@@ -693,25 +694,25 @@ pulse benches place in series with the macro.
    VSS   0.0431 Ohm  0.0601 Ohm  0.1032 Ohm
    ====  ==========  ==========  ==========
 
-signoff judges the assembly as a whole in ``signoff/railclamp_layout.toml`` (run L). Its LVS of
+signoff judges the assembly as a whole in ``signoff/railclamp_layout.toml`` (run N). Its LVS of
 the assembled GDS matches the macro's schematic, and its pex matches the completed extraction of
 the assembly with sizes, within 1%, the emitter count of every npn13G2 included. The ESD cells
 and the npn13G2 emitter connections and counts of that extraction are added by
 ``railclamp/extraction.py`` from the drawing, since Magic extracts none of them. The n-well
 junctions are not in the schematic or the extraction. They are written from the drawn wells
 into ``cells/railclamp_wells.spice`` and placed beside the macro in every bench. The rows that
-run L judges on the flat extraction of the assembly are given in Table 9.4.
+run N judges on the flat extraction of the assembly are given in Table 9.4.
 
-.. table:: Table 9.4. Rows on the assembled extraction (run L)
+.. table:: Table 9.4. Rows on the assembled extraction (run N)
 
    ===================  ================  ========  ========  ========  ==========  ======
    Row                  Bench             Typical   Slow      Fast      Limit       Status
    ===================  ================  ========  ========  ========  ==========  ======
-   assembly_pulse_rail  assembly_pulse    2.409 V   2.496 V   2.281 V   max 4.0 V   met
+   assembly_pulse_rail  assembly_pulse    2.407 V   2.494 V   2.280 V   max 4.0 V   met
    assembly_leak_hot    assembly_leakage                      129.5 nA  max 200 nA  met
    ===================  ================  ========  ========  ========  ==========  ======
 
-Both agree with pulse_rail and leak_hot on the leaves' extractions (run C) to the digits shown.
+Both agree with pulse_rail and leak_hot on the leaves' extractions (run N) to the digits shown.
 
 9.2 Blocks
 ----------

@@ -55,53 +55,51 @@ every npn13G2 (`railclamp/extraction.py`). The pins are listed below.
 ## 2. Results
 
 Every row below is judged on the leaves' extractions (clamp_core, test_path and rf_diodes,
-each extracted on its own) with the macro's top level and includes around them. The pulse and
-the hot leakage are judged again on the assembled extraction, further down. The figures come
-from one run of
-`.ci/run` on a clean clone at commit f547606 with an empty HOME (run C: 2037 s for the whole of
-CI on 8 cores). In run C clamp_core, test_path and rf_diodes are simulated from their
-extractions, the rf_diodes extraction completed with the kit's ESD cells by
-`railclamp/extraction.py`, the two n-well junctions sit in the top level with the drawn sizes,
-and the drawn rail resistance of `cells/clamp_rails.spice` is in series in the pulse benches.
-signoff/railclamp.toml, clamp_core.toml, test_path.toml and rf_diodes.toml end in SIGNOFF
-PASS, and railclamp_layout.toml in SIGNOFF OPEN with only its pending rows open. The
-schematic column comes from `signoff sim signoff/railclamp.toml pulse rfpad passgate
---schematic --samples 0` and, for leak_hot, from the whole-macro run of the model bench with
-`--schematic` at fast_1p32V_125C and 125 C, which reads the leakage with RFPAD at VSS (run S,
-at f73c7e1, the circuits of run C). The model's figures come from the model bench in run C,
-which fits the model from block simulations at the corner and compares it with the extracted
-macro in the same run. Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast
+each extracted on its own) with the macro's top level, its n-well include and the drawn rail
+resistance around them. The pulse and the hot leakage are judged again on the assembled
+extraction, further down. The figures come from one run of `.ci/run` on a clean clone at commit
+e91e85b with an empty HOME (run N: 336 s for the whole of CI on 8 cores). In run N every
+configuration in `signoff/` ends in SIGNOFF PASS: railclamp.toml, clamp_core.toml,
+test_path.toml, rf_diodes.toml and railclamp_layout.toml. The rf_diodes extraction and the
+assembly's are Magic's netlists completed by `railclamp/extraction.py`, and the two n-well
+junctions are in `cells/railclamp_wells.spice`, written from the drawn wells. The schematic
+column comes from `signoff sim signoff/railclamp.toml pulse rfpad passgate --schematic
+--samples 0` and, for leak_hot, from the whole-macro run of the model bench with `--schematic`
+at fast_1p32V_125C and 125 C, which reads the leakage with RFPAD at VSS (run S, at f73c7e1,
+before the base capacitor). The model's figures come from the model bench in run N, which fits
+the model from block simulations at the corner and compares it with the extracted macro in the
+same run. Corners are typical (typ_1p20V_27C), slow (slow_1p08V_m40C) and fast
 (fast_1p32V_125C).
 
 | row | limit | typical | slow | fast | schematic (run S) | status |
 |---|---|---|---|---|---|---|
-| ramp_settled | at most 200 nA | | | 97.72 nA | | met, extracted |
-| ramp_peak | at most 50 uA | | | 40.35 uA | | met, extracted |
+| ramp_settled | at most 200 nA | | | 98.68 nA | | met, extracted |
+| ramp_peak | at most 50 uA | | | 43.08 uA | | met, extracted |
 | leak_hot | at most 200 nA | | | 129.5 nA | 129.5 nA | met, extracted |
-| leak_typ | at most 2 nA | 1.329 nA | | | | met, extracted |
-| leak_typ_mismatch | at most 2 nA | 1.266 to 1.468 nA, 16 samples | | | | met, extracted |
-| pulse_rail | at most 4.0 V | 2.409 V | 2.496 V | 2.281 V | 2.409, 2.495, 2.281 V | met, extracted |
-| function_typical | at most 4.0 V | 2.409 V | | | | met, extracted |
-| function_release | at most 200 nA | 1.27 nA | 0.13 nA | 130.9 nA | | met, extracted |
+| leak_typ | at most 2 nA | 1.327 nA | | | | met, extracted |
+| leak_typ_mismatch | at most 2 nA | 1.201 to 1.428 nA, 16 samples | | | | met, extracted |
+| pulse_rail | at most 4.0 V | 2.407 V | 2.494 V | 2.280 V | 2.409, 2.495, 2.281 V | met, extracted |
+| function_typical | at most 4.0 V | 2.407 V | | | | met, extracted |
+| function_release | at most 200 nA | 1.28 nA | 0.14 nA | 131.6 nA | | met, extracted |
 | tester_reading, 125 C | 0.8 to 1.2 | 1.0002 | 1.0003 | 1.0002 | | met, extracted |
 | passgate_leak, 125 C | at most 1 nA | 0.026 nA | 0.014 nA | 0.051 nA | 0.026, 0.014, 0.051 nA | met, extracted |
 | model_agreement, 125 C | 0.667 to 1.5 | 0.9995 | 0.9990 | 0.9997 | | met, model against extracted |
 | r_at_model_minimum, 125 C | 0.8 to 1.2, stretch | 0.281 | 0.357 | 0.216 | | missed, model |
 
 The project adds rows of its own for cases found in the reviews (`doc/design_review.rst`). The
-table below gives them from run C.
+table below gives them from run N, on the leaves' extractions.
 
 | row | limit | typical | slow | fast | status |
 |---|---|---|---|---|---|
-| leak_hot_mismatch | at most 200 nA | | | 127.5 to 130.5 nA, 16 samples | met |
+| leak_hot_mismatch | at most 200 nA | | | 126.9 to 130.4 nA, 16 samples | met |
 | tester_reading_mismatch | 0.8 to 1.2 | | | 1.0002, 16 samples | met |
-| pulse_rail_mismatch | at most 4.0 V | | | 2.277 to 2.301 V, 16 samples | met |
-| pulse_unit_share | at most 1.2 | | | 1.088 to 1.138, 16 samples | met |
-| pulse_rail_powered | at most 4.0 V | 3.241 V | 3.455 V | 2.875 V | met |
-| pulse_slow_edge | at most 4.0 V | 2.664 V | 3.049 V | 2.276 V | met |
-| release_stiff_supply | at most 200 nA | 1.27 nA | 0.20 nA | 130.9 nA | met |
-| surge_start_settled | at most 2 nA | 0.0005 nA | 0.007 nA | 0.207 nA | met |
-| surge_stiff_start_settled | at most 2 nA | 0.0006 nA | 0.0002 nA | 0.207 nA | met |
+| pulse_rail_mismatch | at most 4.0 V | | | 2.276 to 2.298 V, 16 samples | met |
+| pulse_unit_share | at most 1.2 | | | 1.088 to 1.130, 16 samples | met |
+| pulse_rail_powered | at most 4.0 V | 2.530 V | 2.590 V | 2.391 V | met |
+| pulse_slow_edge | at most 4.0 V | 2.396 V | 2.480 V | 2.276 V | met |
+| release_stiff_supply | at most 200 nA | 1.27 nA | 0.20 nA | 131.5 nA | met |
+| surge_start_settled | at most 2 nA | 0.00003 nA | 0.006 nA | 0.209 nA | met |
+| surge_stiff_start_settled | at most 2 nA | 0.0008 nA | 0.0001 nA | 0.210 nA | met |
 | model_agreement_5meg, 125 C | 0.667 to 1.5 | 0.9991 | 0.9982 | 0.9997 | met, model |
 | model_agreement_60meg, 125 C | 0.667 to 1.5 | 0.9999 | 0.9998 | 0.9996 | met, model |
 | rfpad_capacitance | at most 100 fF | 93.78 fF | 92.04 fF | 95.15 fF | met (schematic 50.1 to 53.2 fF) |
@@ -109,42 +107,42 @@ table below gives them from run C.
 | rfpad_pulse_under | at most 7.5 V | 6.84 V | 6.86 V | 6.80 V | met |
 | rfpad_return_vdd | at least 0.9 | 1.000 | 0.9991 | 1.000 | met |
 | rfpad_return_vss | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
-| rfpad_pulse_rail | at most 4.0 V | 2.34 V | 2.45 V | 2.20 V | met |
+| rfpad_pulse_rail | at most 4.0 V | 2.34 V | 2.44 V | 2.19 V | met |
 | rfpad_pulse_over_powered | at most 10 V | 9.29 V | 9.32 V | 9.24 V | met |
 | rfpad_pulse_under_powered | at most 7.5 V | 6.84 V | 6.86 V | 6.80 V | met |
 | rfpad_return_vdd_powered | at least 0.9 | 1.000 | 0.9999 | 1.000 | met |
 | rfpad_return_vss_powered | at least 0.99 | 1.000 | 1.000 | 1.000 | met |
-| rfpad_pulse_rail_powered | at most 4.0 V | 3.23 V | 3.45 V | 2.90 V | met |
+| rfpad_pulse_rail_powered | at most 4.0 V | 2.56 V | 2.61 V | 2.44 V | met |
 | latchup_ties, wide_line_space, well_tap | 0 | 0 | 0 | 0 | met, drawn core |
 
-The drawn blocks are judged on their own in their configurations, also in run C. clamp_core
-(42,876 um2 against its 45,000 um2 row, core_leak_hot 122.5 nA), test_path (341.6 um2,
+The drawn blocks are judged on their own in their configurations, also in run N. clamp_core
+(42,876 um2 against its 45,000 um2 row, core_leak_hot 122.6 nA), test_path (341.6 um2,
 pass-gate leakage 0.014 to 0.051 nA) and rf_diodes (1,628.8 um2, RFPAD 92.0 to 95.1 fF) each
 show zero DRC errors in the kit's KLayout deck and an LVS match, and zero faults in the
-project's own rule counts. The assembled macro (`doc/layout.png`, 367.2 by 235.0 um,
-86,271 um2 against its 90,000 um2 row) passes the kit's DRC.
+project's own rule counts.
 
-The assembly is judged as a whole in `signoff/railclamp_layout.toml` (run L: `signoff run
-signoff/railclamp_layout.toml` at b07629a, SIGNOFF PASS, 539 s on two cores). signoff's LVS of
-the assembled GDS matches the macro's schematic, and its pex matches the completed extraction
-of the assembly with sizes, the emitter count of every npn13G2 included. Two benches simulate
-that flat extraction, read at its pins with the well include beside it and the drawn rail
-resistance in series. Their figures are given in the table below, against the limits of
-pulse_rail and leak_hot, and agree with the rows above, which come from the leaves'
-extractions, to the last digit shown.
+The assembly (`doc/layout.png`, 367.2 by 235.0 um, 86,271 um2 against its 90,000 um2 row) is
+judged as a whole in `signoff/railclamp_layout.toml`. In run N it passes the kit's DRC,
+signoff's LVS of the assembled GDS matches the macro's schematic, and its pex matches the
+completed extraction of the assembly with sizes, the emitter count of every npn13G2 included.
+Two benches simulate that flat extraction, read at its pins with the well include beside it
+and the drawn rail resistance in series. Their figures are given in the table below, against
+the limits of pulse_rail and leak_hot. They agree with the rows above, which come from the
+leaves' extractions, to the last digit shown.
 
 | row | limit | typical | slow | fast | netlist | status |
 |---|---|---|---|---|---|---|
-| assembly_pulse_rail | at most 4.0 V | 2.409 V | 2.496 V | 2.281 V | assembled extraction (run L) | met |
-| assembly_leak_hot | at most 200 nA | | | 129.5 nA | assembled extraction (run L) | met |
+| assembly_pulse_rail | at most 4.0 V | 2.407 V | 2.494 V | 2.280 V | assembled extraction (run N) | met |
+| assembly_leak_hot | at most 200 nA | | | 129.5 nA | assembled extraction (run N) | met |
 
 The n-well junctions under R and RA and under the test path's PMOS moved from the macro's
 schematic into `cells/railclamp_wells.spice`, which every deck places beside the macro. On the
 leaves' extractions leak_hot (129.472 nA), leak_typ (1.32856 nA), ramp_peak (40.346 uA) and
 model_agreement at 125 C (0.99954, 0.99902 and 0.99967 at typical, slow and fast) read the
-same to the digits printed before and after the move (`signoff sim`, `--samples 0`). The core's
-own deck (core_leak_hot) now places the whole include, so it gains the test path's junction and
-reads 122.63 nA at the fast corner against 122.48 nA before.
+same to the digits printed before and after the move (`signoff sim`, `--samples 0`, at
+1c2a3dd and b07629a, before the base capacitor). The core's own deck (core_leak_hot) now places
+the whole include, so it gains the test path's junction and read 122.63 nA at the fast corner
+against 122.48 nA before.
 
 Every array unit now has its own rsil emitter ballast, so the largest unit carries at most
 1.138 times the mean under mismatch, against 1.19 to 1.33 without it
@@ -154,14 +152,15 @@ ballast itself, and the drawn test path and RF diodes raise the ramp peak from 3
 40.35 uA. The RF pad's capacitance rose from 66.85 fF with the estimated wire load to 95.15 fF
 once the straps for 1 A were drawn, which leaves 5% of margin.
 
-On the powered rail the pulse peaks 1.56 to 2.38 V above the supply (pulse_rail_powered less
-the supply, run C), because the array's Miller trigger acts on the rail's rise and not on its
-level. BASE follows 0.34 to 0.38 of the rise during the edge, so the array turns on after
-about the same rise from the supply as from zero (`make powered-peak`, `sweeps/powered_peak.csv`,
-`doc/powered_peak.png`, extracted). A cmim of 0.87 pF from VDD to BASE, drawn in the core,
-lowers that peak to 2.590 V at the slow corner and raises ramp_peak to 43.08 uA at the fast
-corner (extracted, run W of the note Base capacitor). The other figures of this section predate
-it.
+Without the base capacitor the pulse on the powered rail peaked 1.56 to 2.38 V above the
+supply (pulse_rail_powered less the supply, run C, the clean-clone CI run at f547606), because the array's Miller
+trigger acts on the rail's rise and not on its level. BASE followed 0.34 to 0.38 of the rise
+during the edge, so the array turned on after about the same rise from the supply as from zero
+(`make powered-peak`, `sweeps/powered_peak.csv`, `doc/powered_peak.png`, extracted, before the
+base capacitor). A kit cmim of 0.87 pF from VDD to BASE, drawn in the core under the resistor
+block, raises that share. In run N the powered peak is 2.530, 2.590 and 2.391 V (1.33, 1.51 and
+1.07 V above the supply) against 3.241, 3.455 and 2.875 V in run C, and ramp_peak rises from
+40.35 to 43.08 uA (`doc/notes/core-base-capacitor.md`).
 
 The benches also print figures that no row judges. At 125 C the tester reads 0.519, 0.423 and
 0.587 of the total leakage (typical, slow and fast, extracted, run C), against an aim of 0.5,
@@ -234,7 +233,7 @@ gmin is read from the options of the corner's header (1e-15 S), not fitted. In t
 simulates the whole macro's leakage on the extracted blocks and prints the ratio of the two
 (leak_ratio), and it simulates the macro again with a generated core at R = 5 MOhm and
 R = 60 MOhm (RA and n as designed) and prints those ratios too. At 125 C the model is within
-0.2% of the transistors at every corner and at all three R (run C). Its minimum-leakage R is
+0.2% of the transistors at every corner and at all three R (run N). Its minimum-leakage R is
 searched over every realisable resistor block, every leg count of R and RA, from 0.1 MOhm to
 1 GOhm, because the drawn block quantises the leakage into steps. The minimum lies at 53.4,
 42.0 and 69.3 MOhm (typical, slow and fast) with RA held at 15 MOhm, so the stretch row is
@@ -242,7 +241,7 @@ missed (0.216 to 0.357), and R stays at 15 MOhm for the tester's share (Section 
 model reads 15 to 25% under the transistors, and no row judges it there. The planted fault
 `string_collector_on_base` ties the bottom string device's collector to its own base in the
 cell and the layout. The macro then leaks less and the model, which assumes every collector on
-WELL, reads well over the transistors, so model_agreement fails (caught in run C).
+WELL, reads well over the transistors, so model_agreement fails (caught in run N).
 
 The design numbers (n, R, RA, Ro, the array and its ballast, the resistor block) live in
 `railclamp/design.py`, and the core's subcircuit text in `railclamp/netlist.py`. The netlist
@@ -305,42 +304,41 @@ The long benches now factor with KLU, which orders by structure alone. No time s
 settling time, corner or sample was changed. pulse_rail_mismatch reads the rail peak that the
 unit_share bench prints, because that bench runs the pulse deck's own circuit, options and
 measure on the same 16 samples. The pulse deck is therefore no longer run with mismatch. Both
-sets of 16 samples were run with KLU, and their rail peaks agree sample by sample to the six
-digits that the unit bench prints (2.2774 to 2.3009 V).
+sets of 16 samples were run with KLU before the base capacitor was added, and their rail peaks
+agree sample by sample to the six digits that the unit bench prints (2.2774 to 2.3009 V).
 
-The runs behind the table below are run C, run F (single runs of the committed decks at 053a7b7
-with Sparse 1.3, one at a time, through `signoff sim` or plain ngspice on the deck that signoff
-writes) and run J (single runs of the decks of 3e2501a with KLU, one at a time, through `signoff
-sim`). All are on the extracted blocks. A run marked est. was not made and is scaled from the
-bench's single run at that corner. The tester and model benches run at 125 C at every corner,
-and the model bench runs two ngspice processes at once.
+The whole of `.ci/run` on a clean clone at e91e85b with an empty HOME took 336 s on 8 cores
+(run N), against 2037 s in run C. The spec check of railclamp.toml took 152 s of it and its
+faults 52 s. The table below gives the spec check's run-seconds by bench. The before column
+comes from run C and from run F (single runs of the committed decks at 053a7b7 with Sparse 1.3,
+one at a time, through `signoff sim` or plain ngspice on the deck that signoff writes). The
+after column comes from run N, read from the times of the files in each run folder, to about a
+second a run, so a figure of 0 is under a second. A figure marked est. was not run and is
+scaled from the bench's single run at that corner. All runs are on the extracted blocks. The
+tester and model benches run at 125 C at every corner, and the model bench runs two ngspice
+processes at once. Run N holds the base capacitor, which runs C and F do not.
 
-| bench, runs                      | before, typ / slow / fast (s)       | after, typ / slow / fast (s), run J |
-|----------------------------------|-------------------------------------|-------------------------------------|
-| surge                            | 382 / 432 / 895 (C), slow 505 (F)   | 38 / 53 / 39                        |
-| surge_stiff                      | 358 / 1523 / 621 (C), typ 425 and slow 1773 (F) | 37 / 35 / 33            |
-| pulse                            | fast 194 (F)                        | 11 / 13 / 14                        |
-| pulse, 16 samples at fast        | with unit_share about 2,450 (design review, Section 9) | none, read from unit_share |
-| unit_share, 16 samples at fast   |                                     | 394 in all                          |
-| slowedge                         | typ 76 (F)                          | 8 / 8 / 6                           |
-| rfpulse                          | typ 260 (F)                         | 18 / 24 / 20                        |
-| rfpulse_powered                  | typ 246 (F)                         | 20 / 22 / 17                        |
-| leakage                          | 17 / 65, fails / 128 (F)            | 3 / 4, fails / 2                    |
-| leakage, 16 samples at typ       | 258 in all (F)                      | 32 in all, with the nominal run     |
-| leakage, 16 samples at fast      | about 2,050 (est.)                  | about 32 (est.)                     |
-| tester                           | 59 / 168 / 155 (F)                  | 3 / 3 / 2                           |
-| tester, 16 samples at fast       | about 2,480 (est.)                  | about 32 (est.)                     |
-| model                            | 49 / 21 / 92 (F)                    | unchanged                           |
-| ramp, passgate, rfpad, rules     | at most 4 each (F)                  | unchanged                           |
+| bench, runs                      | before, typ / slow / fast (s)                   | after, typ / slow / fast (s), run N |
+|----------------------------------|-------------------------------------------------|-------------------------------------|
+| surge                            | 382 / 432 / 895 (C), slow 505 (F)               | 47 / 50 / 48                        |
+| surge_stiff                      | 358 / 1523 / 621 (C), typ 425 and slow 1773 (F) | 50 / 40 / 38                        |
+| pulse                            | fast 194 (F)                                    | 10 / 11 / 12                        |
+| pulse, 16 samples at fast        | with unit_share about 2,450 (design review, Section 9) | none, read from unit_share   |
+| unit_share, 16 samples at fast   |                                                 | 307 in all                          |
+| slowedge                         | typ 76 (F)                                      | 8 / 8 / 7                           |
+| rfpulse                          | typ 260 (F)                                     | 20 / 17 / 17                        |
+| rfpulse_powered                  | typ 246 (F)                                     | 16 / 16 / 17                        |
+| leakage, nominal and 16 samples  | typ 17 + 258 in all, fast 128 (F), fast samples about 2,050 (est.) | typ 34, fast 28, each with its 16 samples |
+| tester                           | 59 / 168 / 155 (F), fast samples about 2,480 (est.) | 4 / 3 / 49 with the 16 samples at fast |
+| model                            | 49 / 21 / 92 (F)                                | 61 / 62 / 96                        |
+| ramp, passgate, rfpad, rules     | at most 4 each (F)                              | at most 4 each                      |
+| faults (leakage and model reruns) |                                                | 8 and 51                            |
 
-The planted faults rerun leak_hot (the leakage bench) and model_agreement (the model bench) at
-every corner. After the change the spec check adds up to about 1,260 run-seconds with the
-faults' reruns, against about 14,500 in run C, and its longest single run is the model bench at
-the fast corner (92 s). The leakage bench finds no operating point at slow_1p08V_m40C with
-either solver, where no row reads it.
-
-The whole of `.ci/run` has not been run on a clean clone since this change, so its time is not
-given here. Run C spent 221 s outside the spec check of railclamp.toml.
+The spec check and its faults add up to about 1,150 run-seconds in run N, against about
+14,500 in run C. The model bench at the fast corner is now its longest single run. The leakage
+bench finds no operating point at slow_1p08V_m40C with either solver, where no row reads it.
+In run N the set-up, build and tests took 78 s, railclamp.toml 206 s, and the other four
+configurations 52 s together (from the times of the CI logs).
 
 ## 7. Files
 
