@@ -23,6 +23,10 @@ LINE = "i(vline)"
 SUPPLY = "i(vsup)"
 
 
+class NoTurnOn(MeasureError):
+    """The rail shows no peak on the edge, so the turn-on cannot be read."""
+
+
 def need_columns(columns, *names):
     missing = [name for name in ("time", *names) if name not in columns]
     if missing:
@@ -50,7 +54,7 @@ def first_peak(time, rail, start, stop, drop=PEAK_DROP_V):
             best = index
         elif rail[best] - rail[index] >= drop:
             return best
-    raise MeasureError(f"the rail does not fall {drop * 1e3:g} mV from a peak between {start:.3g} and {stop:.3g} s")
+    raise NoTurnOn(f"the rail does not fall {drop * 1e3:g} mV from a peak between {start:.3g} and {stop:.3g} s")
 
 
 def turn_on(columns, start, stop):

@@ -137,3 +137,22 @@ def test_row_keeps_small_figures_that_are_not_the_solver_zero():
     found = powered_peak.row("powered", "slow_1p08V_m40C", {"rail_start_v": -3e-117, "macro_on_ma": 2e-9,
                                                              "base_ratio": -0.35})
     assert (found["rail_start_v"], found["macro_on_ma"], found["base_ratio"]) == ("0", "2e-09", "-0.35")
+
+
+def test_a_rail_without_a_peak_is_no_turn_on_and_the_row_says_so():
+    with pytest.raises(trigger.NoTurnOn):
+        trigger.turn_on(table("trigger_no_peak.txt"), 0.0, 3e-9)
+    found = powered_peak.row("unpowered", "slow_1p08V_m40C", {"rail_start_v": 0.0, "rail_peak_v": 2.49})
+    assert found["turn_on"] == "no peak on the edge"
+    assert (found["rail_on_v"], found["base_ratio"], found["rail_peak_v"]) == ("", "", "2.49")
+
+
+def test_a_row_with_a_turn_on_says_peak():
+    figures = trigger.turn_on(table("trigger_unpowered.txt"), 0.0, 10e-9)
+    assert powered_peak.row("unpowered", "slow_1p08V_m40C", figures)["turn_on"] == "peak"
+
+
+def test_a_garbled_table_is_not_taken_for_a_rail_without_a_peak():
+    with pytest.raises(MeasureError) as caught:
+        trigger.turn_on(table("trigger_nan.txt"), 0.0, 3e-9)
+    assert not isinstance(caught.value, trigger.NoTurnOn)

@@ -186,7 +186,10 @@ to 8, R from 10 to 30 MOhm in steps of 2.5 MOhm, RA at R and at R/3, and the res
 the substrate or on a VDD-tied n-well, 180 points in all. Every point is built from the core
 generator's own functions, with the rail resistance, the segment chains and the well junction
 sized from the drawn block. Its figures are from the schematic with estimated wire loads, at
-fast_1p32V_125C and, for leak_typ, at typ_1p20V_27C.
+fast_1p32V_125C and, for leak_typ, at typ_1p20V_27C. The committed map was made before the
+base capacitor was added and was not made again. The generator now places the capacitor, which
+adds about 2.7 uA to the ramp peak on the extraction (43.08 uA in run N against 40.35 uA in run
+C) and leaves the leakage alone.
 
 On the substrate only R = 10 MOhm with RA = R/3 meets the settling row, because R's body
 charges from the substrate side after the ramp. Over the n-well the tail is gone and every R
