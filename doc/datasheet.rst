@@ -90,7 +90,8 @@ with the n-well include beside it and the drawn rail resistance in series.
    H    run D's leakage deck in ngspice, a 0 V source in each block's VDD pin          extracted core
    T    ``signoff sim`` of pulse_units (``benches/unit_share.toml``) at 2b77af1        schematic
    Q    ``make ramp-plot kit-clamp`` at 14d7c9e                                        extracted core
-   K    ``make powered-peak`` at 2a5e1ab                                               extracted, all blocks
+   K    ``make powered-peak`` at 2a5e1ab, before the base capacitor                    extracted, all blocks
+   V    ``make powered-peak`` at ce24186, with the base capacitor                      extracted, all blocks
    L    ``signoff run signoff/railclamp_layout.toml`` at b07629a                       assembled
    E    signoff run folders with clamp_core changed, rerun in ngspice, 865f797         extracted, one device changed
    W    ``signoff sim`` of surge, rfpulse_powered, ramp, pulse, leakage, 688b926       extracted, all blocks
@@ -397,35 +398,40 @@ and the flat top is the same on both rails.
 
 The turn-on is taken as the rail's first peak on the line's edge, where the array's current
 overtakes the line's, and the rises are taken from the rail's value as the line starts to rise.
-Table 4.5 gives the turn-on at the slow corner (``make powered-peak``, run K,
-``sweeps/powered_peak.csv``), and ``doc/powered_peak.png`` plots BASE against the rail's rise.
+Table 4.5 gives the turn-on at the slow corner (``make powered-peak``), before the base
+capacitor (run K) and with it (run V).
 
-.. table:: Table 4.5. Miller turn-on of the 1 A pulse at slow_1p08V_m40C (run K, extracted)
+.. table:: Table 4.5. Miller turn-on of the 1 A pulse at slow_1p08V_m40C (extracted)
 
-   ========================================  ========  =========
-   Figure                                    Powered   Unpowered
-   ========================================  ========  =========
-   Rail as the line starts to rise           1.08 V    0 V
-   Rail at turn-on                           3.455 V   2.422 V
-   Rail's rise at turn-on                    2.375 V   2.422 V
-   BASE at turn-on                           0.802 V   0.850 V
-   BASE over the rail's rise                 0.338     0.351
-   Time from the start of the edge           1.94 ns   0.64 ns
-   Macro current at turn-on                  3.5 mA    21.1 mA
-   Supply current at turn-on                 154 mA
-   Rail peak                                 3.455 V   2.496 V
-   ========================================  ========  =========
+   ========================================  ========  =========  ================
+   Figure                                    Powered   Unpowered  Powered, with Cb
+                                             (run K)   (run K)    (run V)
+   ========================================  ========  =========  ================
+   Rail as the line starts to rise           1.08 V    0 V        1.08 V
+   Rail at turn-on                           3.455 V   2.422 V    2.590 V
+   Rail's rise at turn-on                    2.375 V   2.422 V    1.510 V
+   BASE at turn-on                           0.802 V   0.850 V    0.839 V
+   BASE over the rail's rise                 0.338     0.351      0.556
+   Time from the start of the edge           1.94 ns   0.64 ns    1.25 ns
+   Macro current at turn-on                  3.5 mA    21.1 mA    14.0 mA
+   Supply current at turn-on                 154 mA               88 mA
+   Rail peak                                 3.455 V   2.496 V    2.590 V
+   ========================================  ========  =========  ================
+
+With the base capacitor the unpowered rail shows no peak on the edge, because the array catches
+the rail before it overshoots, so run V gives no turn-on for it and its peak (2.494 V) is the
+flat top's.
 
 .. figure:: powered_peak.png
 
    BASE against the rail's rise on the powered and the unpowered rail, slow corner, extracted
-   macro (run K).
+   macro with the base capacitor (run V).
 
-The rise above the supply at each corner is given in Table 4.6. It falls with temperature,
-because the array's turn-on base voltage falls while the share stays between 0.34 and 0.38.
-These shares belong to the 1.2 V array of 96 npn13G2 units with Ro of 20 kOhm. Another array,
-such as that of a 3.3 V variant, has a divider of its own, and its rise above the supply must be
-found corner by corner.
+The rise above the supply at each corner is given in Table 4.6. Before the base capacitor it
+fell with temperature, because the array's turn-on base voltage falls while the share stayed
+between 0.34 and 0.38. These shares belong to the 1.2 V array of 96 npn13G2 units with Ro of
+20 kOhm. Another array, such as that of a 3.3 V variant, has a divider of its own, and its rise
+above the supply must be found corner by corner.
 
 .. table:: Table 4.6. Rise of the powered rail above the supply
 
@@ -438,14 +444,24 @@ found corner by corner.
    fast_1p32V_125C  1.32 V  2.875 V             1.555 V          0.586 V          0.376
    ===============  ======  ==================  ===============  ===============  ==================
 
-All figures of Table 4.6 are extracted, and run K reproduces run C's peaks to the millivolt. A
-cmim capacitor from VDD to BASE raises the share and lowers the powered peak at a cost to the
-ramp rows. With 24 by 24 um (0.87 pF) added to the extracted core the share rises to 0.557 and
-the peak at the slow corner falls to 2.586 V, while ramp_peak rises to 42.91 uA (run E). The
-attempts are recorded in the design note Pulse on the powered rail (Section 3). The core now
-holds such a cmim, drawn 28.8 by 20 um with the capacitance of the 24 um square, and on its
-extraction pulse_rail_powered reads 2.590 V at the slow corner and ramp_peak 43.08 uA at the
-fast corner (run W, design note Base capacitor). The other figures of this datasheet predate it.
+All figures of Table 4.6 are extracted, and run K reproduces run C's peaks to the millivolt.
+The core holds a kit cmim, Cb, from VDD to BASE (0.868 pF, drawn 28.8 by 20 um under the
+resistor block), which raises the share to 0.56 to 0.58 and lowers the powered peak, as Table
+4.7 shows. Its cost is on the ramp rows, where ramp_peak rises from 40.35 to 43.08 uA against
+the 50 uA limit, so a larger Cb is not used. The attempts that set its size are recorded in
+the design note Pulse on the powered rail (Section 3), and the drawn capacitor in the design
+note Base capacitor.
+
+.. table:: Table 4.7. Rise of the powered rail above the supply with Cb
+
+   ===============  ======  ==================  ===============  ===============  ==================
+   Corner           Supply  pulse_rail_powered  Rise above the   BASE at turn-on  BASE over the rise
+                            (run N)             supply (run N)   (run V)          (run V)
+   ===============  ======  ==================  ===============  ===============  ==================
+   typ_1p20V_27C    1.20 V  2.530 V             1.330 V          0.751 V          0.565
+   slow_1p08V_m40C  1.08 V  2.590 V             1.510 V          0.839 V          0.556
+   fast_1p32V_125C  1.32 V  2.391 V             1.071 V          0.622 V          0.579
+   ===============  ======  ==================  ===============  ===============  ==================
 
 5. Supply ramp
 ==============

@@ -156,11 +156,12 @@ Without the base capacitor the pulse on the powered rail peaked 1.56 to 2.38 V a
 supply (pulse_rail_powered less the supply, run C, the clean-clone CI run at f547606), because the array's Miller
 trigger acts on the rail's rise and not on its level. BASE followed 0.34 to 0.38 of the rise
 during the edge, so the array turned on after about the same rise from the supply as from zero
-(`make powered-peak`, `sweeps/powered_peak.csv`, `doc/powered_peak.png`, extracted, before the
-base capacitor). A kit cmim of 0.87 pF from VDD to BASE, drawn in the core under the resistor
-block, raises that share. In run N the powered peak is 2.530, 2.590 and 2.391 V (1.33, 1.51 and
-1.07 V above the supply) against 3.241, 3.455 and 2.875 V in run C, and ramp_peak rises from
-40.35 to 43.08 uA (`doc/notes/core-base-capacitor.md`).
+(`make powered-peak` at 2a5e1ab, extracted). A kit cmim of 0.87 pF from VDD to BASE, drawn in
+the core under the resistor block, raises that share to 0.56 to 0.58 (`make powered-peak` at
+ce24186, `sweeps/powered_peak.csv`, `doc/powered_peak.png`, extracted). In run N the powered
+peak is 2.530, 2.590 and 2.391 V (1.33, 1.51 and 1.07 V above the supply) against 3.241, 3.455
+and 2.875 V in run C, and ramp_peak rises from 40.35 to 43.08 uA
+(`doc/notes/core-base-capacitor.md`).
 
 The benches also print figures that no row judges. At 125 C the tester reads 0.519, 0.423 and
 0.587 of the total leakage (typical, slow and fast, extracted, run C), against an aim of 0.5,

@@ -16,8 +16,11 @@ its turn-on voltage, 0.80 to 0.85 V at -40 C, which takes a rise of about 2.4 V.
 unpowered rail that point lies at 2.42 V, under the flat top of 2.48 V, so the flat top sets
 the peak. On the powered rail the same rise starts from the 1.08 V supply and ends at 3.455 V.
 
-The figures below come from `make powered-peak` (run K, extracted blocks, slow_1p08V_m40C,
-`sweeps/powered_peak.csv`, `doc/powered_peak.png`). The turn-on is the rail's first peak on the
+The figures below come from `make powered-peak` (run K at 2a5e1ab, before the base capacitor,
+extracted blocks, slow_1p08V_m40C). The committed `sweeps/powered_peak.csv` and
+`doc/powered_peak.png` were made again with the base capacitor (run V at ce24186 in the
+datasheet), where BASE follows 0.556 of the rise at slow and the powered rail turns on at
+2.590 V, and the unpowered rail shows no peak on the edge. The turn-on is the rail's first peak on the
 line's edge, where the array's current first overtakes the line's and the rail stops following
 the line, and every rise is taken from the rail's value as the line starts to rise.
 
