@@ -307,20 +307,9 @@ def test_path_well(path=WELLS):
     The n-well under R and RA is fitted with the resistor block, so only the
     test path's junction is read here."""
     try:
-        found = netlist.junctions(path)
+        return netlist.junction_size(path, netlist.TEST_WELL)
     except (OSError, ValueError) as error:
         raise BenchError(str(error)) from None
-    if netlist.TEST_WELL not in found:
-        raise BenchError(f"{Path(path).name} has no {netlist.TEST_WELL}")
-    words = found[netlist.TEST_WELL]
-    values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-    try:
-        area, perimeter = float(values["ab"]) * 1e12, float(values["pb"]) * 1e6
-    except (KeyError, ValueError):
-        raise BenchError(f"{Path(path).name}: {words[0]} gives no numeric ab and pb") from None
-    if not (area > 0 and perimeter > 0):
-        raise BenchError(f"{Path(path).name}: {words[0]} has a size of zero or below")
-    return area, perimeter
 
 
 # ------------------------------------------------------------------------------

@@ -168,6 +168,22 @@ def junctions(path=WELLS_CELL, cell="railclamp_wells"):
     return found
 
 
+def junction_size(path=WELLS_CELL, instance=TEST_WELL):
+    """(area um2, perimeter um) of one ddnwpsub of the well include, from its ab and pb."""
+    found = junctions(path)
+    if instance not in found:
+        raise ValueError(f"{Path(path).name} has no {instance}")
+    words = found[instance]
+    values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+    try:
+        area, perimeter = float(values["ab"]) * 1e12, float(values["pb"]) * 1e6
+    except (KeyError, ValueError):
+        raise ValueError(f"{Path(path).name}: {words[0]} gives no numeric ab and pb") from None
+    if not (area > 0 and perimeter > 0):
+        raise ValueError(f"{Path(path).name}: {words[0]} has a size of zero or below")
+    return area, perimeter
+
+
 def wells(r_ohm, ra_ohm, name="railclamp_wells", clamp=True, path=WELLS_CELL):
     """The macro's well include at R and RA: the n-well under R and RA from the
     block's outline (none if clamp is False) and the test path's as drawn."""

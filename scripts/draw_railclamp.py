@@ -37,11 +37,11 @@ PORTS = {
 }
 MACRO_PINS = ("VDD", "VSS", "TEST", "TPAD", "RFPAD")
 
-# nets that carry the 1 A pulse, by block
 # n-well junction of each block with a well outside the kit's ESD cells
 WELLS = {"clamp_core": "xclamp_well", "test_path": "xtest_well"}
 WELL_ABOUT = {"clamp_core": "under R and RA", "test_path": "under P1 and P2"}
 
+# nets that carry the 1 A pulse, by block
 PULSE_NETS = {("clamp_core", "VDD"), ("clamp_core", "VSS"),
               ("rf_diodes", "VDD"), ("rf_diodes", "VSS"), ("rf_diodes", "RFPAD")}
 

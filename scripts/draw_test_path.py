@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from railclamp import netlist  # noqa: E402
 from scripts.draw_clamp_core import LAYER, DeviceError, Drawing, kit_device, snap  # noqa: E402
 
 KIT_PCELLS = Path("ihp-sg13g2/libs.tech/klayout/python")
@@ -112,17 +113,11 @@ def well_size():
 
 def check_well_junction(path=WELLS):
     """The junction of this block in the macro's well include must be the drawn well's."""
-    for line in Path(path).read_text().splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower() == WELL_INSTANCE:
-            values = dict(word.split("=", 1) for word in words if "=" in word)
-            area, perimeter = well_size()
-            found = (float(values.get("ab", "nan")) * 1e12, float(values.get("pb", "nan")) * 1e6)
-            if not all(math.isclose(a, b, rel_tol=1e-3) for a, b in zip(found, (area, perimeter))):
-                raise ValueError(f"{Path(path).name}: {WELL_INSTANCE} has {found[0]:.3f} um2 and {found[1]:.3f} um,"
-                                 f" the drawn well {area:.3f} um2 and {perimeter:.3f} um")
-            return
-    raise ValueError(f"{Path(path).name} has no {WELL_INSTANCE}")
+    found = netlist.junction_size(path, WELL_INSTANCE)
+    area, perimeter = well_size()
+    if not all(math.isclose(a, b, rel_tol=1e-3) for a, b in zip(found, (area, perimeter))):
+        raise ValueError(f"{Path(path).name}: {WELL_INSTANCE} has {found[0]:.3f} um2 and {found[1]:.3f} um,"
+                         f" the drawn well {area:.3f} um2 and {perimeter:.3f} um")
 
 
 # ------------------------------------------------------------------------------
