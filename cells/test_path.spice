@@ -9,8 +9,8 @@
 * no junction current. The well's own leakage to the substrate is drawn from
 * VDD and never passes through R or the tester. With TEST low the TPAD drain
 * is reverse biased by VDD, and in TEST mode it is at zero bias. The tester
-* must hold TPAD at or below VDD, and never more than 0.1 V above it at 125 C,
-* because the drains on TPAD and RTOP then conduct into the well.
+* must force TPAD to VDD, because above it R's own current rises with RTOP and
+* the drains on TPAD and RTOP conduct into the well.
 
 .subckt test_path VDD VSS TEST TPAD RTOP
 

@@ -108,14 +108,14 @@ normal operation and is driven to VDD in test mode.
 
 .. table:: Table 2.1. Operating conditions
 
-   =================  ====  ====  =========  ====
-   Parameter          Min   Typ   Max        Unit
-   =================  ====  ====  =========  ====
-   Supply VDD         1.08  1.20  1.32       V
-   Temperature        -40   27    125        C
-   TPAD in test mode        VDD   VDD + 0.1  V
-   RFPAD, DC level    VSS         VDD        V
-   =================  ====  ====  =========  ====
+   =================  ====  ====  ====  ====
+   Parameter          Min   Typ   Max   Unit
+   =================  ====  ====  ====  ====
+   Supply VDD         1.08  1.20  1.32  V
+   Temperature        -40   27    125   C
+   TPAD in test mode        VDD         V
+   RFPAD, DC level    VSS         VDD   V
+   =================  ====  ====  ====  ====
 
 Every bench is run at three corners. typ_1p20V_27C takes the typical models. slow_1p08V_m40C
 takes ss transistors with worst-case passives and HBT, and fast_1p32V_125C takes ff transistors
@@ -136,7 +136,6 @@ flows, so no simulation of this datasheet can show where the array breaks down i
    npn13G2 collector to emitter, card range              0.4 to 2.0 V (vce_max 1.6 V)     card
    npn13G2 junction temperature                          125 C                            card
    npn13G2 emitter current                               3 mA an emitter                  card
-   TPAD above VDD at 125 C                               0.1 V                            Section 7
    Reverse breakdown of the RFPAD diodes to VSS and VDD  11.3 V and 11.8 V                card
    ====================================================  ===============================  ===============
 
@@ -472,23 +471,21 @@ are given in Table 5.1.
 
 .. table:: Table 5.1. Supply ramp at fast_1p32V_125C
 
-   ================================  =============  =============  ==========
-   Figure                            Extracted (C)  Schematic (S)  Limit
-   ================================  =============  =============  ==========
-   Peak rail current                 37.34 uA       28.43 uA       max 50 uA
-   Rail current 1 us after the ramp  97.5 nA        125.4 nA       max 200 nA
-   ================================  =============  =============  ==========
+   ================================  =============  ==========
+   Figure                            Extracted (N)  Limit
+   ================================  =============  ==========
+   Peak rail current                 43.08 uA       max 50 uA
+   Rail current 1 us after the ramp  98.68 nA       max 200 nA
+   ================================  =============  ==========
 
-The drawn wiring adds 8.9 uA to the peak over the schematic and 5.2 uA over the design map's
-estimate of the wire loads (32.18 uA, run M). Most of it comes from the capacitance between the
-rails and from the resistor block to its well. The bodies of R and RA lie over the VDD-tied
-n-well and charge from the ramp itself, so 1 us later the current is already under the settled
-leakage of the hot part (129.3 nA). The waveform at the fast corner is plotted in ``doc/ramp.png``.
+The bodies of R and RA lie over the VDD-tied n-well and charge from the ramp itself, so 1 us
+later the current is already under the settled leakage of the hot part (leak_hot, 129.5 nA in
+run N). The waveform at the fast corner is plotted in ``doc/ramp.png``.
 
 .. figure:: ramp.png
 
    VDD and rail current during the 100 ns ramp at fast_1p32V_125C, extracted core
-   (run Q).
+   (run Q, before the base capacitor).
 
 6. Leakage
 ==========
@@ -567,20 +564,21 @@ and the RF diodes draw from VDD and do not reach TPAD. The conditions of the ins
 
 .. table:: Table 7.1. Test conditions
 
-   ===========================  ==============================================================
+   ===========================  ===================================================
    Condition                    Value
-   ===========================  ==============================================================
+   ===========================  ===================================================
    VDD                          1.32 V
    TEST                         VDD, sourcing up to 20 uA into Rpd (66 to 160 kOhm)
-   TPAD                         forced to VDD through 100 Ohm or less, at most 0.1 V above VDD
+   TPAD                         forced to VDD through 100 Ohm or less
    Settling before the reading  20 us after TEST rises
    TPAD current with TEST low   0.014 to 0.051 nA (passgate_leak)
-   ===========================  ==============================================================
+   ===========================  ===================================================
 
-P1 and P2 share one n-well on VDD, so once TPAD rises above VDD their drains conduct into that
-well and the tester reads the diode current as well-bias current. In the run of the test path's
-design note (schematic, 125 C) the reading erred by 0.3% to 1.7% at 0.1 V above VDD and by 4.7%
-to 27% at 0.2 V above.
+In test mode R carries TPAD - WELL, 0.42 to 0.68 V at 125 C (WELL in Table 6.1), so a TPAD
+above VDD raises the current through R, and the reading with it, against the well-bias current
+with TEST low. At 0.1 V above VDD tester_reading fails at 1.08 V and 125 C on a slow part. The
+drains of P1 and P2 also conduct into their n-well on VDD once TPAD rises above it. The tester
+must therefore force TPAD to VDD.
 
 7.2 Reading and tester limit
 ----------------------------
